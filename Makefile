@@ -1,0 +1,88 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+BUILD ?= build
+CMAKE_BUILD := $(BUILD)/cmake
+JOBS ?= $(shell nproc)
+CONFIG := signoff/lexadd.toml
+CELLS := lexadd__xor2_4t_1
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+PROOFS := $(CELLS:%=$(BUILD)/proof/%.txt)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+
+.PHONY: all tools unit rules cells proof views update-views pytest signoff test clean FORCE
+
+all: views proof signoff
+
+# TOOLS
+$(CMAKE_BUILD)/CMakeCache.txt: CMakeLists.txt
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
+
+tools: $(CMAKE_BUILD)/CMakeCache.txt
+	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) -j $(JOBS)
+
+unit: tools
+	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS)
+
+# cmake decides whether a program is out of date; its time stamp moves only when relinked
+$(CMAKE_BUILD)/%: FORCE | $(CMAKE_BUILD)/CMakeCache.txt
+	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) --target $(notdir $@) -j $(JOBS)
+
+# RULE TABLE
+rules: $(CMAKE_BUILD)/rules/lexadd-rules
+	$< --out $(BUILD)/rules/sky130A.rules
+	diff -u rules/sky130A.rules $(BUILD)/rules/sky130A.rules
+
+# CELLS
+cells: $(GDS)
+
+$(BUILD)/gds/%.gds $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef: $(CMAKE_BUILD)/cells/lexadd-layout-% rules/sky130A.rules
+	$< --rules rules/sky130A.rules --out $(BUILD)
+
+proof: $(PROOFS)
+
+$(BUILD)/proof/%.txt: $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag tools/writer_proof/writer_proof.sh tools/writer_proof/magic_gds.tcl tools/writer_proof/compare.py
+	tools/writer_proof/writer_proof.sh --build $(BUILD) $*
+
+# VIEWS
+views: cells $(VERILOG)
+
+$(BUILD)/verilog/%.v: cells/%/cell.json $(CMAKE_BUILD)/views/lexadd-views
+	$(CMAKE_BUILD)/views/lexadd-views --verilog $< --out $@
+
+# Committed views are copied only on request; signoff's rebuilt check compares them
+update-views: views
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(VERILOG) verilog/
+
+# TESTS
+pytest: cells
+	LEXADD_BUILD=$(BUILD) python3 -m pytest -q tests
+
+# SIGN-OFF
+# Only exit status 0 with a last line of SIGNOFF PASS or SIGNOFF OPEN counts.
+signoff: views
+	mkdir -p $(BUILD)
+	status=0; signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.txt || status=$$?; \
+	verdict=$$(tail -n 1 $(BUILD)/signoff.txt); \
+	echo "signoff exit status $$status"; \
+	case "$$verdict" in \
+	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] ;; \
+	  *) echo "no passing verdict: $$verdict"; exit 1 ;; \
+	esac
+
+test:
+	@tools/stage.sh build $(MAKE) --no-print-directory tools
+	@tools/stage.sh unit $(MAKE) --no-print-directory unit
+	@tools/stage.sh rules $(MAKE) --no-print-directory rules
+	@tools/stage.sh cells $(MAKE) --no-print-directory -j $(JOBS) views
+	@tools/stage.sh proof $(MAKE) --no-print-directory -j $(JOBS) proof
+	@tools/stage.sh pytest $(MAKE) --no-print-directory pytest
+	@tools/stage.sh signoff $(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf $(BUILD)
+
+FORCE:

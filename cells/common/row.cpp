@@ -1,0 +1,121 @@
+#include "row.hpp"
+
+namespace lexadd {
+
+using lexgeom::GeometryError;
+using lexgeom::Label;
+using lexgeom::make_box;
+using lexgeom::PortDirection;
+using lexgeom::PortUse;
+
+void draw_row(Cell& cell, const RowSpec& spec) {
+  const RuleTable& rules = cell.rules();
+  if (spec.sites < 1) throw GeometryError("cell " + cell.name() + ": a row cell needs a site");
+  const Coord width = spec.sites * site_width;
+  const Coord cut = rules.value("mcon.1");
+  const Coord li_half = rules.value("li.1") / 2;
+
+  cell.set_boundary(make_box(0, 0, width, row_height));
+
+  // RAILS
+  for (const Coord centre : {Coord{0}, row_height}) {
+    cell.add("met1.drawing", make_box(0, centre - rail_width / 2, width, centre + rail_width / 2));
+    cell.add("li1.drawing", make_box(0, centre - li_half, width, centre + li_half));
+    for (int site = 0; site < spec.sites; ++site) {
+      const Coord middle = site * site_width + site_width / 2;
+      mcon(cell, middle - cut / 2, centre - cut / 2);
+    }
+  }
+
+  // WELL AND STRIPS
+  cell.add("nwell.drawing", make_box(-nwell_overhang, nwell_bottom, width + nwell_overhang, nwell_top));
+  cell.add("nsdm.drawing", make_box(0, nsdm_bottom, width, nsdm_top));
+  cell.add("psdm.drawing", make_box(0, psdm_bottom, width, psdm_top));
+  cell.add("npc.drawing", make_box(0, npc_bottom, width, npc_top));
+  if (spec.hvt_pfets) cell.add("hvtp.drawing", make_box(0, hvtp_bottom, width, hvtp_top));
+
+  // POWER LABELS
+  const Coord label_x0 = site_width / 2 - cut / 2;
+  const int order = spec.first_power_order;
+  cell.add_label(Label{"VGND", "met1", make_box(0, -rail_width / 2, width, rail_width / 2),
+                       PortDirection::inout, PortUse::ground, true, order});
+  cell.add_label(Label{"VNB", "pwell", make_box(label_x0, -cut / 2, label_x0 + cut, cut / 2),
+                       PortDirection::inout, PortUse::ground, false, order + 1});
+  cell.add_label(Label{"VPB", "nwell",
+                       make_box(label_x0, row_height - cut / 2, label_x0 + cut, row_height + cut / 2),
+                       PortDirection::inout, PortUse::power, false, order + 2});
+  cell.add_label(Label{"VPWR", "met1",
+                       make_box(0, row_height - rail_width / 2, width, row_height + rail_width / 2),
+                       PortDirection::inout, PortUse::power, true, order + 3});
+}
+
+std::string model_name(const Transistor& device) {
+  const std::string what = "device " + device.name + " (W " + std::to_string(device.width) +
+                           " nm, L " + std::to_string(device.length) + " nm)";
+  if (device.length != 150) throw GeometryError(what + ": the library draws L = 150 nm only");
+  if (device.polarity == Polarity::pfet) {
+    if (device.width < 420) throw GeometryError(what + ": no pfet model below 420 nm");
+    return device.hvt ? "sky130_fd_pr__pfet_01v8_hvt" : "sky130_fd_pr__pfet_01v8";
+  }
+  if (device.hvt) throw GeometryError(what + ": sky130 has no 1.8 V hvt nfet");
+  if (device.width < 360) throw GeometryError(what + ": standard-cell nfets stop at 360 nm");
+  return device.width < 420 ? "sky130_fd_pr__special_nfet_01v8" : "sky130_fd_pr__nfet_01v8";
+}
+
+Box contact_cut(const RuleTable& rules, Coord x0, Coord y0) {
+  const Coord size = rules.value("licon.1");
+  return make_box(x0, y0, x0 + size, y0 + size);
+}
+
+void diff_contact(Cell& cell, Coord x0, Coord y0) {
+  cell.add("licon1.drawing", contact_cut(cell.rules(), x0, y0));
+}
+
+void mcon(Cell& cell, Coord x0, Coord y0) {
+  const Coord size = cell.rules().value("mcon.1");
+  cell.add("mcon.drawing", make_box(x0, y0, x0 + size, y0 + size));
+}
+
+Box poly_contact(Cell& cell, Coord x0, Coord y0, bool vertical) {
+  const RuleTable& rules = cell.rules();
+  const Box cut = contact_cut(rules, x0, y0);
+  const Coord wide = rules.value("licon.8a");
+  const Coord narrow = rules.value("licon.8");
+  const Coord dx = vertical ? narrow : wide;
+  const Coord dy = vertical ? wide : narrow;
+  const Box landing = make_box(cut.x0 - dx, cut.y0 - dy, cut.x1 + dx, cut.y1 + dy);
+  cell.add("licon1.drawing", cut);
+  cell.add("poly.drawing", landing);
+  return landing;
+}
+
+void li1(Cell& cell, const Box& box) { cell.add("li1.drawing", box); }
+
+void met1(Cell& cell, const Box& box) { cell.add("met1.drawing", box); }
+
+Box li1_over_cut(Cell& cell, const Box& cut, bool vertical) {
+  const Coord overlap = cell.rules().value("li.5");
+  const Box box = vertical ? make_box(cut.x0, cut.y0 - overlap, cut.x1, cut.y1 + overlap)
+                           : make_box(cut.x0 - overlap, cut.y0, cut.x1 + overlap, cut.y1);
+  li1(cell, box);
+  return box;
+}
+
+Box met1_over_cut(Cell& cell, const Box& cut, bool vertical) {
+  const Coord wide = cell.rules().value("met1.5");
+  const Coord narrow = cell.rules().value("met1.4");
+  const Coord dx = vertical ? narrow : wide;
+  const Coord dy = vertical ? wide : narrow;
+  const Box box = make_box(cut.x0 - dx, cut.y0 - dy, cut.x1 + dx, cut.y1 + dy);
+  met1(cell, box);
+  return box;
+}
+
+void signal_port(Cell& cell, const std::string& name, Coord x0, Coord y0,
+                 PortDirection direction, int order) {
+  const Coord size = cell.rules().value("li.1");
+  cell.add_label(Label{name, "li1", make_box(x0, y0, x0 + size, y0 + size), direction,
+                       PortUse::signal, false, order});
+}
+
+}  // namespace lexadd

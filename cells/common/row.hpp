@@ -1,0 +1,80 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "lexgeom/cell.hpp"
+
+namespace lexadd {
+
+using lexgeom::Box;
+using lexgeom::Cell;
+using lexgeom::Coord;
+using lexgeom::RuleTable;
+
+// ROW TEMPLATE (sky130_fd_sc_hd)
+constexpr Coord row_height = 2720;
+constexpr Coord site_width = 460;
+constexpr Coord rail_width = 480;        // met1, centred on y = 0 and y = row_height
+constexpr Coord nwell_bottom = 1305;
+constexpr Coord nwell_top = 2910;
+constexpr Coord nwell_overhang = 190;    // past both sides of the cell
+constexpr Coord nsdm_bottom = -190;
+constexpr Coord nsdm_top = 1015;
+constexpr Coord npc_bottom = 975;
+constexpr Coord npc_top = 1345;
+constexpr Coord psdm_bottom = 1355;
+constexpr Coord psdm_top = 2910;
+constexpr Coord hvtp_bottom = 1250;
+constexpr Coord hvtp_top = row_height;
+
+struct RowSpec {
+  int sites = 1;
+  bool hvt_pfets = false;  // hvtp strip over the pfet half
+  int first_power_order = 3;  // VGND VNB VPB VPWR follow the inputs
+};
+
+// Rails with their li1 and mcon, nwell, implant and npc strips, boundary and
+// the VGND, VNB, VPB and VPWR labels.
+void draw_row(Cell& cell, const RowSpec& spec);
+
+// DEVICES
+enum class Polarity { nfet, pfet };
+
+struct Transistor {
+  std::string name;  // as in the schematic, e.g. Tn1
+  Polarity polarity = Polarity::nfet;
+  Coord width = 0;
+  Coord length = 150;
+  bool hvt = false;
+};
+
+// The kit's model name for a device, refusing sizes that have no model:
+// every pfet is 0.42 um or wider, and an nfet under 0.42 um (down to 0.36 um)
+// is the standard-cell special_nfet_01v8.
+std::string model_name(const Transistor& device);
+
+// CONTACTS AND WIRES
+// Each takes the lower-left corner of the cut.
+Box contact_cut(const RuleTable& rules, Coord x0, Coord y0);
+void diff_contact(Cell& cell, Coord x0, Coord y0);
+void mcon(Cell& cell, Coord x0, Coord y0);
+
+// Poly contact with its poly landing. The licon.8a overlap goes on the
+// vertical sides when vertical is true, else on the horizontal ones.
+Box poly_contact(Cell& cell, Coord x0, Coord y0, bool vertical);
+
+void li1(Cell& cell, const Box& box);
+void met1(Cell& cell, const Box& box);
+
+// li1 over a cut, with the li.5 overlap on the vertical or horizontal sides
+Box li1_over_cut(Cell& cell, const Box& cut, bool vertical);
+
+// met1 over an mcon, with the m1.5 overlap on the vertical or horizontal sides
+Box met1_over_cut(Cell& cell, const Box& cut, bool vertical);
+
+// Signal port on li1; the label box is one contact square at (x0, y0).
+void signal_port(Cell& cell, const std::string& name, Coord x0, Coord y0,
+                 lexgeom::PortDirection direction, int order);
+
+}  // namespace lexadd

@@ -1,0 +1,242 @@
+Design review
+=============
+
+The plan was put to reviewers who had no part in it and were given only the
+specification and the architecture. They worked concrete cases through it
+(headroom, range and start-up at the worst corner, budgets recomputed) and
+reported only faults they could show with a failing case. The architecture
+carries every fix of the first review. Each row names the test or run that
+covers it, or the part that will carry it where that part is not built yet.
+
+First review
+------------
+
+The findings are those of the design review of the architecture, sections R1
+to R11, restated here with their coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 32 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The first budget put an adder at one corner near 2 CPU-minutes. With
+       36 transitions on a 7 x 7 grid at 0.24 to 0.29 s a transient it is 6 to
+       12 CPU-minutes, and Release 2 at four corners needs 92 to 110 minutes on
+       2 cores, past the specification's 60 minutes.
+     - high
+     - One transient measures every output that toggles, tables are 5 x 5, the
+       maximum step is 10 ps (checked against 1 ps at one point), side states
+       are screened at the grid corners with a full fallback, and a transient
+       ceiling stops an oversized job list. The budget is in CPU-minutes with a
+       2-core column (the architecture, sections Characterisation and Budgets).
+     - The characteriser's summary of transient counts and CPU time, printed
+       by CI with a bar on its totals. Comes with the characteriser issue, not
+       built yet.
+   * - R2
+     - The 4T XOR with A low and B falling at tt 25 C 1.8 V. X passes 50% of
+       VDD but stops above the 20% threshold (0.36 V), and at ss_n40C_1v60 it
+       stops above 50%. Failing the whole corner would leave no Liberty, and
+       skipping the arc would be silent.
+     - high
+     - Each reduced-swing output states its swing in cell.json, and its slew
+       thresholds sit on that swing. A threshold that is never crossed fails
+       that arc at that corner only, is listed in signoff/pending, and the
+       rest of the corner's Liberty is still written. Case 4 of the second
+       review adds the scaling to VDD thresholds.
+     - A unit test with a waveform that stalls 5 mV short of a threshold, and
+       the first characterisation run. Comes with the characteriser issue, not
+       built yet.
+   * - R3
+     - At ss -40 C 1.6 V the 4T XOR's low is 0.91 V with 0.42 um pass pfets,
+       0.87 V at 3.0 um and 1.06 V with hvt pass pfets. The A xnor B inverter
+       switches at 0.77 to 0.79 V for any sizing tried, and sky130 has no 1.8 V
+       high-threshold nfet, so the planned high-threshold inverter cannot be
+       built.
+     - high
+     - No circuit fix exists. The levers are dropped, the pass pfets are
+       pfet_01v8 and the inverter is skewed as far as it helps. The misses at
+       ss_n40C_1v60 stand in signoff/pending with the measured cause, as a
+       conflict between the specification's -40 C requirement and the device
+       physics, and the corner is kept (the architecture, section The 4T XOR's
+       weak low).
+     - The schematic sizing sweep of the 16T adder issue, and signoff's logic
+       check at ss_n40C_1v60 once the Verilog model and Liberty exist. Neither
+       is built yet.
+   * - R4
+     - An nfet of 0.36/0.15 um written as sky130_fd_pr__nfet_01v8 has no model
+       below 0.42 um, and Magic extracts it as
+       sky130_fd_pr__special_nfet_01v8, so LVS fails on device kind and
+       extraction writes nothing.
+     - high
+     - Below 0.42 um an nfet is special_nfet_01v8 in the schematic, as in the
+       kit, every pfet is at least 0.42 um, and the generators refuse any other
+       device.
+     - ``Devices.RefusesNarrowPfet`` and ``Devices.NarrowNfetIsTheSpecialModel``
+       in ``cells_test``, which refuse a 0.40 um pfet and name a 0.36 um nfet
+       special_nfet_01v8, and LVS of lexadd__xor2_4t_1 by ``signoff run``.
+       Its Tn1 and Tn2 are 0.65 um, so the LVS case of a narrow nfet waits for
+       the first cell that uses one.
+   * - R5
+     - signoff reads the committed lib/, so a fault build that writes only
+       build/lib changes no arc. Planted at tt the fault moves 25 C to
+       ngspice's default of 27 C (about 0.3%), and rebuilding whole corner
+       libraries inside the fault run costs 23 to 37 minutes on 8 cores.
+     - high
+     - Liberty is written per cell and corner and merged into the corner
+       files. The fault build re-characterises lexadd__fa_cmos28_1 at
+       ss_125C_1v60 only and merges it into lib/ in the copy, and must fail
+       that cell's arcs at that corner (the architecture, section Faults).
+     - The [[fault]] entry in every ``signoff run``. Comes with the
+       characteriser issue, not built yet.
+   * - R6
+     - The first cell needs npc, licon.4, nsdm, psdm and hvtp rules to place
+       its implant strips. The drc section of the Magic tech file has none of
+       them, because Magic generates those layers, so the generator stops on a
+       missing rule or a number gets typed in.
+     - medium
+     - lexadd-rules reads three kit sources: the drc section of the Magic tech
+       file, the kit's KLayout deck, and the cifoutput section for the
+       distances Magic grows the generated layers by.
+     - ``rules_test``: one rule looked up from each of the three kit sources,
+       and the regenerated table compared with the committed one.
+   * - R7
+     - At 0.8 V two kit buf_1 in series at ss -40 C give 0.11 V for a high and
+       0.48 V for a low, and at tt one buf_1 takes 8.0 ns, longer than the
+       5 ns half period at 100 MHz. Every cell, the kit's fa_1 included, would
+       fail for the bench's reasons.
+     - medium
+     - Each run first checks that its drivers bring the cell's inputs within
+       10% of the rails and reports a driver failure as a bench failure. The
+       period is chosen for each supply from the drivers' own delay.
+     - A study test at a corner where the drivers fail. Comes with the study
+       issue, not built yet.
+   * - R8
+     - A CI step that fails only on a last line of SIGNOFF FAIL or ERROR passes
+       a traceback, an out-of-memory kill or an empty log.
+     - medium
+     - The sign-off step passes only on exit status 0 and a last line of
+       SIGNOFF PASS or SIGNOFF OPEN.
+     - The ``signoff`` target of the Makefile, which ``.ci/run`` reaches
+       through ``make test``. It reads both the exit status and the last line.
+   * - R9
+     - The characteriser wrote the Liberty area without reading the LEF, and
+       the datasheets read signoff's figures, which exist only after
+       ``signoff run`` (it empties its folder first and compares the rebuilt
+       views).
+     - medium
+     - The Liberty area comes from the LEF. Datasheets are made from
+       cell.json, the LEF, the Liberty and the project's own bench results, and
+       are checked by regeneration in pytest.
+     - The area with the characteriser issue and the datasheet regeneration
+       with the datasheet issue. Neither is built yet.
+   * - R10
+     - With only per-corner library targets, an edit to one cell
+       re-characterises all eleven cells (23 to 27 minutes on 8 cores).
+     - medium
+     - Make targets per cell and corner, and sweeps that run one ngspice
+       process per corner with alterparam and reset (about 0.1 s a point).
+     - The Makefile targets of the characteriser issue and the sweeps of the
+       16T adder issue. Neither is built yet.
+   * - R11
+     - A 4:2 compressor needs 160 transients a grid point against 24 for a
+       full adder, 157 to 261 CPU-minutes at 7 x 7 and four corners, about the
+       whole of Release 2.
+     - medium
+     - The budget states the count formula per cell, and the compressor and
+       parity cells join CI only with a budget line of their own (the
+       architecture, section Budgets).
+     - The budget table, revised when those cells are planned. Not built yet.
+
+Second review
+-------------
+
+A second pass over the plan and the specification raised four cases by reading
+alone. We ran the shortest simulation that would show each one: one bench at
+one corner, at schematic level with the kit's models and the kit's cell
+netlists, one ngspice thread and a 10 ps maximum step. The 4T XOR in these
+decks has pass pfets Tp1 and Tp2 of 0.42 um and series nfets Tn1 and Tn2 of
+0.65 um, all 0.15 um long, and its inputs are driven by sky130_fd_sc_hd__buf_1.
+The decks and their results are under doc/review and are rerun with
+``sh doc/review/run.sh`` (about 25 s). All four cases held. None of the parts
+they touch is built yet, so each rule is written here and the case stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 30 18
+
+   * - Case
+     - Where
+     - Status
+     - Fix or rule
+     - Covered by
+   * - 1. Power read on the cell's own VPWR misses pass-transistor cells,
+       whose output charge comes through the inputs.
+     - Study, power and PDP
+     - Held. Over the twelve input transitions at 100 MHz (tt 27 C 1.8 V) the
+       4T XOR's VPWR gives 0.44 fJ against 92 fJ for sky130_fd_sc_hd__xor2_1.
+       Counting the energy drawn through the inputs, it is 76 fJ against
+       193 fJ. Pending as plan:study:input-energy.
+     - Power is the supply energy of the cell plus its input buffers, with the
+       same kit buffers for every cell and reference row. The buffers'
+       unloaded energy (75 fJ here) is reported apart. The output load
+       buffers' energy is reported beside it, because a reduced swing leaves
+       the next stage conducting (92 fJ against 38 fJ here).
+     - Run ``input_energy``. The study's power tables come with the study
+       issue, not built yet.
+   * - 2. A transient that starts at A=B=0 from the DC operating point never
+       sees the 4T XOR's weak low.
+     - Characterisation, delay, leakage and swing benches
+     - Held. From DC the node sits at 0.22 V (tt 27 C 1.8 V) and 0.45 V
+       (ss -40 C 1.6 V), while 1 ns after one falling input it is 0.74 V and
+       0.90 V. At ss the A xnor B inverter then reads 0.002 V instead of
+       1.6 V, and at tt it draws 3.2 uA against 13 pA. Stepping from 11 to 00
+       leaves -0.43 V (tt) and -0.33 V (ss), which a swing bench would pass. Pending as
+       plan:char:dc-entry.
+     - A=B=0 is entered by one falling input, from 01 and from 10, and the
+       measured edge is applied or the sample taken at a stated short time
+       after it. The worst of the two entries is kept.
+     - Run ``dc_entry``. Comes with the characteriser issue and the swing
+       benches, not built yet.
+   * - 3. Per-arc tables add the stages of a pass chain separately, while
+       each stage of the chain drives every stage after it.
+     - Characterisation, pass inputs, and the routed block
+     - Held. Eight transmission gates held on (nfet and pfet 0.42/0.15 um),
+       each node loaded by an off gate and an inverter input, take 1323 ps
+       rising and 595 ps falling from a kit buf_1 at tt 25 C 1.8 V. That is
+       3.0 and 3.5 times eight single-stage delays at the buffer's slew, and
+       1.9 and 2.7 times the sum with the slew handed from stage to stage.
+       Pending as plan:block:pass-chain.
+     - Each extracted 8-bit chain is simulated from a kit driver with every bit
+       propagating and compared with OpenSTA. Kit buffers are placed where they
+       disagree, and the datasheet states the longest unbuffered chain.
+     - Run ``chain``. Comes with the block issue, the 16T adder and the
+       comparator, not built yet.
+   * - 4. A slew timed on the reduced swing is read under the library's VDD
+       thresholds, so the next cell sees too fast an edge.
+     - Characterisation, reduced-swing slew
+     - Held. The 4T XOR's falling X (B falls, A low, tt 25 C 1.8 V) takes
+       72 ps over 20% to 80% of its 1.06 V swing. Scaled by VDD over the swing
+       it is 122 ps, a ratio of 0.59. Read directly on VDD thresholds the
+       slope gives 84 ps near the top and 219 ps into the tail. X never
+       reaches 20% of VDD (0.59 V after 10 ns), so a VDD-threshold slew is
+       undefined. Pending as plan:char:swing-slew.
+     - The swing-relative time is multiplied by VDD over the swing before it
+       is written to Liberty. A disagreement with signoff is not recorded as a
+       'tool:' row until both use the library's thresholds.
+     - Run ``swing_slew``. Comes with the characteriser issue, not built yet.
+
+Notes on the runs:
+
+- Case 2 found the DC start less clean than the case stated. The node settles
+  at 0.22 V and 0.45 V rather than near 0 V, but the A xnor B inverter still
+  gives a full high there, so the conclusion stands.
+- Case 3 measures the chain from the buffer's output and hands the per-stage
+  sum the buffer's real slew. Both choices favour the per-arc sum.
+- Case 4 shows that the edge is far from a straight ramp. Every reading on VDD
+  thresholds is slower than the swing-relative 72 ps.

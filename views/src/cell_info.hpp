@@ -1,0 +1,34 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace lexadd {
+
+class ViewError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+struct Port {
+  std::string name;
+  std::string direction;  // input, output, inout
+  std::string use = "signal";
+  std::string function;   // Liberty syntax, outputs only
+  bool reduced_swing = false;
+};
+
+struct CellInfo {
+  std::string name;
+  std::vector<Port> ports;
+  std::vector<std::string> pass_inputs;
+};
+
+CellInfo read_cell_info(const std::string& path);
+CellInfo parse_cell_info(const std::string& text, const std::string& source);
+
+std::string verilog_expression(const std::string& function, const std::string& source);
+std::string verilog_model(const CellInfo& cell, const std::string& source);
+
+}  // namespace lexadd

@@ -1,0 +1,35 @@
+# lexadd
+
+lexadd is a standard-cell library of full adders and XOR gates for sky130A, drawn on the sky130_fd_sc_hd row, together with a study that compares the adder topologies on extracted layout from -40 to 125 C. The cells abut the kit's own cells and are compared with them in area, delay and energy.
+
+Every view is built from source. A C++17 core on Boost.Polygon (geom/) holds the shapes on the kit's named layers, takes its layer numbers and design rules from rules/sky130A.rules, and writes GDS, Magic .mag and LEF. The rule table is derived from the kit's Magic tech file, KLayout deck and layer properties by lexadd-rules (rules/). Each cell has a hand-written schematic, a layout generator and a cell.json under cells/CELL/.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view (layout, LEF, Verilog), runs the writer proof and runs sign-off |
+| `make test` | runs what CI runs: the C++ build and unit tests, the rule table regeneration, every cell, the writer proof, pytest and sign-off |
+
+Other targets are `make cells`, `make proof`, `make views`, `make rules` and `make update-views`, which copies the rebuilt LEF and Verilog into the committed lef/ and verilog/. Outputs go to build/.
+
+## Sign-off
+
+Sign-off is the command `signoff`, installed on the machine, configured by signoff/lexadd.toml. Only a last line of SIGNOFF PASS is signed off. While items are open, a run may end in SIGNOFF OPEN, which CI accepts only when signoff exits 0 and every failing item is a row of signoff/pending. Any other ending fails CI.
+
+signoff/pending lists every item that is not met yet, with its reason: signoff items that fail, and `plan:` rows for every cell, view, block, study item and fault of the specification that is not built yet.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| signoff | sign-off of every cell and the library (DRC, abutment, LVS, extraction, LEF, originality, and later logic, Liberty, arcs and the routed block) |
+| Magic (with the sky130A tech files under $PDK_ROOT) | the writer proof, which turns each .mag into GDS |
+| KLayout Python module ($PYTHON_EXE) | the writer proof's XOR of the two GDS files |
+| ngspice | the design review's probe decks in doc/review |
+| cmake, g++, Boost, GoogleTest, nlohmann-json | the C++ core, generators and unit tests |
+| python3 with pytest | the writer proof's tests |
+
+The kit is sky130A under $PDK_ROOT. .ci/run installs the Debian and PyPI packages it uses and then calls `make test`.
+
+liberty-parser, which the specification names for the Liberty tests, is served by PyPI. It is installed once the characteriser writes Liberty for the tests to read.
