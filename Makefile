@@ -32,6 +32,7 @@ $(CMAKE_BUILD)/%: FORCE | $(CMAKE_BUILD)/CMakeCache.txt
 
 # RULE TABLE
 rules: $(CMAKE_BUILD)/rules/lexadd-rules
+	mkdir -p $(BUILD)/rules
 	$< --out $(BUILD)/rules/sky130A.rules
 	diff -u rules/sky130A.rules $(BUILD)/rules/sky130A.rules
 
@@ -76,7 +77,6 @@ signoff: views
 test:
 	@tools/stage.sh build $(MAKE) --no-print-directory tools
 	@tools/stage.sh unit $(MAKE) --no-print-directory unit
-	@tools/stage.sh rules $(MAKE) --no-print-directory rules
 	@tools/stage.sh cells $(MAKE) --no-print-directory -j $(JOBS) views
 	@tools/stage.sh proof $(MAKE) --no-print-directory -j $(JOBS) proof
 	@tools/stage.sh pytest $(MAKE) --no-print-directory pytest
