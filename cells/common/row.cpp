@@ -1,5 +1,7 @@
 #include "row.hpp"
 
+#include <algorithm>
+
 namespace lexadd {
 
 using lexgeom::GeometryError;
@@ -116,6 +118,94 @@ void signal_port(Cell& cell, const std::string& name, Coord x0, Coord y0,
   const Coord size = cell.rules().value("li.1");
   cell.add_label(Label{name, "li1", make_box(x0, y0, x0 + size, y0 + size), direction,
                        PortUse::signal, false, order});
+}
+
+}  // namespace lexadd
+
+namespace lexadd {
+
+StackShapes draw_stack(Cell& cell, const Stack& stack) {
+  const RuleTable& rules = cell.rules();
+  const std::string what = "cell " + cell.name() + ": stack at y " + std::to_string(stack.y0);
+  const Coord cut = rules.value("licon.1");
+  const Coord cut_space = rules.value("licon.2");
+  const Coord enclosure = rules.value("licon.5a");
+  const Coord enclosure_one_way = rules.value("licon.5c");
+  const Coord gate_space = rules.value("licon.11");
+  const Coord endcap = rules.value("poly.8");
+  const Coord width = stack.y1 - stack.y0;
+
+  if (stack.columns.size() < 3 || stack.columns.front().kind != ColumnKind::contact ||
+      stack.columns.back().kind != ColumnKind::contact) {
+    throw GeometryError(what + ": a stack starts and ends with a contact column around a gate");
+  }
+
+  // GATES AND DEVICES
+  StackShapes shapes;
+  size_t device = 0;
+  for (size_t i = 0; i < stack.columns.size(); ++i) {
+    const Column& column = stack.columns[i];
+    if (column.kind != ColumnKind::gate) continue;
+    if (device >= stack.devices.size()) throw GeometryError(what + ": more gates than devices");
+    const Transistor& transistor = stack.devices[device++];
+    if (transistor.polarity != stack.polarity || transistor.width != width) {
+      throw GeometryError(what + ": device " + transistor.name + " does not fit the strip");
+    }
+    model_name(transistor);
+    shapes.gates.push_back(make_box(column.x0, stack.y0 - endcap, column.x0 + transistor.length,
+                                    stack.y1 + endcap));
+
+    // Neighbours: a cut keeps licon.11, another gate poly.2, and the ends poly.7
+    const Column& left = stack.columns[i - 1];
+    const Column& right = stack.columns[i + 1];
+    const Coord gate_right = column.x0 + transistor.length;
+    if (left.kind == ColumnKind::contact && column.x0 - (left.x0 + cut) < gate_space) {
+      throw GeometryError(what + ": device " + transistor.name + " is closer than licon.11 to its left cut");
+    }
+    if (right.kind == ColumnKind::contact && right.x0 - gate_right < gate_space) {
+      throw GeometryError(what + ": device " + transistor.name + " is closer than licon.11 to its right cut");
+    }
+    if (right.kind == ColumnKind::gate && right.x0 - gate_right < rules.value("poly.2")) {
+      throw GeometryError(what + ": device " + transistor.name + " is closer than poly.2 to the next gate");
+    }
+  }
+  if (device != stack.devices.size()) throw GeometryError(what + ": more devices than gates");
+
+  // CONTACTS
+  bool left_one_way = false, right_one_way = false;
+  for (size_t i = 0; i < stack.columns.size(); ++i) {
+    const Column& column = stack.columns[i];
+    if (column.kind != ColumnKind::contact) continue;
+    const Coord low = std::max(stack.y0 + enclosure, column.from);
+    const Coord high = std::min(stack.y1 - enclosure, column.to);
+    const int count = (high - low + cut_space) / (cut + cut_space);
+    if (count < 1) throw GeometryError(what + ": no room for a cut in column " + std::to_string(i));
+    const Coord span = count * cut + (count - 1) * cut_space;
+    const Coord start = low + ((high - low - span) / 2) / lexgeom::grid_nm * lexgeom::grid_nm;
+
+    std::vector<Box> cuts;
+    for (int k = 0; k < count; ++k) {
+      const Coord y = start + k * (cut + cut_space);
+      cuts.push_back(make_box(column.x0, y, column.x0 + cut, y + cut));
+      cell.add("licon1.drawing", cuts.back());
+    }
+    const bool short_above_or_below = cuts.front().y0 - stack.y0 < enclosure_one_way ||
+                                      stack.y1 - cuts.back().y1 < enclosure_one_way;
+    if (i == 0) left_one_way = short_above_or_below;
+    if (i + 1 == stack.columns.size()) right_one_way = short_above_or_below;
+    shapes.contacts.push_back(cuts);
+  }
+
+  // DIFFUSION
+  // End cuts short of licon.5c above or below take it on the strip's ends
+  // instead. An end cut with licon.11 to its gate already keeps poly.7.
+  const Coord left_overlap = left_one_way ? enclosure_one_way : enclosure;
+  const Coord right_overlap = right_one_way ? enclosure_one_way : enclosure;
+  shapes.diffusion = make_box(stack.columns.front().x0 - left_overlap, stack.y0,
+                              stack.columns.back().x0 + cut + right_overlap, stack.y1);
+  cell.add("diff.drawing", shapes.diffusion);
+  for (const Box& gate : shapes.gates) cell.add("poly.drawing", gate);
+  return shapes;
 }
 
 }  // namespace lexadd

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <climits>
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -53,6 +55,36 @@ struct Transistor {
 // every pfet is 0.42 um or wider, and an nfet under 0.42 um (down to 0.36 um)
 // is the standard-cell special_nfet_01v8.
 std::string model_name(const Transistor& device);
+
+// DEVICE STACKS
+// A diffusion strip read left to right: contact columns and gates. A gate
+// column is one transistor of the strip, and two gates may follow each other
+// where their shared node needs no contact.
+enum class ColumnKind { contact, gate };
+
+struct Column {
+  ColumnKind kind = ColumnKind::contact;
+  Coord x0 = 0;           // left edge of the cut or of the gate
+  Coord from = INT32_MIN; // contact columns: cuts stay within [from, to]
+  Coord to = INT32_MAX;
+};
+
+struct Stack {
+  Polarity polarity = Polarity::nfet;
+  Coord y0 = 0, y1 = 0;             // diffusion, so W = y1 - y0
+  std::vector<Column> columns;
+  std::vector<Transistor> devices;  // one a gate column, in order
+};
+
+struct StackShapes {
+  Box diffusion;
+  std::vector<Box> gates;                  // poly over the diffusion with its endcaps
+  std::vector<std::vector<Box>> contacts;  // cuts of each contact column, bottom up
+};
+
+// Draws diffusion, gate poly and diffusion contacts, and refuses a stack that
+// breaks licon.11, poly.2 or the device sizes of model_name.
+StackShapes draw_stack(Cell& cell, const Stack& stack);
 
 // CONTACTS AND WIRES
 // Each takes the lower-left corner of the cut.

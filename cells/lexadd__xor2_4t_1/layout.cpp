@@ -17,8 +17,6 @@ Cell build_cell(const RuleTable& rules) {
   const Transistor tp2{"Tp2", Polarity::pfet, 420};
   const Transistor tn1{"Tn1", Polarity::nfet, 650};
   const Transistor tn2{"Tn2", Polarity::nfet, 650};
-  for (const Transistor& device : {tp1, tp2, tn1, tn2}) model_name(device);
-
   RowSpec row;
   row.sites = 4;
   row.first_power_order = 3;
@@ -26,50 +24,51 @@ Cell build_cell(const RuleTable& rules) {
 
   const Coord cut = rules.value("licon.1");
   const Coord gate_length = tn1.length;
-  const Coord endcap = rules.value("poly.8");
 
   // COLUMNS
-  const Coord diff_left = 150;
-  const Coord left_contact = diff_left + rules.value("licon.5a");  // A above, VGND below
+  const Coord left_contact = 190;  // A above, VGND below
   const Coord gate_b = 560;
   const Coord middle_contact = gate_b + gate_length + rules.value("licon.11");  // X above
   const Coord gate_a = 1040;
   const Coord right_contact = 1430;  // B above, X below
-  const Coord diff_right = right_contact + cut + rules.value("licon.5c");
 
-  // DIFFUSION
+  // STACKS
   const Coord n_bottom = 235;
-  const Coord n_top = n_bottom + tn1.width;
   const Coord p_top = 2465;
-  const Coord p_bottom = p_top - tp1.width;
-  cell.add("diff.drawing", make_box(diff_left, n_bottom, diff_right, n_top));
-  cell.add("diff.drawing", make_box(diff_left, p_bottom, diff_right, p_top));
+  Stack n_row{Polarity::nfet, n_bottom, n_bottom + tn1.width,
+              {{ColumnKind::contact, left_contact, 295, 465},
+               {ColumnKind::gate, gate_b},
+               {ColumnKind::gate, gate_a},
+               {ColumnKind::contact, right_contact, 335, 845}},
+              {tn2, tn1}};
+  Stack p_row{Polarity::pfet, p_top - tp1.width, p_top,
+              {{ColumnKind::contact, left_contact},
+               {ColumnKind::gate, gate_b},
+               {ColumnKind::contact, middle_contact},
+               {ColumnKind::gate, gate_a},
+               {ColumnKind::contact, right_contact}},
+              {tp1, tp2}};
+  const StackShapes n_shapes = draw_stack(cell, n_row);
+  const StackShapes p_shapes = draw_stack(cell, p_row);
 
   // GATES AND POLY CONTACTS
   const Coord poly_contact_y = npc_bottom + rules.value("cif.npc.grow");
-  for (const Coord gate : {gate_b, gate_a}) {
-    cell.add("poly.drawing", make_box(gate, n_bottom - endcap, gate + gate_length, p_top + endcap));
+  for (size_t i = 0; i < n_shapes.gates.size(); ++i) {
+    const Box& gate = n_shapes.gates[i];
+    cell.add("poly.drawing", make_box(gate.x0, gate.y1, gate.x1, p_shapes.gates[i].y0));
   }
   poly_contact(cell, gate_b + 50, poly_contact_y, true);
   poly_contact(cell, gate_a + 50, poly_contact_y, true);
   const Box contact_b = contact_cut(rules, gate_b + 50, poly_contact_y);
   const Box contact_a = contact_cut(rules, gate_a + 50, poly_contact_y);
-
-  // DIFFUSION CONTACTS
-  const Coord p_contact_y = (p_bottom + p_top - cut) / 2;
-  diff_contact(cell, left_contact, n_bottom + 60);
-  diff_contact(cell, right_contact, 335);
-  diff_contact(cell, right_contact, 675);
-  diff_contact(cell, left_contact, p_contact_y);
-  diff_contact(cell, middle_contact, p_contact_y);
-  diff_contact(cell, right_contact, p_contact_y);
+  const Coord p_contact_y = p_shapes.contacts.front().front().y0;
 
   const Coord li = rules.value("li.1");
   const Coord li_overlap = rules.value("li.5");
   const Coord p_li_top = p_contact_y + cut + li_overlap;
 
   // VGND
-  li1(cell, make_box(left_contact, 0, left_contact + li, n_bottom + 60 + cut + li_overlap));
+  li1(cell, make_box(left_contact, 0, left_contact + li, n_shapes.contacts.front().back().y1 + li_overlap));
 
   // A: under the poly contacts to gate A
   const Coord low_track = 715;

@@ -55,3 +55,72 @@ TEST(Row, RefusesCellWithoutSite) {
 
 }  // namespace
 }  // namespace lexadd
+
+namespace lexadd {
+namespace {
+
+Stack two_fingers() {
+  return Stack{Polarity::nfet, 235, 885,
+               {{ColumnKind::contact, 190}, {ColumnKind::gate, 415}, {ColumnKind::contact, 620},
+                {ColumnKind::gate, 845}, {ColumnKind::contact, 1050}},
+               {{"Ta", Polarity::nfet, 650}, {"Tb", Polarity::nfet, 650}}};
+}
+
+TEST(Stacks, DrawsDiffusionGatesAndCuts) {
+  const RuleTable rules = kit_rules();
+  Cell cell("stack", rules);
+  const StackShapes shapes = draw_stack(cell, two_fingers());
+  EXPECT_EQ(shapes.diffusion, lexgeom::make_box(150, 235, 1260, 885));
+  ASSERT_EQ(shapes.gates.size(), 2u);
+  EXPECT_EQ(shapes.gates[0], lexgeom::make_box(415, 105, 565, 1015));
+  ASSERT_EQ(shapes.contacts.size(), 3u);
+  ASSERT_EQ(shapes.contacts[1].size(), 2u);
+  EXPECT_EQ(shapes.contacts[1][0], lexgeom::make_box(620, 305, 790, 475));
+  EXPECT_EQ(shapes.contacts[1][1], lexgeom::make_box(620, 645, 790, 815));
+}
+
+TEST(Stacks, RefusesCutTooCloseToGate) {
+  const RuleTable rules = kit_rules();
+  Cell cell("stack", rules);
+  Stack stack = two_fingers();
+  stack.columns[1].x0 = 410;  // 50 nm from the cut, under licon.11
+  EXPECT_THROW(draw_stack(cell, stack), GeometryError);
+  stack.columns[1].x0 = 415;  // exactly licon.11
+  EXPECT_NO_THROW(draw_stack(cell, stack));
+}
+
+TEST(Stacks, RefusesGatesCloserThanPolySpacing) {
+  const RuleTable rules = kit_rules();
+  Cell cell("stack", rules);
+  Stack stack{Polarity::nfet, 235, 885,
+              {{ColumnKind::contact, 190}, {ColumnKind::gate, 415}, {ColumnKind::gate, 775},
+               {ColumnKind::contact, 980}},
+              {{"Ta", Polarity::nfet, 650}, {"Tb", Polarity::nfet, 650}}};
+  EXPECT_NO_THROW(draw_stack(cell, stack));  // exactly poly.2 apart
+  stack.columns[2].x0 = 770;
+  stack.columns[3].x0 = 975;
+  EXPECT_THROW(draw_stack(cell, stack), GeometryError);
+}
+
+TEST(Stacks, RefusesDeviceThatDoesNotFit) {
+  const RuleTable rules = kit_rules();
+  Cell cell("stack", rules);
+  Stack stack = two_fingers();
+  stack.devices[1].width = 640;
+  EXPECT_THROW(draw_stack(cell, stack), GeometryError);
+  stack = two_fingers();
+  stack.devices.pop_back();
+  EXPECT_THROW(draw_stack(cell, stack), GeometryError);
+}
+
+TEST(Stacks, RefusesNarrowPfetStrip) {
+  const RuleTable rules = kit_rules();
+  Cell cell("stack", rules);
+  Stack stack{Polarity::pfet, 2065, 2465,
+              {{ColumnKind::contact, 190}, {ColumnKind::gate, 415}, {ColumnKind::contact, 620}},
+              {{"Tp", Polarity::pfet, 400}}};
+  EXPECT_THROW(draw_stack(cell, stack), GeometryError);
+}
+
+}  // namespace
+}  // namespace lexadd
