@@ -1,5 +1,4 @@
 #!/bin/sh
-# Runs the second-review decks and writes one result file per case.
 set -eu
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 command -v ngspice >/dev/null || { echo "ngspice not found" >&2; exit 1; }

@@ -15,6 +15,9 @@ class KitError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// Text without leading and trailing white space
+std::string trimmed(const std::string& text);
+
 // Logical line with backslash continuations joined, numbered by its first physical line
 struct SourceLine {
   int number = 0;

@@ -7,15 +7,6 @@ namespace lexrules {
 
 namespace {
 
-std::string trimmed(const std::string& text) {
-  const char* space = " \t\r\n";
-  const size_t first = text.find_first_not_of(space);
-  if (first == std::string::npos) {
-    return "";
-  }
-  return text.substr(first, text.find_last_not_of(space) - first + 1);
-}
-
 struct Call {
   std::string method;
   std::vector<std::string> arguments;

@@ -6,8 +6,6 @@
 
 namespace lexrules {
 
-namespace {
-
 std::string trimmed(const std::string& text) {
   const char* space = " \t\r\n";
   const size_t first = text.find_first_not_of(space);
@@ -16,6 +14,8 @@ std::string trimmed(const std::string& text) {
   }
   return text.substr(first, text.find_last_not_of(space) - first + 1);
 }
+
+namespace {
 
 std::string where(const std::string& source, int line) { return source + ":" + std::to_string(line) + ": "; }
 
