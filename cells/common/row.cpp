@@ -69,10 +69,6 @@ Box contact_cut(const RuleTable& rules, Coord x0, Coord y0) {
   return make_box(x0, y0, x0 + size, y0 + size);
 }
 
-void diff_contact(Cell& cell, Coord x0, Coord y0) {
-  cell.add("licon1.drawing", contact_cut(cell.rules(), x0, y0));
-}
-
 void mcon(Cell& cell, Coord x0, Coord y0) {
   const Coord size = cell.rules().value("mcon.1");
   cell.add("mcon.drawing", make_box(x0, y0, x0 + size, y0 + size));
@@ -88,7 +84,7 @@ Box poly_contact(Cell& cell, Coord x0, Coord y0, bool vertical) {
   const Box landing = make_box(cut.x0 - dx, cut.y0 - dy, cut.x1 + dx, cut.y1 + dy);
   cell.add("licon1.drawing", cut);
   cell.add("poly.drawing", landing);
-  return landing;
+  return cut;
 }
 
 void li1(Cell& cell, const Box& box) { cell.add("li1.drawing", box); }
@@ -119,10 +115,6 @@ void signal_port(Cell& cell, const std::string& name, Coord x0, Coord y0,
   cell.add_label(Label{name, "li1", make_box(x0, y0, x0 + size, y0 + size), direction,
                        PortUse::signal, false, order});
 }
-
-}  // namespace lexadd
-
-namespace lexadd {
 
 StackShapes draw_stack(Cell& cell, const Stack& stack) {
   const RuleTable& rules = cell.rules();
@@ -155,7 +147,7 @@ StackShapes draw_stack(Cell& cell, const Stack& stack) {
     shapes.gates.push_back(make_box(column.x0, stack.y0 - endcap, column.x0 + transistor.length,
                                     stack.y1 + endcap));
 
-    // Neighbours: a cut keeps licon.11, another gate poly.2, and the ends poly.7
+    // Neighbours: a cut keeps licon.11 and another gate poly.2
     const Column& left = stack.columns[i - 1];
     const Column& right = stack.columns[i + 1];
     const Coord gate_right = column.x0 + transistor.length;

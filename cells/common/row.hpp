@@ -1,6 +1,5 @@
 #pragma once
 
-#include <climits>
 #include <cstdint>
 #include <string>
 #include <vector>
@@ -89,11 +88,10 @@ StackShapes draw_stack(Cell& cell, const Stack& stack);
 // CONTACTS AND WIRES
 // Each takes the lower-left corner of the cut.
 Box contact_cut(const RuleTable& rules, Coord x0, Coord y0);
-void diff_contact(Cell& cell, Coord x0, Coord y0);
 void mcon(Cell& cell, Coord x0, Coord y0);
 
-// Poly contact with its poly landing. The licon.8a overlap goes on the
-// vertical sides when vertical is true, else on the horizontal ones.
+// Poly contact with its poly landing, returning the cut. The licon.8a overlap
+// goes on the vertical sides when vertical is true, else on the horizontal ones.
 Box poly_contact(Cell& cell, Coord x0, Coord y0, bool vertical);
 
 void li1(Cell& cell, const Box& box);

@@ -57,10 +57,9 @@ Cell build_cell(const RuleTable& rules) {
     const Box& gate = n_shapes.gates[i];
     cell.add("poly.drawing", make_box(gate.x0, gate.y1, gate.x1, p_shapes.gates[i].y0));
   }
-  poly_contact(cell, gate_b + 50, poly_contact_y, true);
-  poly_contact(cell, gate_a + 50, poly_contact_y, true);
-  const Box contact_b = contact_cut(rules, gate_b + 50, poly_contact_y);
-  const Box contact_a = contact_cut(rules, gate_a + 50, poly_contact_y);
+  const Coord landing = rules.value("licon.8");
+  const Box contact_b = poly_contact(cell, gate_b + landing, poly_contact_y, true);
+  const Box contact_a = poly_contact(cell, gate_a + landing, poly_contact_y, true);
   const Coord p_contact_y = p_shapes.contacts.front().front().y0;
 
   const Coord li = rules.value("li.1");
