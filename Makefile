@@ -1,6 +1,7 @@
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 BUILD ?= build
 CMAKE_BUILD := $(BUILD)/cmake
@@ -11,8 +12,13 @@ CELLS := lexadd__xor2_4t_1
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PROOFS := $(CELLS:%=$(BUILD)/proof/%.txt)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all tools unit rules cells proof views update-views pytest signoff test clean FORCE
+.PHONY: all tools unit rules cells proof views extract update-views pytest signoff test clean FORCE $(CELLS)
+
+# Layout programs and .mag files are kept between runs, so that an edit to one
+# cell rebuilds that cell only
+.SECONDARY:
 
 all: views proof signoff
 
@@ -30,6 +36,11 @@ unit: tools
 $(CMAKE_BUILD)/%: FORCE | $(CMAKE_BUILD)/CMakeCache.txt
 	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) --target $(notdir $@) -j $(JOBS)
 
+# Sources behind every layout program and behind lexadd-views
+GEOM_SOURCES := $(wildcard geom/src/*.cpp geom/include/lexgeom/*.hpp)
+LAYOUT_SOURCES := $(GEOM_SOURCES) $(wildcard cells/common/*.cpp cells/common/*.hpp) cells/CMakeLists.txt
+VIEWS_SOURCES := $(GEOM_SOURCES) $(wildcard views/src/*.cpp views/src/*.hpp) views/CMakeLists.txt
+
 # RULE TABLE
 rules: $(CMAKE_BUILD)/rules/lexadd-rules
 	mkdir -p $(BUILD)/rules
@@ -39,18 +50,31 @@ rules: $(CMAKE_BUILD)/rules/lexadd-rules
 # CELLS
 cells: $(GDS)
 
-$(BUILD)/gds/%.gds $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef: $(CMAKE_BUILD)/cells/lexadd-layout-% rules/sky130A.rules
-	$< --rules rules/sky130A.rules --out $(BUILD)
+# A cell is rebuilt only when its own layout.cpp, the shared layout code or the
+# rule table changes
+$(BUILD)/gds/%.gds $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef: cells/$$*/layout.cpp $(LAYOUT_SOURCES) rules/sky130A.rules | $(CMAKE_BUILD)/CMakeCache.txt
+	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) --target lexadd-layout-$* -j $(JOBS)
+	$(CMAKE_BUILD)/cells/lexadd-layout-$* --rules rules/sky130A.rules --out $(BUILD)
+
+# One cell alone: make lexadd__fa_cmos28_1
+$(CELLS): %: $(BUILD)/gds/%.gds $(BUILD)/proof/%.txt $(BUILD)/verilog/%.v $(BUILD)/extracted/%.spice
 
 proof: $(PROOFS)
 
 $(BUILD)/proof/%.txt: $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag tools/writer_proof/writer_proof.sh tools/writer_proof/magic_gds.tcl tools/writer_proof/compare.py
 	tools/writer_proof/writer_proof.sh --build $(BUILD) $*
 
+# EXTRACTION
+extract: $(EXTRACTED)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract $(CONFIG) $*
+
 # VIEWS
 views: cells $(VERILOG)
 
-$(BUILD)/verilog/%.v: cells/%/cell.json $(CMAKE_BUILD)/views/lexadd-views
+$(BUILD)/verilog/%.v: cells/%/cell.json $(VIEWS_SOURCES) | $(CMAKE_BUILD)/CMakeCache.txt
+	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) --target lexadd-views -j $(JOBS)
 	$(CMAKE_BUILD)/views/lexadd-views --verilog $< --out $@
 
 # Committed views are copied only on request; signoff's rebuilt check compares them
