@@ -34,7 +34,11 @@ void draw_row(Cell& cell, const RowSpec& spec) {
   cell.add("nsdm.drawing", make_box(0, nsdm_bottom, width, nsdm_top));
   cell.add("psdm.drawing", make_box(0, psdm_bottom, width, psdm_top));
   cell.add("npc.drawing", make_box(0, npc_bottom, width, npc_top));
-  if (spec.hvt_pfets) cell.add("hvtp.drawing", make_box(0, hvtp_bottom, width, hvtp_top));
+  if (spec.hvt_pfets) {
+    cell.add("hvtp.drawing", make_box(0, hvtp_bottom, width, hvtp_top));
+  } else {
+    for (const Box& part : hvtp_frame(rules, width)) cell.add("hvtp.drawing", part);
+  }
 
   // POWER LABELS
   const Coord label_x0 = site_width / 2 - cut / 2;
@@ -49,6 +53,23 @@ void draw_row(Cell& cell, const RowSpec& spec) {
   cell.add_label(Label{"VPWR", "met1",
                        make_box(0, row_height - rail_width / 2, width, row_height + rail_width / 2),
                        PortDirection::inout, PortUse::power, true, order + 3});
+}
+
+std::vector<Box> hvtp_frame(const RuleTable& rules, Coord width) {
+  const Coord size = rules.value("hvtp.1");
+  const Coord column = std::min(size, width);
+  const Coord top = row_height + size / 2;
+  return {make_box(0, row_height - size / 2, width, top), make_box(0, hvtp_bottom, column, top),
+          make_box(width - column, hvtp_bottom, width, top)};
+}
+
+Coord highest_standard_pfet(const RuleTable& rules) {
+  const Coord gate_clearance = rules.value("hvtp.4") - rules.value("cif.hvtp.grow");
+  return row_height - rules.value("hvtp.1") / 2 - gate_clearance;
+}
+
+Coord pfet_edge_clearance(const RuleTable& rules) {
+  return rules.value("hvtp.1") + rules.value("hvtp.4") - rules.value("cif.hvtp.grow");
 }
 
 std::string model_name(const Transistor& device) {
@@ -142,6 +163,16 @@ StackShapes draw_stack(Cell& cell, const Stack& stack) {
     const Transistor& transistor = stack.devices[device++];
     if (transistor.polarity != stack.polarity || transistor.width != width) {
       throw GeometryError(what + ": device " + transistor.name + " does not fit the strip");
+    }
+    if (transistor.polarity == Polarity::pfet && !transistor.hvt) {
+      if (stack.y1 > highest_standard_pfet(rules)) {
+        throw GeometryError(what + ": device " + transistor.name + " is closer than hvtp.4 to the hvtp band");
+      }
+      const Coord clearance = pfet_edge_clearance(rules);
+      if (cell.has_boundary() && (column.x0 < cell.boundary().x0 + clearance ||
+                                  column.x0 + transistor.length > cell.boundary().x1 - clearance)) {
+        throw GeometryError(what + ": device " + transistor.name + " is closer than hvtp.4 to the edge hvtp");
+      }
     }
     model_name(transistor);
     shapes.gates.push_back(make_box(column.x0, stack.y0 - endcap, column.x0 + transistor.length,

@@ -29,9 +29,20 @@ constexpr Coord psdm_top = 2910;
 constexpr Coord hvtp_bottom = 1250;
 constexpr Coord hvtp_top = row_height;
 
+// A cell without hvt pfets still carries hvtp: a band along the top edge,
+// centred on it and one hvtp.1 tall, and a column one hvtp.1 wide at each side
+// edge down to the kit strip's bottom. The band meets the band or the kit
+// strip of the row above wherever that row is cut, and the columns overlap the
+// strip of a kit neighbour along its whole height, so the kit's strips never
+// meet only at a corner or through a neck. Standard pfet gates keep hvtp.4
+// less the hvtp growth from all of it, above as well as below the rail.
+std::vector<Box> hvtp_frame(const RuleTable& rules, Coord width);
+Coord highest_standard_pfet(const RuleTable& rules);  // top of a standard pfet's diffusion
+Coord pfet_edge_clearance(const RuleTable& rules);    // cell edge to a standard pfet gate
+
 struct RowSpec {
   int sites = 1;
-  bool hvt_pfets = false;  // hvtp strip over the pfet half
+  bool hvt_pfets = false;  // hvtp strip over the pfet half, else the hvtp frame
   int first_power_order = 3;  // VGND VNB VPB VPWR follow the inputs
 };
 

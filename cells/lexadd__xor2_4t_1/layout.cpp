@@ -34,7 +34,7 @@ Cell build_cell(const RuleTable& rules) {
 
   // STACKS
   const Coord n_bottom = 235;
-  const Coord p_top = 2465;
+  const Coord p_top = highest_standard_pfet(rules);
   Stack n_row{Polarity::nfet, n_bottom, n_bottom + tn1.width,
               {{ColumnKind::contact, left_contact, 295, 465},
                {ColumnKind::gate, gate_b},

@@ -83,6 +83,7 @@ const std::vector<DrcPick>& drc_picks() {
       {"diff/tap.9", "diff/tap.9", "spacing", "*ndiff", "allnwell", {"diff.drawing", "nwell.drawing"}},
       {"diff/tap.10", "diff/tap.10", "surround", "*nsd", "allnwell", {"nwell.drawing", "tap.drawing"}},
       {"diff/tap.11", "diff/tap.11", "spacing", "*psd", "allnwell", {"tap.drawing", "nwell.drawing"}},
+      {"hvtp.4", "hvtp.4", "spacing", "pfethvt", "scpfet", {"hvtp.drawing", "diff.drawing"}},
       {"poly.1a", "poly.1a", "width", "allpoly", "", {"poly.drawing"}},
       {"poly.2", "poly.2", "spacing", "allpoly", "allpoly", {"poly.drawing"}},
       {"poly.4", "poly.4", "spacing", "allpolynonfet", "*ndiff", {"poly.drawing", "diff.drawing"}},

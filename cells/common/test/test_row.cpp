@@ -33,7 +33,11 @@ TEST(Row, TemplateOfFourSites) {
   EXPECT_EQ(lexgeom::extent(cell.region("nwell.drawing")), lexgeom::make_box(-190, 1305, 2030, 2910));
   EXPECT_EQ(lexgeom::extent(cell.region("met1.drawing")), lexgeom::make_box(0, -240, 1840, 2960));
   EXPECT_EQ(lexgeom::rectangles(cell.region("mcon.drawing")).size(), 8u);
-  EXPECT_TRUE(lexgeom::is_empty(cell.region("hvtp.drawing")));
+  const lexgeom::Region frame = lexgeom::unite(
+      lexgeom::unite(lexgeom::region_of(lexgeom::make_box(0, 2530, 1840, 2910)),
+                     lexgeom::region_of(lexgeom::make_box(0, 1250, 380, 2910))),
+      lexgeom::region_of(lexgeom::make_box(1460, 1250, 1840, 2910)));
+  EXPECT_TRUE(lexgeom::is_empty(lexgeom::exclusive(cell.region("hvtp.drawing"), frame)));
 
   std::vector<std::string> names;
   for (const auto& port : cell.ports_in_order()) names.push_back(port.text);
@@ -116,10 +120,38 @@ TEST(Stacks, RefusesDeviceThatDoesNotFit) {
 TEST(Stacks, RefusesNarrowPfetStrip) {
   const RuleTable rules = kit_rules();
   Cell cell("stack", rules);
-  Stack stack{Polarity::pfet, 2065, 2465,
+  Stack stack{Polarity::pfet, 1950, 2350,
               {{ColumnKind::contact, 190}, {ColumnKind::gate, 415}, {ColumnKind::contact, 620}},
               {{"Tp", Polarity::pfet, 400}}};
   EXPECT_THROW(draw_stack(cell, stack), GeometryError);
+}
+
+Stack pfet_strip(Coord gate, bool hvt, Coord top = 2350) {
+  return Stack{Polarity::pfet, top - 420, top,
+               {{ColumnKind::contact, gate - 225}, {ColumnKind::gate, gate}, {ColumnKind::contact, gate + 205}},
+               {{"Tp", Polarity::pfet, 420, 150, hvt}}};
+}
+
+TEST(Stacks, StandardPfetKeepsClearOfTheEdgeHvtp) {
+  const RuleTable rules = kit_rules();
+  EXPECT_EQ(pfet_edge_clearance(rules), 560);
+  Cell cell("stack", rules);
+  draw_row(cell, RowSpec{4, false, 3});
+  EXPECT_NO_THROW(draw_stack(cell, pfet_strip(560, false)));
+  EXPECT_THROW(draw_stack(cell, pfet_strip(555, false)), GeometryError);
+  EXPECT_NO_THROW(draw_stack(cell, pfet_strip(1840 - 560 - 150, false)));
+  EXPECT_THROW(draw_stack(cell, pfet_strip(1840 - 560 - 145, false)), GeometryError);
+  EXPECT_NO_THROW(draw_stack(cell, pfet_strip(555, true)));
+}
+
+TEST(Stacks, StandardPfetKeepsClearOfTheHvtpBand) {
+  const RuleTable rules = kit_rules();
+  EXPECT_EQ(highest_standard_pfet(rules), 2350);
+  Cell cell("stack", rules);
+  draw_row(cell, RowSpec{4, false, 3});
+  EXPECT_NO_THROW(draw_stack(cell, pfet_strip(600, false, 2350)));
+  EXPECT_THROW(draw_stack(cell, pfet_strip(600, false, 2355)), GeometryError);
+  EXPECT_NO_THROW(draw_stack(cell, pfet_strip(600, true, 2485)));
 }
 
 }  // namespace
