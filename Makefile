@@ -23,8 +23,10 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 all: views proof signoff
 
 # TOOLS
-$(CMAKE_BUILD)/CMakeCache.txt: CMakeLists.txt
+# A cell added to cells/CMakeLists.txt needs a new configure before its program exists
+$(CMAKE_BUILD)/CMakeCache.txt: CMakeLists.txt $(wildcard */CMakeLists.txt)
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
+	touch $@
 
 tools: $(CMAKE_BUILD)/CMakeCache.txt
 	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) -j $(JOBS)

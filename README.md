@@ -11,7 +11,7 @@ Every view is built from source. A C++17 core on Boost.Polygon (geom/) holds the
 | `make` | builds every view (layout, LEF, Verilog), runs the writer proof and runs sign-off |
 | `make test` | runs what CI runs: the C++ build and unit tests, the rule table regeneration, every cell, the writer proof, pytest and sign-off |
 
-Other targets are `make cells`, `make proof`, `make views`, `make rules` and `make update-views`, which copies the rebuilt LEF and Verilog into the committed lef/ and verilog/. Outputs go to build/.
+Other targets are `make cells`, `make proof`, `make views`, `make extract`, `make rules` and `make update-views`, which copies the rebuilt LEF and Verilog into the committed lef/ and verilog/. `make CELL` (for example `make lexadd__fa_hybrid16_1`) rebuilds one cell's layout, writer proof, Verilog and extracted netlist, and a cell is rebuilt only when its own sources, the shared layout code or the rule table change. Outputs go to build/.
 
 ## Sign-off
 
@@ -26,7 +26,7 @@ signoff/pending lists every item that is not met yet, with its reason: signoff i
 | signoff | sign-off of every cell and the library (DRC, abutment, LVS, extraction, LEF, originality, and later logic, Liberty, arcs and the routed block) |
 | Magic (with the sky130A tech files under $PDK_ROOT) | the writer proof, which turns each .mag into GDS |
 | KLayout Python module ($PYTHON_EXE) | the writer proof's XOR of the two GDS files |
-| ngspice | the design review's probe decks in doc/review |
+| ngspice | the design review's probe decks in doc/review and the sizing benches in doc/sizing |
 | cmake, g++, Boost, GoogleTest, nlohmann-json | the C++ core, generators and unit tests |
 | python3 with pytest | the writer proof's tests |
 
