@@ -7,7 +7,7 @@ BUILD ?= build
 CMAKE_BUILD := $(BUILD)/cmake
 JOBS ?= $(shell nproc)
 CONFIG := signoff/lexadd.toml
-CELLS := lexadd__xor2_4t_1
+CELLS := lexadd__xor2_4t_1 lexadd__fa_cmos28_1
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PROOFS := $(CELLS:%=$(BUILD)/proof/%.txt)
