@@ -37,6 +37,10 @@ void draw_row(Cell& cell, const RowSpec& spec) {
   if (spec.hvt_pfets) {
     cell.add("hvtp.drawing", make_box(0, hvtp_bottom, width, hvtp_top));
   } else {
+    // Narrower, the two columns would stand closer than hvtp.2 and no pfet fits.
+    if (width < 2 * rules.value("hvtp.1") + rules.value("hvtp.2")) {
+      throw GeometryError("cell " + cell.name() + ": too narrow for the hvtp frame of a standard-Vt cell");
+    }
     for (const Box& part : hvtp_frame(rules, width)) cell.add("hvtp.drawing", part);
   }
 
@@ -63,13 +67,16 @@ std::vector<Box> hvtp_frame(const RuleTable& rules, Coord width) {
           make_box(width - column, hvtp_bottom, width, top)};
 }
 
+Coord hvtp_gate_clearance(const RuleTable& rules) {
+  return rules.value("hvtp.4.devices") - rules.value("cif.hvtp.grow");
+}
+
 Coord highest_standard_pfet(const RuleTable& rules) {
-  const Coord gate_clearance = rules.value("hvtp.4") - rules.value("cif.hvtp.grow");
-  return row_height - rules.value("hvtp.1") / 2 - gate_clearance;
+  return row_height - rules.value("hvtp.1") / 2 - hvtp_gate_clearance(rules);
 }
 
 Coord pfet_edge_clearance(const RuleTable& rules) {
-  return rules.value("hvtp.1") + rules.value("hvtp.4") - rules.value("cif.hvtp.grow");
+  return rules.value("hvtp.1") + hvtp_gate_clearance(rules);
 }
 
 std::string model_name(const Transistor& device) {
@@ -164,14 +171,18 @@ StackShapes draw_stack(Cell& cell, const Stack& stack) {
     if (transistor.polarity != stack.polarity || transistor.width != width) {
       throw GeometryError(what + ": device " + transistor.name + " does not fit the strip");
     }
-    if (transistor.polarity == Polarity::pfet && !transistor.hvt) {
-      if (stack.y1 > highest_standard_pfet(rules)) {
-        throw GeometryError(what + ": device " + transistor.name + " is closer than hvtp.4 to the hvtp band");
+    if (transistor.polarity == Polarity::pfet) {
+      if (!cell.has_boundary()) {
+        throw GeometryError(what + ": device " + transistor.name + " comes before the row and its hvtp");
       }
-      const Coord clearance = pfet_edge_clearance(rules);
-      if (cell.has_boundary() && (column.x0 < cell.boundary().x0 + clearance ||
-                                  column.x0 + transistor.length > cell.boundary().x1 - clearance)) {
-        throw GeometryError(what + ": device " + transistor.name + " is closer than hvtp.4 to the edge hvtp");
+      const lexgeom::Region gate = lexgeom::region_of(make_box(column.x0, stack.y0, column.x0 + transistor.length, stack.y1));
+      const lexgeom::Region& hvtp = cell.region("hvtp.drawing");
+      if (transistor.hvt && !lexgeom::is_empty(lexgeom::subtract(gate, hvtp))) {
+        throw GeometryError(what + ": hvt device " + transistor.name + " is not under the row's hvtp");
+      }
+      if (!transistor.hvt &&
+          !lexgeom::is_empty(lexgeom::intersect(lexgeom::bloat(gate, hvtp_gate_clearance(rules)), hvtp))) {
+        throw GeometryError(what + ": device " + transistor.name + " is closer than hvtp.4 to the row's hvtp");
       }
     }
     model_name(transistor);

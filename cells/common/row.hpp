@@ -35,8 +35,10 @@ constexpr Coord hvtp_top = row_height;
 // strip of the row above wherever that row is cut, and the columns overlap the
 // strip of a kit neighbour along its whole height, so the kit's strips never
 // meet only at a corner or through a neck. Standard pfet gates keep hvtp.4
-// less the hvtp growth from all of it, above as well as below the rail.
+// from all of it, above as well as below the rail. No deck checks hvtp.4 in a
+// standard cell, so draw_stack does.
 std::vector<Box> hvtp_frame(const RuleTable& rules, Coord width);
+Coord hvtp_gate_clearance(const RuleTable& rules);    // hvtp.4, drawn hvtp to a standard pfet gate
 Coord highest_standard_pfet(const RuleTable& rules);  // top of a standard pfet's diffusion
 Coord pfet_edge_clearance(const RuleTable& rules);    // cell edge to a standard pfet gate
 
@@ -93,7 +95,9 @@ struct StackShapes {
 };
 
 // Draws diffusion, gate poly and diffusion contacts, and refuses a stack that
-// breaks licon.11, poly.2 or the device sizes of model_name.
+// breaks licon.11, poly.2 or the device sizes of model_name. Pfets need the
+// row drawn first: an hvt gate must lie under the row's hvtp and a standard
+// gate keep hvtp.4 from it.
 StackShapes draw_stack(Cell& cell, const Stack& stack);
 
 // CONTACTS AND WIRES

@@ -20,7 +20,7 @@ Cell build_cell(const RuleTable& rules) {
 
   // DEVICES
   const Coord pass_p = 420;    // Tp1, Tp2 and the transmission-gate pfets
-  const Coord xor_n = 650;     // Tn1, Tn2
+  const Coord xor_n = 420;     // Tn1, Tn2
   const Coord gate_n = 420;    // transmission-gate nfets
   const Coord inverter_p = 840;   // Tp3, Tp4
   const Coord inverter_n = 360;   // Tn3, Tn4

@@ -4,8 +4,8 @@
 * 4T XOR
 XTp1 xor_ab B A VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XTp2 xor_ab A B VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XTn1 xor_ab A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XTn2 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XTn1 xor_ab A mid VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTn2 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * A xnor B and CIN inverted
 XTp3 xnor_ab xor_ab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XTn3 xnor_ab xor_ab VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15

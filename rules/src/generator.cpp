@@ -83,7 +83,7 @@ const std::vector<DrcPick>& drc_picks() {
       {"diff/tap.9", "diff/tap.9", "spacing", "*ndiff", "allnwell", {"diff.drawing", "nwell.drawing"}},
       {"diff/tap.10", "diff/tap.10", "surround", "*nsd", "allnwell", {"nwell.drawing", "tap.drawing"}},
       {"diff/tap.11", "diff/tap.11", "spacing", "*psd", "allnwell", {"tap.drawing", "nwell.drawing"}},
-      {"hvtp.4", "hvtp.4", "spacing", "pfethvt", "scpfet", {"hvtp.drawing", "diff.drawing"}},
+      {"hvtp.4", "hvtp.4.devices", "spacing", "pfethvt", "scpfet", {"diff.drawing", "diff.drawing"}},
       {"poly.1a", "poly.1a", "width", "allpoly", "", {"poly.drawing"}},
       {"poly.2", "poly.2", "spacing", "allpoly", "allpoly", {"poly.drawing"}},
       {"poly.4", "poly.4", "spacing", "allpolynonfet", "*ndiff", {"poly.drawing", "diff.drawing"}},
@@ -463,6 +463,9 @@ std::string generate(const Options& options) {
   text << "#   cif.nsdm.bloat    the same for n diffusion and tap into NSDM\n";
   text << "#   cif.hvtp.grow     growth of HVTP around each hvt pfet gate\n";
   text << "#   cif.npc.grow      growth of NPC around each poly contact cut\n";
+  text << "#   hvtp.4.devices    hvtp.4 as Magic checks it, between the gates of an hvt\n";
+  text << "#                     pfet and a standard pfet; drawn hvtp keeps this less\n";
+  text << "#                     cif.hvtp.grow from a standard pfet gate\n";
   text << "# Drawn implant, hvtp and npc shapes must cover what these generate.\n";
 
   text << "\n# LAYERS\n";

@@ -51,6 +51,16 @@ TEST(Row, HvtStripOnlyWhenAsked) {
   EXPECT_EQ(lexgeom::extent(cell.region("hvtp.drawing")), lexgeom::make_box(0, 1250, 920, 2720));
 }
 
+TEST(Row, StandardVtCellNeedsRoomForItsHvtpFrame) {
+  const RuleTable rules = kit_rules();
+  Cell narrow("row", rules);
+  EXPECT_THROW(draw_row(narrow, RowSpec{2, false, 3}), GeometryError);
+  Cell hvt("row", rules);
+  EXPECT_NO_THROW(draw_row(hvt, RowSpec{2, true, 3}));
+  Cell three("row", rules);
+  EXPECT_NO_THROW(draw_row(three, RowSpec{3, false, 3}));
+}
+
 TEST(Row, RefusesCellWithoutSite) {
   const RuleTable rules = kit_rules();
   Cell cell("row", rules);
@@ -120,10 +130,14 @@ TEST(Stacks, RefusesDeviceThatDoesNotFit) {
 TEST(Stacks, RefusesNarrowPfetStrip) {
   const RuleTable rules = kit_rules();
   Cell cell("stack", rules);
+  draw_row(cell, RowSpec{4, false, 3});
   Stack stack{Polarity::pfet, 1950, 2350,
-              {{ColumnKind::contact, 190}, {ColumnKind::gate, 415}, {ColumnKind::contact, 620}},
+              {{ColumnKind::contact, 375}, {ColumnKind::gate, 600}, {ColumnKind::contact, 805}},
               {{"Tp", Polarity::pfet, 400}}};
   EXPECT_THROW(draw_stack(cell, stack), GeometryError);
+  stack.y0 = 1930;
+  stack.devices[0].width = 420;
+  EXPECT_NO_THROW(draw_stack(cell, stack));
 }
 
 Stack pfet_strip(Coord gate, bool hvt, Coord top = 2350) {
@@ -134,6 +148,7 @@ Stack pfet_strip(Coord gate, bool hvt, Coord top = 2350) {
 
 TEST(Stacks, StandardPfetKeepsClearOfTheEdgeHvtp) {
   const RuleTable rules = kit_rules();
+  EXPECT_EQ(hvtp_gate_clearance(rules), 180);
   EXPECT_EQ(pfet_edge_clearance(rules), 560);
   Cell cell("stack", rules);
   draw_row(cell, RowSpec{4, false, 3});
@@ -141,7 +156,7 @@ TEST(Stacks, StandardPfetKeepsClearOfTheEdgeHvtp) {
   EXPECT_THROW(draw_stack(cell, pfet_strip(555, false)), GeometryError);
   EXPECT_NO_THROW(draw_stack(cell, pfet_strip(1840 - 560 - 150, false)));
   EXPECT_THROW(draw_stack(cell, pfet_strip(1840 - 560 - 145, false)), GeometryError);
-  EXPECT_NO_THROW(draw_stack(cell, pfet_strip(555, true)));
+  EXPECT_THROW(draw_stack(cell, pfet_strip(600, true)), GeometryError);  // hvt outside the row's hvtp
 }
 
 TEST(Stacks, StandardPfetKeepsClearOfTheHvtpBand) {
@@ -151,7 +166,20 @@ TEST(Stacks, StandardPfetKeepsClearOfTheHvtpBand) {
   draw_row(cell, RowSpec{4, false, 3});
   EXPECT_NO_THROW(draw_stack(cell, pfet_strip(600, false, 2350)));
   EXPECT_THROW(draw_stack(cell, pfet_strip(600, false, 2355)), GeometryError);
+}
+
+TEST(Stacks, PfetNeedsTheRowFirst) {
+  const RuleTable rules = kit_rules();
+  Cell cell("stack", rules);
+  EXPECT_THROW(draw_stack(cell, pfet_strip(600, false)), GeometryError);
+}
+
+TEST(Stacks, PfetVtFollowsTheRow) {
+  const RuleTable rules = kit_rules();
+  Cell cell("stack", rules);
+  draw_row(cell, RowSpec{4, true, 3});
   EXPECT_NO_THROW(draw_stack(cell, pfet_strip(600, true, 2485)));
+  EXPECT_THROW(draw_stack(cell, pfet_strip(600, false)), GeometryError);
 }
 
 }  // namespace
