@@ -34,7 +34,7 @@ Cell build_cell(const RuleTable& rules) {
   const Transistor tp8{"Tp8", Polarity::pfet, pass_p}, tn8{"Tn8", Polarity::nfet, gate_n};
 
   RowSpec row;
-  row.sites = 16;
+  row.sites = 15;
   row.first_power_order = 4;
   draw_row(cell, row);
 
@@ -62,8 +62,8 @@ Cell build_cell(const RuleTable& rules) {
   const Coord inverter_left = 5385;  // xnor_ab
   const Coord gate_tn3 = 5610;
   const Coord inverter_middle = 5815;
-  const Coord gate_tn4 = 6340;
-  const Coord inverter_right = 6545;  // cinb
+  const Coord gate_tn4 = 6155;
+  const Coord inverter_right = 6360;  // cinb
 
   // TRACKS
   // Bottom edges of the mcon rows; met1 tracks enclose them by met1.4 above and below.
@@ -172,7 +172,7 @@ Cell build_cell(const RuleTable& rules) {
   const Box contact_tn5 = row_a_contact(gate_tn5 - 10);
   const Box contact_tn6 = row_b_contact(gate_tn6 + gate_length, 4940);
   const Box contact_tn3 = row_a_contact(5725);
-  const Box contact_tn4 = row_a_contact(6205);
+  const Box contact_tn4 = row_a_contact(6270);
 
   // Row B needs npc of its own, merged with the strip below.
   const Coord npc_grow = rules.value("cif.npc.grow");
@@ -224,7 +224,14 @@ Cell build_cell(const RuleTable& rules) {
   // cinb: up from the n contact to the p track, and the inverter's drains
   strap(sum_left, low_end(sum_n_cuts[0]), track_p + cut);
   strap(sum_right, low_end(p_cuts[6]), high_end(p_cuts[6]));
-  strap(inverter_right, low_end(inverter_n_cuts[2]), high_end(inverter_p_cuts[2]));
+  // The inverter's cinb drains step right past the CIN gate contact, so that
+  // contact can stand off the xor_ab contact beside it.
+  const Coord cinb_step = contact_tn4.x1 + rules.value("li.3") - inverter_right;
+  strap(inverter_right, low_end(inverter_n_cuts[2]), n_box_top);
+  li1(cell, make_box(inverter_right, n_box_top - li, inverter_right + cinb_step + li, n_box_top));
+  strap(inverter_right + cinb_step, n_box_top - li, low_end(inverter_p_cuts[2]));
+  li1(cell, make_box(inverter_right, low_end(inverter_p_cuts[2]), inverter_right + cinb_step + li,
+                     high_end(inverter_p_cuts[2])));
 
   // xnor_ab: the inverter's drains
   strap(inverter_left, low_end(inverter_n_cuts[0]), high_end(inverter_p_cuts[0]));
