@@ -17,10 +17,9 @@ xtp2 xor_ab a b vpb PASSPFET w=0.42 l=0.15
 xtn1 xor_ab a mid vnb sky130_fd_pr__nfet_01v8 w={wn12} l=0.15
 xtn2 mid b vgnd vnb sky130_fd_pr__nfet_01v8 w={wn12} l=0.15
 
-* XNOR and CIN inverters
+* XNOR and CIN inverters, one strip in the layout, so Tp4 and Tn4 take Tp3 and Tn3's sizes
 xinv xor_ab xnor_ab vgnd vnb vpb vpwr xnor_inv
-xtp4 cinb cin vpwr vpb sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-xtn4 cinb cin vgnd vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xcin cin cinb vgnd vnb vpb vpwr xnor_inv
 
 * SUM gates
 xtn5 sum xor_ab cinb vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

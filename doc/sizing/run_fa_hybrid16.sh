@@ -13,7 +13,7 @@ trap 'rm -rf "$work"' EXIT
 
 # CHOSEN DESIGN
 pass=sky130_fd_pr__pfet_01v8
-wp3=1.0
+wp3=0.84
 wn3=0.36
 wn12=0.42
 
