@@ -64,9 +64,11 @@ to R11, restated here with their coverage.
        conflict between the specification's -40 C requirement and the device
        physics, and the corner is kept (the architecture, section The 4T XOR's
        weak low).
-     - The schematic sizing sweep of the 16T adder issue, and signoff's logic
-       check at ss_n40C_1v60 once the Verilog model and Liberty exist. Neither
-       is built yet.
+     - The schematic sizing sweep, ``sh doc/sizing/run_fa_hybrid16.sh``
+       (doc/sizing.md). With the drawn sizes the 16T adder works at 28 of 45
+       conditions and fails at ss -40 C 1.6 V, where X sits at 0.857 V against
+       the xnor inverter's trip point of 0.787 V. signoff's logic check at
+       ss_n40C_1v60 follows once the characteriser writes Liberty.
    * - R4
      - An nfet of 0.36/0.15 um written as sky130_fd_pr__nfet_01v8 has no model
        below 0.42 um, and Magic extracts it as
@@ -78,9 +80,9 @@ to R11, restated here with their coverage.
        device.
      - ``Devices.RefusesNarrowPfet`` and ``Devices.NarrowNfetIsTheSpecialModel``
        in ``cells_test``, which refuse a 0.40 um pfet and name a 0.36 um nfet
-       special_nfet_01v8, and LVS of lexadd__xor2_4t_1 by ``signoff run``.
-       Its Tn1 and Tn2 are 0.65 um, so the LVS case of a narrow nfet waits for
-       the first cell that uses one.
+       special_nfet_01v8, and LVS by ``signoff run`` of
+       lexadd__fa_hybrid16_1, whose Tn3 and Tn4 are 0.36 um
+       special_nfet_01v8 devices.
    * - R5
      - signoff reads the committed lib/, so a fault build that writes only
        build/lib changes no arc. Planted at tt the fault moves 25 C to
@@ -140,8 +142,11 @@ to R11, restated here with their coverage.
      - medium
      - Make targets per cell and corner, and sweeps that run one ngspice
        process per corner with alterparam and reset (about 0.1 s a point).
-     - The Makefile targets of the characteriser issue and the sweeps of the
-       16T adder issue. Neither is built yet.
+     - ``make CELL`` rebuilds and re-extracts one cell, and a cell is rebuilt
+       only when its own sources, the shared layout code or the rule table
+       change. The sizing sweeps in doc/sizing run one ngspice process per
+       process corner with alterparam and reset. Targets per cell and corner
+       for Liberty come with the characteriser issue, not built yet.
    * - R11
      - A 4:2 compressor needs 160 transients a grid point against 24 for a
        full adder, 157 to 261 CPU-minutes at 7 x 7 and four corners, about the
@@ -240,3 +245,80 @@ Notes on the runs:
   sum the buffer's real slew. Both choices favour the per-arc sum.
 - Case 4 shows that the edge is far from a straight ramp. Every reading on VDD
   thresholds is slower than the swing-relative 72 ps.
+
+Row template for standard-Vt cells
+----------------------------------
+
+Drawing the 16T adder changed the row template, so the change was put to a
+reviewer who had no part in it, with the specification and the changed plan.
+The first row is the failing case that led to the change. The others are the
+reviewer's findings, each shown on scratch cells drawn with the project's own
+row and stack code and checked with the kit's KLayout deck and Magic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Every sky130_fd_sc_hd cell carries hvtp from y = 1.25 to 2.72 um.
+       Where two of our standard-Vt cells sit diagonally between two kit
+       cells in rows that share a rail, the two kit strips meet only at a
+       corner, and signoff's abutment check fails hvtp.1 and hvtp.2. The 4T
+       XOR passed alone because no placement put two of our cells on a
+       diagonal.
+     - high
+     - A cell without hvt pfets draws an hvtp frame: a band one hvtp.1 tall
+       centred on the top edge (2.53 to 2.91 um) and a column one hvtp.1 wide
+       at each side edge (from 1.25 um). Standard pfet gates keep hvtp.4
+       (0.18 um in the SkyWater Periphery Rules, section hvtp) from the frame
+       and from the band of the flipped row above, so their diffusion ends at
+       2.35 um and their gates stand 0.56 um from the cell edges. A hvt
+       cell keeps the kit's strip.
+     - signoff's abutment check in every ``signoff run``. The reviewer also
+       built 425 tiles (our cells at every site offset between rows, beside
+       taps, fill, decap and logic cells of the kit, flipped and plain). The
+       kit's KLayout deck found no marker but at row ends that do not line
+       up, where kit cells alone fail the same way.
+   * - No deck checks hvtp.4 in a standard cell. The KLayout deck has only
+       hvtp.1 and hvtp.2, and Magic's hvtp.4 names pfethvt, not the
+       standard-cell scpfethvt. A stack drawn before the row skipped the
+       generator's edge check and put a gate 0.02 um from the column.
+     - medium
+     - draw_stack refuses a pfet drawn before its row, and checks every pfet
+       gate against the row's hvtp: a standard gate keeps hvtp.4 from it.
+     - ``Stacks.PfetNeedsTheRowFirst``,
+       ``Stacks.StandardPfetKeepsClearOfTheEdgeHvtp`` and
+       ``Stacks.StandardPfetKeepsClearOfTheHvtpBand`` in ``cells_test``.
+   * - A pfet's hvt flag was never compared with the row. An hvt pfet in a
+       framed cell extracts as pfet_01v8, and a standard pfet under the
+       kit's strip extracts as pfet_01v8_hvt.
+     - low
+     - An hvt gate must lie under the row's hvtp, and a standard gate keep
+       hvtp.4 from it.
+     - ``Stacks.PfetVtFollowsTheRow`` and
+       ``Stacks.StandardPfetKeepsClearOfTheEdgeHvtp`` in ``cells_test``, and
+       LVS against the schematic.
+   * - A 2-site standard-Vt cell leaves 0.16 um between its hvtp columns,
+       under hvtp.2.
+     - low
+     - draw_row refuses a standard-Vt cell narrower than two hvtp.1 and one
+       hvtp.2 (1.14 um). No pfet fits such a cell with its 0.56 um edge
+       clearance anyway.
+     - ``Row.StandardVtCellNeedsRoomForItsHvtpFrame`` in ``cells_test``.
+   * - The rule table wrote Magic's hvtp.4 as 0.36 um from hvtp to diffusion.
+       It is the spacing between an hvt and a standard pfet device.
+     - low
+     - The table names it hvtp.4.devices, and the generator derives the
+       0.18 um gate clearance as hvtp.4.devices less cif.hvtp.grow.
+     - The rule table regeneration in ``make test`` and
+       ``Stacks.StandardPfetKeepsClearOfTheEdgeHvtp``, which pins the
+       clearance at 0.18 um.
+
+The reviewer could not settle from the Periphery Rules whether the pfet of
+hvtp.4 is its gate or its whole diffusion. The frame columns cover some
+source and drain diffusion of the outermost pfets in the 4T XOR and the 16T
+adder, but no gate. We read the rule as Magic's device check does, gate to
+gate, and the reading is not confirmed.

@@ -4,6 +4,18 @@ lexadd is a standard-cell library of full adders and XOR gates for sky130A, draw
 
 Every view is built from source. A C++17 core on Boost.Polygon (geom/) holds the shapes on the kit's named layers, takes its layer numbers and design rules from rules/sky130A.rules, and writes GDS, Magic .mag and LEF. The rule table is derived from the kit's Magic tech file, KLayout deck and layer properties by lexadd-rules (rules/). Each cell has a hand-written schematic, a layout generator and a cell.json under cells/CELL/.
 
+## Cells
+
+| cell | function | devices | pfets | sites | area (um2) |
+|---|---|---|---|---|---|
+| lexadd__xor2_4t_1 | X = A xor B, 4T XOR with a reduced-swing low | 4 | pfet_01v8 | 4 | 5.00 |
+| lexadd__fa_hybrid16_1 | full adder, hybrid 16T (4T XOR, two inverters, four transmission gates) | 16 | pfet_01v8 | 15 | 18.77 |
+| lexadd__fa_cmos28_1 | full adder, conventional 28T mirror adder | 28 | pfet_01v8_hvt | 17 | 21.27 |
+
+Sizes and the pfet choice of each cell are in doc/sizing.md. The kit's sky130_fd_sc_hd__fa_1 is 16 sites and 20.02 um2.
+
+Cells sit on the sky130_fd_sc_hd row. A cell with hvt pfets carries the kit's hvtp strip. A cell with standard-Vt pfets carries an hvtp frame instead, a band along its top edge and a column at each side edge, so that it abuts kit cells in every arrangement of rows. Its pfet diffusion then ends 2.35 um up the row and its pfet gates stand at least 0.56 um from the cell edges (doc/design_review.rst, section Row template for standard-Vt cells).
+
 ## Commands
 
 | command | what it does |
