@@ -16,8 +16,8 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
 .PHONY: all tools unit rules cells proof views extract update-views pytest signoff test clean FORCE $(CELLS)
 
-# Layout programs and .mag files are kept between runs, so that an edit to one
-# cell rebuilds that cell only
+# Outputs of pattern rules (.mag files among them) are kept between runs, so
+# that an edit to one cell rebuilds that cell only
 .SECONDARY:
 
 all: views proof signoff

@@ -61,10 +61,9 @@ void draw_row(Cell& cell, const RowSpec& spec) {
 
 std::vector<Box> hvtp_frame(const RuleTable& rules, Coord width) {
   const Coord size = rules.value("hvtp.1");
-  const Coord column = std::min(size, width);
   const Coord top = row_height + size / 2;
-  return {make_box(0, row_height - size / 2, width, top), make_box(0, hvtp_bottom, column, top),
-          make_box(width - column, hvtp_bottom, width, top)};
+  return {make_box(0, row_height - size / 2, width, top), make_box(0, hvtp_bottom, size, top),
+          make_box(width - size, hvtp_bottom, width, top)};
 }
 
 Coord hvtp_gate_clearance(const RuleTable& rules) {

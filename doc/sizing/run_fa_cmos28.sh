@@ -24,15 +24,7 @@ for type in sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt; do
   done
 done
 
-# Five ngspice processes at most
-if ! xargs -P 5 -I NAME sh -c 'cd "$1/NAME" && ngspice -b deck.sp > deck.log 2>&1' sh "$work" < "$work/jobs"; then
-  for name in $(cat "$work/jobs"); do
-    echo "== $name" >&2
-    tail -n 20 "$work/$name/deck.log" >&2
-  done
-  echo "an ngspice process failed" >&2
-  exit 1
-fi
+sh "$here/run_jobs.sh" "$work"
 
 # RESULTS
 {

@@ -40,18 +40,6 @@ deck() {
   echo "$1" >> "$work/jobs"
 }
 
-# Five ngspice processes at most
-run_jobs() {
-  if ! xargs -P 5 -I NAME sh -c 'cd "$1/NAME" && ngspice -b deck.sp > deck.log 2>&1' sh "$work" < "$work/jobs"; then
-    for name in $(cat "$work/jobs"); do
-      echo "== $name" >&2
-      tail -n 20 "$work/$name/deck.log" >&2
-    done
-    echo "an ngspice process failed" >&2
-    exit 1
-  fi
-}
-
 # collect NAME: one result line for each run of the job
 collect() {
   log="$work/$1/deck.log"
@@ -86,7 +74,7 @@ if [ "$mode" != table ]; then
       deck "ff_$tag" $hold ff "$type" "$width" -40 1.8 "0.42 0.55 0.65 0.84 1.0" "0.42 0.65"
     done
   done
-  run_jobs
+  sh "$here/run_jobs.sh" "$work"
   {
     echo "made by: sh doc/sizing/run_fa_hybrid16.sh sweep (deck fa_hybrid16.sp, $version, hold $hold ns)"
     echo "$header"
@@ -102,7 +90,7 @@ if [ "$mode" != sweep ]; then
     deck "long_$corner" $long_hold "$corner" "$pass" "$wn3" "-40 27 125" "1.6 1.8 1.95" "$wp3" "$wn12"
   done
   deck fresh $hold tt "$pass" "$wn3" 125 1.8 "$wp3" "$wn12" fresh
-  run_jobs
+  sh "$here/run_jobs.sh" "$work"
   for corner in tt ss ff sf fs; do
     collect "$corner" >> "$work/table.txt"
     collect "long_$corner" >> "$work/long.txt"
