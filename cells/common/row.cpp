@@ -136,6 +136,18 @@ Box met1_over_cut(Cell& cell, const Box& cut, bool vertical) {
   return box;
 }
 
+Box met1_track(Cell& cell, const std::vector<Coord>& cut_x0s, Coord y0) {
+  if (cut_x0s.empty()) throw GeometryError("cell " + cell.name() + ": a met1 track needs a cut");
+  const Coord size = cell.rules().value("mcon.1");
+  const Coord wide = cell.rules().value("met1.5");
+  const Coord narrow = cell.rules().value("met1.4");
+  for (const Coord x0 : cut_x0s) mcon(cell, x0, y0);
+  const auto [first, last] = std::minmax_element(cut_x0s.begin(), cut_x0s.end());
+  const Box track = make_box(*first - wide, y0 - narrow, *last + size + wide, y0 + size + narrow);
+  met1(cell, track);
+  return track;
+}
+
 void signal_port(Cell& cell, const std::string& name, Coord x0, Coord y0,
                  PortDirection direction, int order) {
   const Coord size = cell.rules().value("li.1");

@@ -118,6 +118,10 @@ Box li1_over_cut(Cell& cell, const Box& cut, bool vertical);
 // met1 over an mcon, with the m1.5 overlap on the vertical or horizontal sides
 Box met1_over_cut(Cell& cell, const Box& cut, bool vertical);
 
+// An mcon at each cut position on one row (lower-left corners at y0) and one
+// met1 track through them, returning the track.
+Box met1_track(Cell& cell, const std::vector<Coord>& cut_x0s, Coord y0);
+
 // Signal port on li1; the label box is one contact square at (x0, y0).
 void signal_port(Cell& cell, const std::string& name, Coord x0, Coord y0,
                  lexgeom::PortDirection direction, int order);

@@ -264,15 +264,8 @@ Cell build_cell(const RuleTable& rules) {
   auto node_track = [&](const std::vector<Coord>& xs, bool n_side) {
     const Coord li_bottom = n_side ? n_li_bottom : p_li_bottom;
     const Coord li_top = n_side ? n_li_top : p_li_top;
-    const Coord mcon_y = (n_side ? n_track : p_track) + m1_narrow;
-    Box first, last;
-    for (const Coord x : xs) {
-      li1(cell, make_box(x, li_bottom, x + li, li_top));
-      mcon(cell, x, mcon_y);
-      last = met1_over_cut(cell, make_box(x, mcon_y, x + cut, mcon_y + cut), false);
-      if (x == xs.front()) first = last;
-    }
-    met1(cell, make_box(first.x0, first.y0, last.x1, last.y1));
+    for (const Coord x : xs) li1(cell, make_box(x, li_bottom, x + li, li_top));
+    met1_track(cell, xs, (n_side ? n_track : p_track) + m1_narrow);
   };
   node_track({c_node2a, c_node2b}, true);
   node_track({c_node5a, c_node5b}, true);
@@ -282,13 +275,9 @@ Cell build_cell(const RuleTable& rules) {
   // INPUT AND INNER WIRES
   // met1 drops: an mcon at height y on each li shape, joined by one track
   auto track = [&](const std::vector<Box>& drops, Coord y) {
-    Box first, last;
-    for (const Box& drop : drops) {
-      mcon(cell, drop.x0, y);
-      last = met1_over_cut(cell, make_box(drop.x0, y, drop.x0 + cut, y + cut), false);
-      if (&drop == &drops.front()) first = last;
-    }
-    met1(cell, make_box(first.x0, first.y0, last.x1, last.y1));
+    std::vector<Coord> cuts;
+    for (const Box& drop : drops) cuts.push_back(drop.x0);
+    met1_track(cell, cuts, y);
   };
   auto stub = [&](const Box& pad, Coord y0, Coord y1) {
     li1(cell, make_box(pad.x0, std::min(pad.y0, y0), pad.x1, std::max(pad.y1, y1)));

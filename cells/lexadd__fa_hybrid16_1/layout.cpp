@@ -255,10 +255,6 @@ Cell build_cell(const RuleTable& rules) {
   // MET1 TRACKS
   const Coord enclosure = rules.value("met1.4");
   const Coord enclosure_wide = rules.value("met1.5");
-  const auto track = [&](Coord row, Coord first_cut, Coord last_cut) {
-    met1(cell, make_box(first_cut - enclosure_wide, row - enclosure, last_cut + cut + enclosure_wide,
-                        row + cut + enclosure));
-  };
   const auto riser = [&](Coord x0, Coord low_row, Coord high_row) {
     met1(cell, make_box(x0 - enclosure, low_row - enclosure, x0 + cut + enclosure, high_row + cut + enclosure));
     for (const Coord row : {low_row, high_row}) {
@@ -267,29 +263,24 @@ Cell build_cell(const RuleTable& rules) {
   };
 
   // xor_ab on row A
-  for (const Coord x : {xor_middle}) mcon(cell, x, track_p);
-  for (const Coord x : {xor_right, contact_tn7.x0, contact_tn5.x0, contact_tn3.x0}) mcon(cell, x, row_a);
+  mcon(cell, xor_middle, track_p);
   riser(xor_middle, row_a, track_p);
-  track(row_a, xor_middle, contact_tn3.x0);
+  const Box xor_track = met1_track(cell, {xor_right, contact_tn7.x0, contact_tn5.x0, contact_tn3.x0}, row_a);
+  met1(cell, make_box(xor_middle - enclosure_wide, xor_track.y0, xor_track.x0, xor_track.y1));  // back to the riser
 
   // xnor_ab on row B, and B before it
-  for (const Coord x : {contact_tn8.x0, contact_tn6.x0, inverter_left}) mcon(cell, x, row_b);
-  track(row_b, contact_tn8.x0, inverter_left);
-  for (const Coord x : {xor_right, cout_right}) mcon(cell, x, row_b);
-  track(row_b, xor_right, cout_right);
+  met1_track(cell, {contact_tn8.x0, contact_tn6.x0, inverter_left}, row_b);
+  met1_track(cell, {xor_right, cout_right}, row_b);
 
   // CIN over the n row, over the p row and up to its gate contact
-  for (const Coord x : {cout_left, sum_right}) mcon(cell, x, track_n);
-  for (const Coord x : {cout_left, cout_right}) mcon(cell, x, track_p);
+  const Box cin_low = met1_track(cell, {cout_left, sum_right}, track_n);
+  met1(cell, make_box(cin_low.x0, cin_low.y0, contact_tn4.x1, cin_low.y1));  // on to the riser
+  met1_track(cell, {cout_left, cout_right}, track_p);
   mcon(cell, contact_tn4.x0, row_a);
-  track(track_n, cout_left, contact_tn4.x0);
-  track(track_p, cout_left, cout_right);
   riser(contact_tn4.x0, track_n, row_a);
-  track(row_a, contact_tn4.x0, contact_tn4.x0);
 
   // cinb over the p row
-  for (const Coord x : {sum_left, sum_right, inverter_right}) mcon(cell, x, track_p);
-  track(track_p, sum_left, inverter_right);
+  met1_track(cell, {sum_left, sum_right, inverter_right}, track_p);
 
   // PORTS
   signal_port(cell, "A", xor_left, row_a, PortDirection::input, 1);

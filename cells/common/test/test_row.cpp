@@ -61,6 +61,15 @@ TEST(Row, StandardVtCellNeedsRoomForItsHvtpFrame) {
   EXPECT_NO_THROW(draw_row(three, RowSpec{3, false, 3}));
 }
 
+TEST(Wires, Met1TrackSpansItsCutsInEitherOrder) {
+  const RuleTable rules = kit_rules();
+  Cell forward("track", rules), backward("track", rules);
+  EXPECT_EQ(met1_track(forward, {200, 1000}, 500), lexgeom::make_box(140, 470, 1230, 700));
+  EXPECT_EQ(met1_track(backward, {1000, 200}, 500), lexgeom::make_box(140, 470, 1230, 700));
+  EXPECT_EQ(lexgeom::rectangles(forward.region("mcon.drawing")).size(), 2u);
+  EXPECT_THROW(met1_track(forward, {}, 500), GeometryError);
+}
+
 TEST(Row, RefusesCellWithoutSite) {
   const RuleTable rules = kit_rules();
   Cell cell("row", rules);
