@@ -14,17 +14,22 @@ PROOFS := $(CELLS:%=$(BUILD)/proof/%.txt)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all tools unit rules cells proof views extract update-views pytest signoff test clean FORCE $(CELLS)
+.PHONY: all packages tools unit rules cells proof views extract update-views pytest signoff test clean FORCE $(CELLS)
 
 # Outputs of pattern rules (.mag files among them) are kept between runs, so
 # that an edit to one cell rebuilds that cell only
 .SECONDARY:
 
-all: views proof signoff
+all: packages views proof signoff
+
+# PACKAGES
+# Debian and PyPI packages the project uses; only missing ones are installed
+packages:
+	tools/packages.sh
 
 # TOOLS
 # A cell added to cells/CMakeLists.txt needs a new configure before its program exists
-$(CMAKE_BUILD)/CMakeCache.txt: CMakeLists.txt $(wildcard */CMakeLists.txt)
+$(CMAKE_BUILD)/CMakeCache.txt: CMakeLists.txt $(wildcard */CMakeLists.txt) | packages
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 	touch $@
 
@@ -85,7 +90,7 @@ update-views: views
 	cp $(VERILOG) verilog/
 
 # TESTS
-pytest: cells
+pytest: cells | packages
 	LEXADD_BUILD=$(BUILD) python3 -m pytest -q tests
 
 # SIGN-OFF
@@ -101,6 +106,7 @@ signoff: views
 	esac
 
 test:
+	@tools/stage.sh packages $(MAKE) --no-print-directory packages
 	@tools/stage.sh build $(MAKE) --no-print-directory tools
 	@tools/stage.sh unit $(MAKE) --no-print-directory unit
 	@tools/stage.sh cells $(MAKE) --no-print-directory -j $(JOBS) views

@@ -40,8 +40,19 @@ signoff/pending lists every item that is not met yet, with its reason: signoff i
 | KLayout Python module ($PYTHON_EXE) | the writer proof's XOR of the two GDS files |
 | ngspice | the design review's probe decks in doc/review and the sizing benches in doc/sizing |
 | cmake, g++, Boost, GoogleTest, nlohmann-json | the C++ core, generators and unit tests |
-| python3 with pytest | the writer proof's tests |
+| python3 with pytest | the Python tests in tests/ |
 
-The kit is sky130A under $PDK_ROOT. .ci/run installs the Debian and PyPI packages it uses and then calls `make test`.
+The kit is sky130A under $PDK_ROOT. signoff, Magic, KLayout and ngspice come with the machine, and the packages step does not install them.
 
-liberty-parser, which the specification names for the Liberty tests, is served by PyPI. It is installed once the characteriser writes Liberty for the tests to read.
+## Packages
+
+`make` and `make test` both begin with tools/packages.sh, which holds the one list of packages the project takes from Debian and PyPI and installs those that are missing. .ci/run calls the same step and then `make test`.
+
+| source | packages |
+|---|---|
+| Debian (apt) | cmake, g++, make, libboost-dev, libgtest-dev, nlohmann-json3-dev, util-linux |
+| PyPI (pip, for python3) | pytest |
+
+apt needs root, so on a machine that lacks a Debian package the first `make` must run as root. When every package is present the step installs nothing and needs no root. A package that can't be had stops the step with its name.
+
+liberty-parser, which the specification names for the Liberty tests, is served by PyPI. It joins the PyPI list once the characteriser writes Liberty for the tests to read.
