@@ -6,8 +6,8 @@ ROOT = Path(__file__).resolve().parents[1]
 STEP = ROOT / "tools" / "packages.sh"
 
 
-def run(*arguments, environment=None):
-    return subprocess.run([str(STEP), *arguments], capture_output=True, text=True,
+def run(*arguments, environment=None, prefix=()):
+    return subprocess.run([*prefix, str(STEP), *arguments], capture_output=True, text=True,
                           env={**os.environ, **(environment or {})}, timeout=600)
 
 
@@ -28,6 +28,14 @@ def test_unknown_pypi_package_is_named():
     result = run("--pypi", "nokit-package", environment={"PIP_NO_INDEX": "1"})
     assert result.returncode != 0
     assert "PyPI package nokit-package can't be had" in result.stderr
+
+
+def test_missing_package_without_root_fails():
+    # As root the step runs as nobody, so that apt is out of reach
+    prefix = ("setpriv", "--reuid=65534", "--regid=65534", "--clear-groups") if os.geteuid() == 0 else ()
+    result = run("--debian", "nokit-package", prefix=prefix)
+    assert result.returncode == 1
+    assert "apt needs root to install nokit-package" in result.stderr
 
 
 def test_unknown_option_fails():

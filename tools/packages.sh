@@ -70,7 +70,7 @@ done
 
 for package in "${missing[@]}"; do
   echo "packages: installing from PyPI: $package"
-  if ! python3 -m pip install --quiet --disable-pip-version-check "$package"; then
+  if ! python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore "$package"; then
     echo "packages: PyPI package $package can't be had: pip install failed" >&2
     exit 1
   fi
