@@ -148,6 +148,22 @@ Box met1_track(Cell& cell, const std::vector<Coord>& cut_x0s, Coord y0) {
   return track;
 }
 
+void join_gates(Cell& cell, const std::vector<Box>& n_gates, const std::vector<Box>& p_gates) {
+  const std::string what = "cell " + cell.name() + ": ";
+  if (n_gates.size() != p_gates.size()) {
+    throw GeometryError(what + std::to_string(n_gates.size()) + " n gates against " +
+                        std::to_string(p_gates.size()) + " p gates");
+  }
+  for (size_t i = 0; i < n_gates.size(); ++i) {
+    const Box& n_gate = n_gates[i];
+    const Box& p_gate = p_gates[i];
+    if (n_gate.x0 != p_gate.x0 || n_gate.x1 != p_gate.x1 || p_gate.y0 < n_gate.y1) {
+      throw GeometryError(what + "gate pair " + std::to_string(i) + " does not share a column");
+    }
+    cell.add("poly.drawing", make_box(n_gate.x0, n_gate.y1, n_gate.x1, p_gate.y0));
+  }
+}
+
 void signal_port(Cell& cell, const std::string& name, Coord x0, Coord y0,
                  PortDirection direction, int order) {
   const Coord size = cell.rules().value("li.1");

@@ -100,6 +100,10 @@ struct StackShapes {
 // gate keep hvtp.4 from it.
 StackShapes draw_stack(Cell& cell, const Stack& stack);
 
+// Poly from each n gate's top to the p gate above it, pairing the two lists in
+// order, and refuses a pair that does not share its column.
+void join_gates(Cell& cell, const std::vector<Box>& n_gates, const std::vector<Box>& p_gates);
+
 // CONTACTS AND WIRES
 // Each takes the lower-left corner of the cut.
 Box contact_cut(const RuleTable& rules, Coord x0, Coord y0);

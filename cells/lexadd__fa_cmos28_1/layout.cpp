@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <string>
 #include <vector>
 
 #include "layout_main.hpp"
@@ -62,8 +63,8 @@ Cell build_cell(const RuleTable& rules) {
   Cell cell("lexadd__fa_cmos28_1", rules);
 
   // DEVICES
-  auto nfet = [](const char* name, Coord width) { return Transistor{name, Polarity::nfet, width}; };
-  auto pfet = [](const char* name, Coord width) {
+  auto nfet = [](const std::string& name, Coord width) { return Transistor{name, Polarity::nfet, width}; };
+  auto pfet = [](const std::string& name, Coord width) {
     return Transistor{name, Polarity::pfet, width, 150, hvt_pfets};
   };
   const Coord n_logic = 420, p_logic = 650, n_output = 650, p_output = 1000;
@@ -166,26 +167,24 @@ Cell build_cell(const RuleTable& rules) {
   };
   auto gate = [](Coord x) { return Column{ColumnKind::gate, x}; };
 
-  const Stack n_main{Polarity::nfet, n_bottom, n_bottom + n_logic,
-                     {n_contact(c_node2a), gate(g_cpc), n_contact(c_coutb), gate(g_csa), gate(g_csb),
-                      n_contact(c_rail1), gate(g_cpb), n_contact(c_node2b), gate(g_cpa), n_contact(c_rail2),
-                      gate(g_spa), n_contact(c_node5a), gate(g_spc), n_contact(c_rail3), gate(g_ssc),
-                      gate(g_ssb), gate(g_ssa), n_contact(c_sumb), gate(g_spx), n_contact(c_node5b),
-                      gate(g_spb), n_contact(c_rail4)},
-                     {nfet("TnCpC", n_logic), nfet("TnCsA", n_logic), nfet("TnCsB", n_logic),
-                      nfet("TnCpB", n_logic), nfet("TnCpA", n_logic), nfet("TnSpA", n_logic),
-                      nfet("TnSpC", n_logic), nfet("TnSsC", n_logic), nfet("TnSsB", n_logic),
-                      nfet("TnSsA", n_logic), nfet("TnSpX", n_logic), nfet("TnSpB", n_logic)}};
-  const Stack p_main{Polarity::pfet, p_bottom, p_top,
-                     {p_contact(c_node2a), gate(g_cpc), p_contact(c_coutb), gate(g_csa), gate(g_csb),
-                      p_vpwr(c_rail1), gate(g_cpb), p_contact(c_node2b), gate(g_cpa), p_vpwr(c_rail2),
-                      gate(g_spa), p_contact(c_node5a), gate(g_spc), p_vpwr(c_rail3), gate(g_ssc),
-                      gate(g_ssb), gate(g_ssa), p_contact(c_sumb), gate(g_spx), p_contact(c_node5b),
-                      gate(g_spb), p_vpwr(c_rail4)},
-                     {pfet("TpCpC", p_logic), pfet("TpCsA", p_logic), pfet("TpCsB", p_logic),
-                      pfet("TpCpB", p_logic), pfet("TpCpA", p_logic), pfet("TpSpA", p_logic),
-                      pfet("TpSpC", p_logic), pfet("TpSsC", p_logic), pfet("TpSsB", p_logic),
-                      pfet("TpSsA", p_logic), pfet("TpSpX", p_logic), pfet("TpSpB", p_logic)}};
+  // Both strips share one column order: node contacts, rail contacts (VGND
+  // below, VPWR above) and gates, each gate column a named nfet and pfet pair
+  auto main_columns = [&](auto node, auto rail) {
+    return std::vector<Column>{node(c_node2a), gate(g_cpc), node(c_coutb), gate(g_csa), gate(g_csb),
+                               rail(c_rail1), gate(g_cpb), node(c_node2b), gate(g_cpa), rail(c_rail2),
+                               gate(g_spa), node(c_node5a), gate(g_spc), rail(c_rail3), gate(g_ssc),
+                               gate(g_ssb), gate(g_ssa), node(c_sumb), gate(g_spx), node(c_node5b),
+                               gate(g_spb), rail(c_rail4)};
+  };
+  std::vector<Transistor> n_main_devices, p_main_devices;
+  for (const char* name : {"CpC", "CsA", "CsB", "CpB", "CpA", "SpA", "SpC", "SsC", "SsB", "SsA", "SpX", "SpB"}) {
+    n_main_devices.push_back(nfet(std::string("Tn") + name, n_logic));
+    p_main_devices.push_back(pfet(std::string("Tp") + name, p_logic));
+  }
+  const Stack n_main{Polarity::nfet, n_bottom, n_bottom + n_logic, main_columns(n_contact, n_contact),
+                     n_main_devices};
+  const Stack p_main{Polarity::pfet, p_bottom, p_top, main_columns(p_contact, p_vpwr), p_main_devices};
+
   // The SUM inverter shares the last VGND and VPWR columns, with the same cuts
   const Stack n_sum{Polarity::nfet, n_bottom, n_bottom + n_output,
                     {n_contact(c_rail4), gate(g_so), n_output_contact(c_sum)}, {nfet("TnSo", n_output)}};
@@ -210,9 +209,7 @@ Cell build_cell(const RuleTable& rules) {
   p_gates.push_back(p_sum_shapes.gates.front());
   n_gates.push_back(n_cout_shapes.gates.front());
   p_gates.push_back(p_cout_shapes.gates.front());
-  for (size_t i = 0; i < n_gates.size(); ++i) {
-    cell.add("poly.drawing", make_box(n_gates[i].x0, n_gates[i].y1, n_gates[i].x1, p_gates[i].y0));
-  }
+  join_gates(cell, n_gates, p_gates);
 
   // POLY CONTACTS
   // A lone gate takes its cut shifted off the gate centre (in nm) where a

@@ -138,17 +138,13 @@ Cell build_cell(const RuleTable& rules) {
   const StackShapes inverter_p_shapes = draw_stack(cell, inverter_p_row);
 
   // GATE COLUMNS
-  const auto join_gates = [&](const Box& n_gate, const Box& p_gate) {
-    cell.add("poly.drawing", make_box(n_gate.x0, n_gate.y1, n_gate.x1, p_gate.y0));
-  };
-  join_gates(xor_n_shapes.gates[0], p_shapes.gates[0]);
-  join_gates(xor_n_shapes.gates[1], p_shapes.gates[1]);
-  join_gates(cout_n_shapes.gates[0], p_shapes.gates[2]);
-  join_gates(cout_n_shapes.gates[1], p_shapes.gates[3]);
-  join_gates(sum_n_shapes.gates[0], p_shapes.gates[4]);
-  join_gates(sum_n_shapes.gates[1], p_shapes.gates[5]);
-  join_gates(inverter_n_shapes.gates[0], inverter_p_shapes.gates[0]);
-  join_gates(inverter_n_shapes.gates[1], inverter_p_shapes.gates[1]);
+  std::vector<Box> n_gates;
+  for (const StackShapes* shapes : {&xor_n_shapes, &cout_n_shapes, &sum_n_shapes, &inverter_n_shapes}) {
+    n_gates.insert(n_gates.end(), shapes->gates.begin(), shapes->gates.end());
+  }
+  std::vector<Box> p_gates = p_shapes.gates;
+  p_gates.insert(p_gates.end(), inverter_p_shapes.gates.begin(), inverter_p_shapes.gates.end());
+  join_gates(cell, n_gates, p_gates);
 
   // GATE CONTACTS
   const Coord landing = rules.value("licon.8");

@@ -53,10 +53,7 @@ Cell build_cell(const RuleTable& rules) {
 
   // GATES AND POLY CONTACTS
   const Coord poly_contact_y = npc_bottom + rules.value("cif.npc.grow");
-  for (size_t i = 0; i < n_shapes.gates.size(); ++i) {
-    const Box& gate = n_shapes.gates[i];
-    cell.add("poly.drawing", make_box(gate.x0, gate.y1, gate.x1, p_shapes.gates[i].y0));
-  }
+  join_gates(cell, n_shapes.gates, p_shapes.gates);
   const Coord landing = rules.value("licon.8");
   const Box contact_b = poly_contact(cell, gate_b + landing, poly_contact_y, true);
   const Box contact_a = poly_contact(cell, gate_a + landing, poly_contact_y, true);

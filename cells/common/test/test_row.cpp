@@ -70,6 +70,27 @@ TEST(Wires, Met1TrackSpansItsCutsInEitherOrder) {
   EXPECT_THROW(met1_track(forward, {}, 500), GeometryError);
 }
 
+TEST(Stacks, JoinGatesDrawsPolyBetweenEachPair) {
+  const RuleTable rules = kit_rules();
+  Cell cell("join", rules);
+  const Box n_left = lexgeom::make_box(300, 100, 450, 700), n_right = lexgeom::make_box(900, 100, 1050, 700);
+  const Box p_left = lexgeom::make_box(300, 1500, 450, 2400), p_right = lexgeom::make_box(900, 1400, 1050, 2400);
+  join_gates(cell, {n_left, n_right}, {p_left, p_right});
+  EXPECT_EQ(lexgeom::rectangles(cell.region("poly.drawing")),
+            (std::vector<Box>{lexgeom::make_box(300, 700, 450, 1500), lexgeom::make_box(900, 700, 1050, 1400)}));
+}
+
+TEST(Stacks, JoinGatesRefusesPairsOffTheirColumn) {
+  const RuleTable rules = kit_rules();
+  Cell cell("join", rules);
+  const Box n_gate = lexgeom::make_box(300, 100, 450, 700);
+  EXPECT_THROW(join_gates(cell, {n_gate}, {}), GeometryError);
+  EXPECT_THROW(join_gates(cell, {n_gate}, {lexgeom::make_box(310, 1500, 460, 2400)}), GeometryError);
+  EXPECT_THROW(join_gates(cell, {n_gate}, {lexgeom::make_box(300, 1500, 500, 2400)}), GeometryError);
+  EXPECT_THROW(join_gates(cell, {n_gate}, {lexgeom::make_box(300, 600, 450, 2400)}), GeometryError);
+  EXPECT_TRUE(lexgeom::is_empty(cell.region("poly.drawing")));
+}
+
 TEST(Row, RefusesCellWithoutSite) {
   const RuleTable rules = kit_rules();
   Cell cell("row", rules);
