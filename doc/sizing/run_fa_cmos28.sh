@@ -32,18 +32,7 @@ sh "$here/run_jobs.sh" "$work"
   echo "process temp_C vdd_V pfet logic worst_error_V sum_delay_ps cout_delay_ps worst_delay_ps settle_ns pin_error_V leakage_pW"
   for name in $(cat "$work/jobs"); do
     log="$work/$name/deck.log"
-    if grep -qiE "error|failed|abort" "$log"; then
-      cat "$log" >&2
-      echo "$name: ngspice reported a failure" >&2
-      exit 1
-    fi
-    read -r corner type runs < "$work/$name/job"
-    found=$(grep -c '^run ' "$log" || true)
-    if [ "$found" -ne "$runs" ]; then
-      echo "$name: $found of $runs runs reported" >&2
-      exit 1
-    fi
-    grep '^run ' "$log" > "$work/$name/runs"
+    read -r corner type _ < "$work/$name/job"
     while read -r _ file _ temp _ vdd; do
       result=$(sh "$here/run_steps.sh" "$vdd" "${hold}e-9" "$work/$name/$file")
       set -- $result

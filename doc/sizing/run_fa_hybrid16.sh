@@ -42,19 +42,7 @@ deck() {
 
 # collect NAME: one result line for each run of the job
 collect() {
-  log="$work/$1/deck.log"
-  if grep -qiE "error|failed|abort" "$log"; then
-    cat "$log" >&2
-    echo "$1: ngspice reported a failure" >&2
-    exit 1
-  fi
-  read -r step corner type width runs < "$work/$1/job"
-  found=$(grep -c '^run ' "$log" || true)
-  if [ "$found" -ne "$runs" ]; then
-    echo "$1: $found of $runs runs reported" >&2
-    exit 1
-  fi
-  grep '^run ' "$log" > "$work/$1/runs"
+  read -r step corner type width _ < "$work/$1/job"
   while read -r _ file _ temp _ vdd _ wp _ wn _ trip; do
     result=$(sh "$here/run_steps.sh" "$vdd" "${step}e-9" "$work/$1/$file")
     printf '%s %s %s %s %s %s %s %.3f %s\n' "$corner" "$temp" "$vdd" "${type#sky130_fd_pr__}" \

@@ -48,7 +48,7 @@ Every L is 0.15 um. The two inverters share one diffusion strip in the layout, s
 - Each step is held 4 ns and sampled at its end. The logic passes when SUM and COUT are within 10% of VDD of the correct rail at the end of every step, which is the bound of signoff's logic check.
 - X low is the highest level of X at the end of a step in A = B = 0, and XNOR low is the lowest level of XNOR there. The trip point is the switching point of a lone copy of the XNOR inverter (dc sweep, output equal to input).
 - The worst delay is the larger of the SUM and COUT delays, each from 50% at the adder's input pin to 50% at its output, over every step in which that output toggles.
-- One ngspice process runs each process corner and loops over temperature and supply with alterparam and reset. Five processes run at once.
+- One ngspice process runs each process corner and loops over temperature and supply with alterparam and reset. One process runs on each core at a time, and doc/sizing/run_jobs.sh fails a run whose log reports an error or holds more or fewer results than the deck asks for.
 
 The temperature option must be set after `reset`, because reset reloads the deck and with it the deck's temperature. The script checks that the loop's result for tt 125 C 1.8 V equals a fresh process that sets `.temp 125`, and it does to the last digit. In the same process X low moves from 0.684 V at 27 C to 0.495 V at 125 C, so the change takes effect.
 
