@@ -6,6 +6,8 @@
 
 namespace lexadd {
 
+struct LibertyCell;
+
 class ViewError : public std::runtime_error {
  public:
   using std::runtime_error::runtime_error;
@@ -29,6 +31,7 @@ CellInfo read_cell_info(const std::string& path);
 CellInfo parse_cell_info(const std::string& text, const std::string& source);
 
 std::string verilog_expression(const std::string& function, const std::string& source);
-std::string verilog_model(const CellInfo& cell, const std::string& source);
+std::string specify_block(const CellInfo& cell, const LibertyCell& liberty);
+std::string verilog_model(const CellInfo& cell, const std::string& source, const LibertyCell* liberty = nullptr);
 
 }  // namespace lexadd
