@@ -7,14 +7,22 @@ BUILD ?= build
 CMAKE_BUILD := $(BUILD)/cmake
 JOBS ?= $(shell nproc)
 CONFIG := signoff/lexadd.toml
+LIMITS := signoff/lexadd.limits.toml
 CELLS := lexadd__xor2_4t_1 lexadd__fa_hybrid16_1 lexadd__fa_cmos28_1
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(LIMITS))
+TYPICAL := tt_025C_1v80
+
+# Transients a cell may run at one corner; a job list over this stops before simulating
+CHAR_CEILING ?= 1000
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PROOFS := $(CELLS:%=$(BUILD)/proof/%.txt)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+CHARACTERISED := $(foreach cell,$(CELLS),$(CORNERS:%=$(BUILD)/char/$(cell)/%.lib))
+LIBERTY := $(CORNERS:%=$(BUILD)/lib/lexadd__%.lib)
 
-.PHONY: all packages tools unit rules cells proof views extract update-views pytest signoff test clean FORCE $(CELLS)
+.PHONY: all packages tools unit rules cells proof views extract lib recharacterise update-views pytest signoff test clean FORCE $(CELLS)
 
 # Outputs of pattern rules (.mag files among them) are kept between runs, so
 # that an edit to one cell rebuilds that cell only
@@ -47,6 +55,7 @@ $(CMAKE_BUILD)/%: FORCE | $(CMAKE_BUILD)/CMakeCache.txt
 GEOM_SOURCES := $(wildcard geom/src/*.cpp geom/include/lexgeom/*.hpp)
 LAYOUT_SOURCES := $(GEOM_SOURCES) $(wildcard cells/common/*.cpp cells/common/*.hpp) cells/CMakeLists.txt
 VIEWS_SOURCES := $(GEOM_SOURCES) $(wildcard views/src/*.cpp views/src/*.hpp) views/CMakeLists.txt
+CHAR_SOURCES := $(wildcard char/src/*.cpp char/src/*.hpp) char/CMakeLists.txt
 
 # RULE TABLE
 rules: $(CMAKE_BUILD)/rules/lexadd-rules
@@ -64,7 +73,7 @@ $(BUILD)/gds/%.gds $(BUILD)/mag/%.mag $(BUILD)/lef/%.lef: cells/$$*/layout.cpp $
 	$(CMAKE_BUILD)/cells/lexadd-layout-$* --rules rules/sky130A.rules --out $(BUILD)
 
 # One cell alone: make lexadd__fa_cmos28_1
-$(CELLS): %: $(BUILD)/gds/%.gds $(BUILD)/proof/%.txt $(BUILD)/verilog/%.v $(BUILD)/extracted/%.spice
+$(CELLS): %: $(BUILD)/gds/%.gds $(BUILD)/proof/%.txt $(BUILD)/verilog/%.v $(BUILD)/extracted/%.spice $(foreach corner,$(CORNERS),$(BUILD)/char/$$*/$(corner).lib)
 
 proof: $(PROOFS)
 
@@ -77,20 +86,52 @@ extract: $(EXTRACTED)
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract $(CONFIG) $*
 
-# VIEWS
-views: cells $(VERILOG)
+# CHARACTERISATION
+# One target a cell and corner, so that an edit to one cell re-characterises that cell only;
+# make -j runs one ngspice process a core, each in its own run folder
+define CHARACTERISE
+$(BUILD)/char/$(1)/$(2).lib: $(BUILD)/extracted/$(1).spice $(BUILD)/lef/$(1).lef cells/$(1)/cell.json $(LIMITS) $(CHAR_SOURCES) | $(CMAKE_BUILD)/CMakeCache.txt
+	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) --target lexadd-char -j $(JOBS)
+	$(CMAKE_BUILD)/char/lexadd-char --cell cells/$(1)/cell.json --netlist $(BUILD)/extracted/$(1).spice --lef $(BUILD)/lef/$(1).lef \
+	  --limits $(LIMITS) --corner $(2) --out $$@ --run $(BUILD)/char/$(1)/$(2) --max-transients $(CHAR_CEILING)
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call CHARACTERISE,$(cell),$(corner)))))
 
-$(BUILD)/verilog/%.v: cells/%/cell.json $(VIEWS_SOURCES) | $(CMAKE_BUILD)/CMakeCache.txt
+$(BUILD)/lib/lexadd__%.lib: $(foreach cell,$(CELLS),$(BUILD)/char/$(cell)/$$*.lib)
+	$(CMAKE_BUILD)/char/lexadd-char --merge --out $@ $^
+
+$(BUILD)/char/summary.tsv: $(CHARACTERISED)
+	{ printf 'cell\tcorner\ttransients\tngspice_cpu_s\tfailed_arcs\n'; cat $(CHARACTERISED:.lib=.tsv); } > $@
+
+lib: $(LIBERTY) $(BUILD)/char/summary.tsv
+	@awk -F '\t' 'NR > 1 { transients += $$3; cpu += $$4; failed += $$5 } \
+	  END { printf "characterisation: %d transients, %.1f ngspice CPU-minutes, %d failed arcs\n", transients, cpu / 60, failed }' \
+	  $(BUILD)/char/summary.tsv
+	@cat $(CHARACTERISED:.lib=.failed)
+
+# One cell at one corner again, merged straight into the committed corner library:
+# make recharacterise CELL=lexadd__fa_cmos28_1 CORNER=ss_125C_1v60
+recharacterise: | $(CMAKE_BUILD)/CMakeCache.txt
+	rm -f $(BUILD)/char/$(CELL)/$(CORNER).lib
+	$(MAKE) --no-print-directory $(BUILD)/char/$(CELL)/$(CORNER).lib
+	$(CMAKE_BUILD)/char/lexadd-char --merge --out lib/lexadd__$(CORNER).lib lib/lexadd__$(CORNER).lib $(BUILD)/char/$(CELL)/$(CORNER).lib
+
+# VIEWS
+views: cells $(VERILOG) lib
+
+$(BUILD)/verilog/%.v: cells/%/cell.json $(BUILD)/lib/lexadd__$(TYPICAL).lib $(VIEWS_SOURCES) | $(CMAKE_BUILD)/CMakeCache.txt
 	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) --target lexadd-views -j $(JOBS)
-	$(CMAKE_BUILD)/views/lexadd-views --verilog $< --out $@
+	$(CMAKE_BUILD)/views/lexadd-views --verilog $< --liberty $(BUILD)/lib/lexadd__$(TYPICAL).lib --out $@
 
 # Committed views are copied only on request; signoff's rebuilt check compares them
 update-views: views
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	mkdir -p lib
+	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
 # TESTS
-pytest: cells | packages
+pytest: cells lib | packages
 	LEXADD_BUILD=$(BUILD) python3 -m pytest -q tests
 
 # SIGN-OFF
@@ -109,7 +150,9 @@ test:
 	@tools/stage.sh packages $(MAKE) --no-print-directory packages
 	@tools/stage.sh build $(MAKE) --no-print-directory tools
 	@tools/stage.sh unit $(MAKE) --no-print-directory unit
-	@tools/stage.sh cells $(MAKE) --no-print-directory -j $(JOBS) views
+	@tools/stage.sh cells $(MAKE) --no-print-directory -j $(JOBS) cells extract
+	@tools/stage.sh characterisation $(MAKE) --no-print-directory -j $(JOBS) lib
+	@tools/stage.sh views $(MAKE) --no-print-directory -j $(JOBS) views
 	@tools/stage.sh proof $(MAKE) --no-print-directory -j $(JOBS) proof
 	@tools/stage.sh pytest $(MAKE) --no-print-directory pytest
 	@tools/stage.sh signoff $(MAKE) --no-print-directory signoff

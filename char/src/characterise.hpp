@@ -1,0 +1,101 @@
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "spice.hpp"
+
+namespace lexchar {
+
+using Table = std::vector<std::vector<double>>;  // [slew][load]
+
+struct TimingArc {
+  int output = 0;
+  int input = 0;
+  bool positive = true;
+  std::vector<State> sides;
+  std::optional<Table> cell_rise, rise_transition, cell_fall, fall_transition;
+};
+
+struct PowerArc {
+  int output = 0;
+  int input = 0;
+  std::optional<Table> rise, fall;  // joules
+};
+
+struct CellResult {
+  CellSpec cell;
+  Corner corner;
+  Grid grid;
+  std::vector<TimingArc> arcs;
+  std::vector<PowerArc> power;
+  std::vector<double> rise_capacitance, fall_capacitance;  // farads, an input each
+  std::vector<std::pair<State, double>> leakage;           // watts
+  std::vector<std::string> failures;                       // arcs that could not be measured
+  int transients = 0;
+  double cpu_seconds = 0;
+};
+
+struct CharOptions {
+  DeckOptions deck;
+  std::string run_folder;
+  int max_transients = 0;
+};
+
+// One output's edge in one transient
+struct OutputEdge {
+  int output = 0;
+  Edge edge = Edge::rise;
+  std::string failure;  // empty when measured
+  double delay = 0, slew = 0, settle = 0;
+  Waveform wave;           // kept for reduced-swing outputs
+  bool unsettled = false;  // still moving near the end of the window
+  double first_slew = 0;   // reduced swing: timed to the end of the window
+  std::string reread_failure;  // reduced swing: its own levels never crossed
+  double short_by = 0;         // reduced swing: seconds by which the window misses one step after the edge
+};
+
+struct Measured {
+  Transient transient;
+  std::string deck;
+  std::vector<OutputEdge> outputs;  // toggling outputs
+  double supply_energy = 0;         // joules from the supplies, less leakage
+  double load_charge = 0;           // coulombs into the loads of rising outputs
+  double input_charge = 0;          // coulombs into the input, positive on a rising edge
+  double inputs_charge = 0;         // coulombs into all inputs
+  double edge_start = 0, stop = 0, input_crossing = 0;
+};
+
+Measured measure(const CellSpec& cell, const Corner& corner, const Grid& grid, const Transient& transient, const Trace& trace,
+                 double leakage_current, const std::string& deck);
+
+// Internal energy: the supplies' energy less the load's charge at the supply where the supplies, and not
+// the inputs, carried it. The inputs' share is their charge less the measured pin's own (capacitance times
+// its swing), so a pass output charged from an input keeps its supply energy whole.
+double internal_energy(const Measured& measured, double pin_capacitance, double vdd);
+
+// Signoff's step at a grid point: the larger of 2 ns and four delays plus five slews of the slowest arc there
+double signoff_step(const std::vector<const Measured*>& at_point);
+
+// Slew of a reduced-swing output between 20% and 80% of the swing from before the edge to one step after it;
+// a window that ends sooner is read at its end and noted in short_by
+void reread_reduced(OutputEdge& edge, const Measured& measured, double step);
+
+// Why an output edge has no figure, or empty
+std::string problem(const OutputEdge& edge);
+
+// Index of the side state with the largest value, in each of several runs; ties go to the first
+size_t slowest(const std::vector<double>& values);
+
+CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options);
+
+}  // namespace lexchar
+
+namespace lexchar {
+
+// Every edge and side state at one grid point, entered as characterise does, without screening
+std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, int slew,
+                                    int load);
+
+}  // namespace lexchar

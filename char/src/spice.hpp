@@ -1,0 +1,88 @@
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "corner.hpp"
+#include "logic.hpp"
+#include "waveform.hpp"
+
+namespace lexchar {
+
+struct CellSpec {
+  std::string name;
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+  std::vector<Function> functions;  // one an output
+  std::vector<bool> reduced;        // reduced-swing outputs
+  std::vector<std::string> ports;   // subcircuit order
+  std::vector<std::vector<int>> entry_groups;  // inputs whose all-low state is entered by one falling input
+  std::vector<std::string> pass_inputs;
+  std::vector<std::pair<std::string, bool>> supplies;  // name, true for power
+  double area = 0;
+};
+
+// cell.json for pins and functions, the extracted netlist for port order, the LEF for area
+CellSpec read_cell(const std::string& cell_json, const std::string& netlist, const std::string& lef);
+
+// One input edge in one side state, at one grid point
+struct Transient {
+  int input = 0;
+  Edge edge = Edge::rise;
+  State side = 0;   // the measured input's bit is ignored
+  int entry = -1;   // input that falls first to enter the start state
+  int slew = 0;
+  int load = 0;
+  double entry_wait = 0;  // seconds from the end of the entry edge to the measured edge
+  double window = 0;      // seconds simulated from the start of the measured edge
+};
+
+State start_state(const Transient& transient);
+State end_state(const Transient& transient);
+
+struct Grid {
+  std::vector<double> slews;  // seconds, 20% to 80%
+  std::vector<double> loads;  // farads
+};
+
+struct DeckOptions {
+  std::string pdk_root;
+  std::string netlist;
+  double max_step = 10e-12;
+};
+
+// Times of the stimulus of one transient
+struct Timing {
+  double ramp, entry_start, edge_start, stop;
+};
+Timing transient_timing(const Transient& transient, const Grid& grid);
+
+// A deck running every transient, then one operating point a state for leakage (gmin 1e-15)
+std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& grid, const DeckOptions& options,
+                      const std::vector<Transient>& transients, const std::vector<State>& leakage_states,
+                      const std::string& tag);
+
+struct Trace {
+  Waveform input;                // the measured input
+  std::vector<Waveform> outputs;
+  Waveform supply_current;       // into VPWR and VPB from the supplies
+  Waveform input_current;        // into the measured input from its driver
+  Waveform inputs_current;       // into every input from its driver
+};
+
+// ngspice's wrdata file of one transient: time, measured input, outputs, supply current, measured input's
+// current, all inputs' current
+Trace read_trace(const std::string& path, size_t outputs);
+
+// Supply current at a leakage operating point, amperes
+double read_leakage(const std::string& path);
+
+struct RunStats {
+  double cpu_seconds = 0;
+};
+
+// ngspice -b in folder; a failed run, an error in its log or a missing end mark throws naming the deck
+RunStats run_ngspice(const std::string& folder, const std::string& deck_name);
+
+}  // namespace lexchar
