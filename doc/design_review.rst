@@ -34,9 +34,12 @@ to R11, restated here with their coverage.
        are screened at the grid corners with a full fallback, and a transient
        ceiling stops an oversized job list. The budget is in CPU-minutes with a
        2-core column (the architecture, sections Characterisation and Budgets).
-     - The characteriser's summary of transient counts and CPU time, printed
-       by CI with a bar on its totals. Comes with the characteriser issue, not
-       built yet.
+     - ``make lib`` prints the transient count and ngspice CPU time of every
+       cell and corner from build/char/summary.tsv, and CI runs it. The bar is
+       the transient ceiling of 1000 a cell and corner (``CHAR_CEILING``),
+       tested one over and at the limit in tests/test_char.py. The measured
+       budget is in doc/characterisation.md, section Budget. It is over the
+       plan's figure, and the section names the next lever.
    * - R2
      - The 4T XOR with A low and B falling at tt 25 C 1.8 V. X passes 50% of
        VDD but stops above the 20% threshold (0.36 V), and at ss_n40C_1v60 it
@@ -48,9 +51,13 @@ to R11, restated here with their coverage.
        that arc at that corner only, is listed in signoff/pending, and the
        rest of the corner's Liberty is still written. Case 4 of the second
        review adds the scaling to VDD thresholds.
-     - A unit test with a waveform that stalls 5 mV short of a threshold, and
-       the first characterisation run. Comes with the characteriser issue, not
-       built yet.
+     - ``EdgeTiming.StallShortOfThresholdFails`` in ``char_test`` (5 mV short
+       of 80% and of 20% fails, 5 mV past passes), and
+       ``test_stall_fails_that_arc_and_keeps_the_rest`` in tests/test_char.py,
+       where a stub ngspice stalls one edge and the rest of the Liberty is
+       written. In ``make lib`` the 4T XOR at ss_n40C_1v60 has no X arc, and
+       the arcs are listed in build/char and in signoff/pending. Case 4 of
+       the second review no longer applies (see there).
    * - R3
      - At ss -40 C 1.6 V the 4T XOR's low is 0.91 V with 0.42 um pass pfets,
        0.87 V at 3.0 um and 1.06 V with hvt pass pfets. The A xnor B inverter
@@ -93,8 +100,11 @@ to R11, restated here with their coverage.
        files. The fault build re-characterises lexadd__fa_cmos28_1 at
        ss_125C_1v60 only and merges it into lib/ in the copy, and must fail
        that cell's arcs at that corner (the architecture, section Faults).
-     - The [[fault]] entry in every ``signoff run``. Comes with the
-       characteriser issue, not built yet.
+     - The [[fault]] entry dropped_temperature in every ``signoff run``
+       (tests/faults/dropped_temperature.patch). In its copy 19 of the 45 arcs
+       items of lexadd__fa_cmos28_1 at ss_125C_1v60 fail, the first being
+       leakage in state !A&!B&!CIN (0.85 pW against 98.5 pW), while the cell's
+       171 items at the other three corners pass.
    * - R6
      - The first cell needs npc, licon.4, nsdm, psdm and hvtp rules to place
        its implant strips. The drc section of the Magic tech file has none of
@@ -134,8 +144,11 @@ to R11, restated here with their coverage.
      - The Liberty area comes from the LEF. Datasheets are made from
        cell.json, the LEF, the Liberty and the project's own bench results, and
        are checked by regeneration in pytest.
-     - The area with the characteriser issue and the datasheet regeneration
-       with the datasheet issue. Neither is built yet.
+     - lexadd-char takes the area from the SIZE line of build/lef/CELL.lef,
+       and refuses a LEF without one. ``test_area_comes_from_the_lef`` in
+       tests/test_char.py checks it on a made-up cell, and signoff's liberty
+       check compares it with the other views at every corner. The
+       datasheet regeneration comes with the datasheet issue, not built yet.
    * - R10
      - With only per-corner library targets, an edit to one cell
        re-characterises all eleven cells (23 to 27 minutes on 8 cores).
@@ -145,8 +158,11 @@ to R11, restated here with their coverage.
      - ``make CELL`` rebuilds and re-extracts one cell, and a cell is rebuilt
        only when its own sources, the shared layout code or the rule table
        change. The sizing sweeps in doc/sizing run one ngspice process per
-       process corner with alterparam and reset. Targets per cell and corner
-       for Liberty come with the characteriser issue, not built yet.
+       process corner with alterparam and reset. Liberty has one target a cell
+       and corner (build/char/CELL/CORNER.lib), each ngspice process runs its
+       transients with alterparam and reset, and
+       ``test_one_cell_edit_recharacterises_that_cell`` in tests/test_char.py
+       asks make which targets an edit to one cell.json remakes.
    * - R11
      - A 4:2 compressor needs 160 transients a grid point against 24 for a
        full adder, 157 to 261 CPU-minutes at 7 x 7 and four corners, about the
@@ -167,9 +183,10 @@ netlists, one ngspice thread and a 10 ps maximum step. The 4T XOR in these
 decks has pass pfets Tp1 and Tp2 of 0.42 um and series nfets Tn1 and Tn2 of
 0.65 um, all 0.15 um long, and its inputs are driven by sky130_fd_sc_hd__buf_1.
 The decks and their results are under doc/review and are rerun with
-``sh doc/review/run.sh`` (about 25 s). All four cases held. None of the parts
-they touch is built yet, so each rule is written here and the case stands in
-signoff/pending.
+``sh doc/review/run.sh`` (about 25 s). All four cases held. Cases 2 and 4
+touch the characteriser, which now carries them. The parts that cases 1 and 3
+touch are not built yet, so their rules are written here and the cases stand
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -201,13 +218,15 @@ signoff/pending.
        (ss -40 C 1.6 V), while 1 ns after one falling input it is 0.74 V and
        0.90 V. At ss the A xnor B inverter then reads 0.002 V instead of
        1.6 V, and at tt it draws 3.2 uA against 13 pA. Stepping from 11 to 00
-       leaves -0.43 V (tt) and -0.33 V (ss), which a swing bench would pass. Pending as
-       plan:char:dc-entry.
+       leaves -0.43 V (tt) and -0.33 V (ss), which a swing bench would pass.
      - A=B=0 is entered by one falling input, from 01 and from 10, and the
        measured edge is applied or the sample taken at a stated short time
        after it. The worst of the two entries is kept.
-     - Run ``dc_entry``. Comes with the characteriser issue and the swing
-       benches, not built yet.
+     - Run ``dc_entry``. lexadd-char enters such states this way (the
+       ``entered_by_fall`` groups of cell.json), one signoff step before the
+       measured edge, and keeps the worse entry. Leakage stays at the DC
+       operating point with gmin 1e-15. The swing benches come with the
+       datasheet issue, not built yet.
    * - 3. Per-arc tables add the stages of a pass chain separately, while
        each stage of the chain drives every stage after it.
      - Characterisation, pass inputs, and the routed block
@@ -230,11 +249,15 @@ signoff/pending.
        it is 122 ps, a ratio of 0.59. Read directly on VDD thresholds the
        slope gives 84 ps near the top and 219 ps into the tail. X never
        reaches 20% of VDD (0.59 V after 10 ns), so a VDD-threshold slew is
-       undefined. Pending as plan:char:swing-slew.
-     - The swing-relative time is multiplied by VDD over the swing before it
-       is written to Liberty. A disagreement with signoff is not recorded as a
-       'tool:' row until both use the library's thresholds.
-     - Run ``swing_slew``. Comes with the characteriser issue, not built yet.
+       undefined.
+     - Changed by a later probe (the architecture, section Characterisation).
+       signoff times a reduced-swing slew on the trial's own swing once
+       ``levels`` is set, and scaling by VDD over the swing failed its
+       re-simulation everywhere, so the Liberty keeps the swing-relative
+       time. The error OpenSTA makes with it is measured on the routed block,
+       pending as plan:block:swing-slew.
+     - Run ``swing_slew``. The routed block's comparison comes with the block
+       issue, not built yet.
 
 Notes on the runs:
 

@@ -3,16 +3,17 @@ set -eu
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 command -v ngspice >/dev/null || { echo "ngspice not found" >&2; exit 1; }
 here=$(cd "$(dirname "$0")" && pwd)
+build=${LEXADD_BUILD:-$here/../../build}
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
 # deck run: NAME DECK [CORNER TEMP VDD]
 run() {
   if [ $# -eq 5 ]; then
-    sed -e "s#PDK_ROOT#$PDK_ROOT#g" -e "s/CORNER/$3/g" -e "s/TEMP/$4/g" -e "s/VDD/$5/g" \
+    sed -e "s#PDK_ROOT#$PDK_ROOT#g" -e "s#BUILD#$build#g" -e "s/CORNER/$3/g" -e "s/TEMP/$4/g" -e "s/VDD/$5/g" \
       "$here/$2" > "$work/$1.sp"
   else
-    sed -e "s#PDK_ROOT#$PDK_ROOT#g" "$here/$2" > "$work/$1.sp"
+    sed -e "s#PDK_ROOT#$PDK_ROOT#g" -e "s#BUILD#$build#g" "$here/$2" > "$work/$1.sp"
   fi
   if ! (cd "$work" && ngspice -b "$1.sp" > "$1.log" 2>&1); then
     echo "$1: ngspice failed, log follows" >&2; cat "$work/$1.log" >&2; exit 1
@@ -45,7 +46,12 @@ version=$(ngspice -v 2>&1 | sed -n 's/.*\(ngspice-[0-9]*\).*/\1/p' | head -n 1)
   run swing_slew swing_slew.sp
 } > "$work/swing_slew.txt"
 
+{
+  echo "made by: sh doc/review/run.sh (deck xor_fall_tail.sp on build/extracted, $version)"
+  run xor_fall_tail xor_fall_tail.sp
+} > "$work/xor_fall_tail.txt"
+
 # Results replace the old ones only when every deck ran
-for name in input_energy dc_entry chain swing_slew; do
+for name in input_energy dc_entry chain swing_slew xor_fall_tail; do
   cp "$work/$name.txt" "$here/$name.txt"
 done

@@ -20,10 +20,16 @@ Cells sit on the sky130_fd_sc_hd row. A cell with hvt pfets carries the kit's hv
 
 | command | what it does |
 |---|---|
-| `make` | builds every view (layout, LEF, Verilog), runs the writer proof and runs sign-off |
-| `make test` | runs what CI runs: the C++ build and unit tests, the rule table regeneration, every cell, the writer proof, pytest and sign-off |
+| `make` | builds every view (layout, LEF, Liberty, Verilog), runs the writer proof and runs sign-off |
+| `make test` | runs what CI runs: the C++ build and unit tests, every cell, extraction, characterisation, the writer proof, pytest and sign-off |
 
-Other targets are `make cells`, `make proof`, `make views`, `make extract`, `make rules` and `make update-views`, which copies the rebuilt LEF and Verilog into the committed lef/ and verilog/. `make CELL` (for example `make lexadd__fa_hybrid16_1`) rebuilds one cell's layout, writer proof, Verilog and extracted netlist, and a cell is rebuilt only when its own sources, the shared layout code or the rule table change. Outputs go to build/.
+Other targets are `make cells`, `make proof`, `make views`, `make extract`, `make lib`, `make rules` and `make update-views`, which copies the rebuilt LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/. `make CELL` (for example `make lexadd__fa_hybrid16_1`) rebuilds one cell's layout, writer proof, Verilog, extracted netlist and Liberty at each corner, and a cell is rebuilt only when its own sources, the shared layout code or the rule table change. Outputs go to build/.
+
+## Liberty
+
+lexadd-char (char/) characterises the netlist that `signoff extract` writes, with ngspice and the kit's combined models, at the four corners of signoff/lexadd.limits.toml. Each cell and corner is its own target, build/char/CELL/CORNER.lib, and `make lib` merges them into build/lib/lexadd__CORNER.lib and prints the transient count, the ngspice CPU time and every arc that could not be measured. Tables are 5 input slews by 5 loads with the kit's thresholds. doc/characterisation.md gives the method, the measured budget and the arcs that are missing at each corner.
+
+`make recharacterise CELL=NAME CORNER=NAME` runs one cell at one corner again and merges it into the committed lib/.
 
 ## Sign-off
 
@@ -35,10 +41,10 @@ signoff/pending lists every item that is not met yet, with its reason: signoff i
 
 | tool | used for |
 |---|---|
-| signoff | sign-off of every cell and the library (DRC, abutment, LVS, extraction, LEF, originality, and later logic, Liberty, arcs and the routed block) |
+| signoff | sign-off of every cell and the library (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, and later the routed block) |
 | Magic (with the sky130A tech files under $PDK_ROOT) | the writer proof, which turns each .mag into GDS |
 | KLayout Python module ($PYTHON_EXE) | the writer proof's XOR of the two GDS files |
-| ngspice | the design review's probe decks in doc/review and the sizing benches in doc/sizing |
+| ngspice | characterisation (lexadd-char), the design review's probe decks in doc/review and the sizing benches in doc/sizing |
 | cmake, g++, Boost, GoogleTest, nlohmann-json | the C++ core, generators and unit tests |
 | python3 with pytest | the Python tests in tests/ |
 
@@ -55,4 +61,4 @@ The kit is sky130A under $PDK_ROOT. signoff, Magic, KLayout and ngspice come wit
 
 apt needs root, so on a machine that lacks a Debian package the first `make` must run as root. When every package is present the step installs nothing and needs no root. A package that can't be had stops the step with its name.
 
-liberty-parser, which the specification names for the Liberty tests, is served by PyPI. It joins the PyPI list once the characteriser writes Liberty for the tests to read.
+The Liberty tests read lexadd-char's own output with regular expressions and the Verilog writer reads it with a small C++ reader, so liberty-parser is not on the list.

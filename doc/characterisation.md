@@ -1,0 +1,79 @@
+# Characterisation
+
+lexadd-char (char/) writes the Liberty of each cell at each corner of signoff/lexadd.limits.toml. It simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice) with ngspice and the kit's combined models, so that signoff's arcs check re-simulates the very circuit the tables came from. The cell's pins, functions and pass inputs come from cells/CELL/cell.json and its area from the SIZE line of build/lef/CELL.lef.
+
+`make lib` builds build/char/CELL/CORNER.lib for every cell and corner, merges each corner into build/lib/lexadd__CORNER.lib and prints the totals of build/char/summary.tsv. `make update-views` copies the merged files to lib/, and signoff's rebuilt check compares the two. The Verilog models take their specify delays from the typical-corner Liberty (lexadd-views).
+
+## Tables
+
+| index | values |
+|---|---|
+| input slew, 20% to 80% (ns) | 0.01, 0.04, 0.15, 0.5, 1.5 |
+| output load (pF) | 0.0005, 0.002, 0.008, 0.025, 0.07 |
+
+The kit uses 7 by 7 tables. We use 5 by 5 so that the library fits the CI budget below. Delays are taken at 50% of VDD on input and output, slews from 20% to 80% of VDD, and the input is a straight ramp whose 20% to 80% time is the table's slew.
+
+Each arc has a `when` that names the side states it covers (for example `B&!CIN | !B&CIN` for A to COUT), and each table holds the slowest of those states at every grid point. Delay and slew are each the largest over the states, because signoff checks them that way.
+
+## Method
+
+- One transient applies one input edge in one side state and measures every output that toggles, so a full adder needs 24 transients at a grid point.
+- Screening runs every side state at the four corners of the grid. The full grid runs only the states that are slowest in delay and in slew for each `when`, and all of its states where the slowest one changes between the four corners.
+- States in which both inputs of an `entered_by_fall` group of cell.json are low (A and B of the 4T XOR and of the 16T adder) are entered by one falling input, from 01 and from 10. The measured edge follows one step later and the worse entry is kept. The step is the one below, measured at the same grid point before these states run.
+- A transient runs until every output has settled within 2% of VDD. One still moving in the last tenth of its window runs again with twice the window, at most three times.
+- The maximum time step is 10 ps, and 5 ps at the two smallest loads (see Accuracy).
+- A reduced-swing output (`reduced_swing` in cell.json) is timed at 50% of VDD for its delay. Its slew is timed at 20% and 80% of its own swing, from the level before the edge to the level one step after the edge starts. The step is the larger of 2 ns and four delays plus five slews of the slowest arc at that grid point. The step and these slews depend on each other, so they are iterated until the step moves by less than 0.5 ps, and a run that ends before the step runs again past it.
+- Leakage is read at the DC operating point of every input state with gmin 1e-15, and `cell_leakage_power` is their mean.
+- Pin capacitance is the charge into the pin over VDD, for each edge, on the first grid point (10 ps, 0.5 fF) in every side state that starts from the DC operating point. On a pass input this includes the charge that goes on to the output.
+- Internal energy is the supplies' energy less leakage, less the load's charge at VDD where the supplies carried it. The inputs' share of the load's charge is their charge less the measured pin's own, so a pass output charged through an input keeps its supply energy whole. A transient's energy is shared equally among the outputs that toggle in it.
+
+An arc edge that cannot be measured (a threshold never crossed, an output still moving after the last rerun) is left out of the Liberty, named in build/char/CELL/CORNER.failed and printed by `make lib`. The rest of the corner's Liberty is still written, and tests/test_char.py requires a signoff/pending row for every cell and corner that has such a file.
+
+## Running ngspice
+
+Each phase of a cell and corner is one deck and one ngspice process, and every transient in it follows `alterparam` and `reset`. `make -j` runs one target a core, and each target has its own run folder, build/char/CELL/CORNER/. Every ngspice process has one thread (`set num_threads=1` and OMP_NUM_THREADS=1).
+
+Limits are counts. A job list that would take a cell and corner past `CHAR_CEILING` transients (1000) stops before it simulates. ngspice's own iteration limits (itl1 200, itl4 20) and its minimum time step end a stuck run. A failed ngspice process, an error in its log, a missing end mark, a missing output file or a garbled line stops lexadd-char with the deck's name. None of these is read as a zero.
+
+## Accuracy
+
+On the extracted lexadd__fa_cmos28_1 at tt, slew 150 ps and load 8 fF, every edge and side state at a 10 ps step lies within 0.55 ps of a 1 ps run in delay and 0.74 ps in slew (36 output edges, `lexadd-char --grid-point 2,2 --max-step 1e-11` and `1e-12`, kept as a pytest).
+
+At the smallest loads the output edges last about 30 ps. There a 10 ps step left the slew 2 to 3 ps long against a 1 ps run, which failed signoff's 2 ps bound (ff_n40C_1v95, slew 40 ps, 0.5 fF). A 5 ps step brought it within 0.53 ps at a cost of about 30% on those transients, so the two smallest loads use it. Crossings are found on a monotone cubic through the samples, which took the remaining error at 10 ps from 3.0 ps to 2.0 ps on the same point.
+
+signoff's arcs check compared 756 items on the committed lib/ and passed 741 (run `signoff run signoff/lexadd.toml` after `make lib` with this commit's sources). The 15 that fail are in signoff/pending: 8 falling-slew items of the 4T XOR at slew 1500 ps (and one at ss_125C_1v60, 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60 where the table holds the state entered by a falling input, and the three pending rows that name the old state of this list.
+
+## Missing arcs
+
+| cell | corner | arcs missing | cause |
+|---|---|---|---|
+| lexadd__xor2_4t_1 | ss_n40C_1v60 | 4 of 8 (X fall, and X rise from the weak low) | X's weak low never falls through 50% of 1.6 V (R3) |
+| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 14 of 18 | SUM and COUT never cross 50% of 1.6 V with the xor node at its weak low (R3) |
+
+Every other cell and corner has every arc.
+
+## Budget
+
+Measured with `make -j8 lib` on this machine (8 cores), from a build with no characterisation results:
+
+| cell | corner | transients | ngspice CPU (s) |
+|---|---|---|---|
+| lexadd__xor2_4t_1 | tt_025C_1v80 | 264 | 67.0 |
+| lexadd__xor2_4t_1 | ss_n40C_1v60 | 134 | 54.1 |
+| lexadd__xor2_4t_1 | ss_125C_1v60 | 314 | 82.0 |
+| lexadd__xor2_4t_1 | ff_n40C_1v95 | 250 | 57.5 |
+| lexadd__fa_hybrid16_1 | tt_025C_1v80 | 714 | 244.5 |
+| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 204 | 77.4 |
+| lexadd__fa_hybrid16_1 | ss_125C_1v60 | 672 | 260.7 |
+| lexadd__fa_hybrid16_1 | ff_n40C_1v95 | 649 | 250.6 |
+| lexadd__fa_cmos28_1 | tt_025C_1v80 | 474 | 178.2 |
+| lexadd__fa_cmos28_1 | ss_n40C_1v60 | 495 | 216.4 |
+| lexadd__fa_cmos28_1 | ss_125C_1v60 | 474 | 204.1 |
+| lexadd__fa_cmos28_1 | ff_n40C_1v95 | 516 | 196.0 |
+| total | | 5160 | 1888.5 (31.5 CPU-minutes) |
+
+The run took 5 min 26 s of wall time and 31.0 CPU-minutes of user time. lexadd__fa_cmos28_1 at tt alone took 172 s of wall time for 474 transients (171 s of ngspice CPU), 0.36 s a transient with the two model loads.
+
+The architecture's budget is 50 CPU-minutes for eleven cells, 25 minutes on 2 cores. The three cells here take 31.5 CPU-minutes, about 13.5 for each adder and 4.3 for the 4T XOR. At that rate six adders, the comparator slice and four XOR cells would take about 106 CPU-minutes, twice the budget and 53 minutes on 2 cores, which with the other stages passes the specification's 60 minutes.
+
+The next lever is the `reset` between transients. It reloads the circuit with the kit's models, and on 40 transients of the 28T adder's tt deck it cost 0.2 s each: the deck took 16.4 s of CPU, 13.8 s with every window cut to 0.3 ns, and 11.0 s when the sources and loads were changed with `alter` and no `reset` (each figure includes about 6 s of model loading). That halves the time of a transient, and would bring the eleven cells to about 57 CPU-minutes. Screening is the second lever. On the 28T adder the slowest state in delay and the slowest in slew differ in most `when` groups, so 18 of its 24 edges run the full grid.
