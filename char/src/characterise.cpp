@@ -251,6 +251,23 @@ const Measured& worse(const std::vector<Measured>& ways) {
   return *chosen;
 }
 
+// The entry group whose inputs are all low in the start state, or none
+std::vector<int> entry_group(const CellSpec& cell, State start) {
+  for (const auto& group : cell.entry_groups) {
+    bool all_low = true;
+    for (int member : group) all_low = all_low && !((start >> member) & 1u);
+    if (all_low) return group;
+  }
+  return {};
+}
+
+// Window of a first run at a grid point; a run still moving at its end runs again with twice the window
+double first_window(const Grid& grid, bool reduced, Point point) {
+  double window = std::max(3e-9, 1.5e-9 + 1e5 * grid.loads[point.second]);
+  if (reduced) window *= 3;
+  return window + grid.slews[point.first] / 0.6;
+}
+
 double interpolate(const Grid& grid, const std::map<Point, double>& corners, int slew, int load) {
   const int last_slew = static_cast<int>(grid.slews.size()) - 1, last_load = static_cast<int>(grid.loads.size()) - 1;
   const double s = (grid.slews[slew] - grid.slews[0]) / (grid.slews[last_slew] - grid.slews[0]);
@@ -279,14 +296,8 @@ std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, 
         transient.side = side;
         transient.slew = slew;
         transient.load = load;
-        transient.window = 2 * std::max(3e-9, 1.5e-9 + 1e5 * grid.loads[load]) + grid.slews[slew] / 0.6;
-        const State start = start_state(transient);
-        std::vector<int> group;
-        for (const auto& members : cell.entry_groups) {
-          bool all_low = true;
-          for (int member : members) all_low = all_low && !((start >> member) & 1u);
-          if (all_low && group.empty()) group = members;
-        }
+        transient.window = first_window(grid, false, {slew, load});
+        const std::vector<int> group = entry_group(cell, start_state(transient));
         if (group.empty()) plain.push_back(transient);
         for (int member : group) {
           transient.entry = member;
@@ -323,19 +334,6 @@ CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& 
       }
     }
   }
-  auto entries = [&](const Key& key) {
-    Transient transient;
-    transient.input = key.input;
-    transient.edge = key.edge;
-    transient.side = key.side;
-    const State start = start_state(transient);
-    for (const auto& group : cell.entry_groups) {
-      bool all_low = true;
-      for (int member : group) all_low = all_low && !((start >> member) & 1u);
-      if (all_low) return group;
-    }
-    return std::vector<int>{};
-  };
   auto make = [&](const Key& key, Point point, int entry, double window, double wait) {
     Transient transient;
     transient.input = key.input;
@@ -348,11 +346,7 @@ CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& 
     transient.entry_wait = wait;
     return transient;
   };
-  auto first_window = [&](Point point) {
-    double window = std::max(3e-9, 1.5e-9 + 1e5 * grid.loads[point.second]);
-    if (reduced) window *= 3;
-    return window + grid.slews[point.first] / 0.6;
-  };
+  auto entries = [&](const Key& key) { return entry_group(cell, start_state(make(key, {0, 0}, -1, 0, 0))); };
 
   std::map<std::pair<Key, Point>, std::vector<Measured>> results;
   auto store = [&](std::vector<Measured>&& measured) {
@@ -395,7 +389,7 @@ CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& 
   std::vector<Transient> batch;
   for (const Key& key : keys) {
     if (!entries(key).empty()) continue;
-    for (Point point : corners) batch.push_back(make(key, point, -1, first_window(point), 0));
+    for (Point point : corners) batch.push_back(make(key, point, -1, first_window(grid, reduced, point), 0));
   }
   std::vector<State> all_states;
   for (State state = 0; state < (1u << inputs); ++state) all_states.push_back(state);
@@ -406,7 +400,7 @@ CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& 
   std::map<Point, double> corner_steps = converge(corners);
   for (const Key& key : keys) {
     for (int member : entries(key)) {
-      for (Point point : corners) batch.push_back(make(key, point, member, first_window(point), corner_steps[point]));
+      for (Point point : corners) batch.push_back(make(key, point, member, first_window(grid, reduced, point), corner_steps[point]));
     }
   }
   if (!batch.empty()) store(runner.run(batch, {}));

@@ -46,15 +46,9 @@ std::vector<Corner> read_corners(const std::string& path) {
       return raw.substr(1, raw.size() - 2);
     };
     auto number_value = [&]() {
-      size_t used = 0;
-      double value = 0;
-      try {
-        value = std::stod(raw, &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used == 0 || used != raw.size()) throw CharError(where + ": " + key + " is not a number");
-      return value;
+      const std::optional<double> value = parse_number(raw);
+      if (!value) throw CharError(where + ": " + key + " is not a number");
+      return *value;
     };
     Corner& corner = corners.back();
     if (key == "name") corner.name = text(), seen[0] = true;

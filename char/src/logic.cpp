@@ -1,6 +1,7 @@
 #include "logic.hpp"
 
 #include <cctype>
+#include <cmath>
 
 namespace lexchar {
 
@@ -110,6 +111,18 @@ class Parser {
 Function::Function(const std::string& text, const std::vector<std::string>& inputs) : text_(text) {
   if (inputs.empty() || inputs.size() > 8) throw CharError("function \"" + text + "\": 1 to 8 inputs only");
   for (State state = 0; state < (1u << inputs.size()); ++state) table_.push_back(Parser(text, inputs, state).parse());
+}
+
+std::optional<double> parse_number(const std::string& text) {
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    return std::nullopt;
+  }
+  if (used == 0 || used != text.size() || !std::isfinite(value)) return std::nullopt;
+  return value;
 }
 
 std::string when_text(const std::vector<State>& states, const std::vector<std::string>& inputs, int skip) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -10,6 +11,9 @@ class CharError : public std::runtime_error {
  public:
   using std::runtime_error::runtime_error;
 };
+
+// The whole text as one finite number, or nothing
+std::optional<double> parse_number(const std::string& text);
 
 // Input state: bit i is input i of the cell's input list
 using State = unsigned;

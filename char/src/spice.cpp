@@ -232,17 +232,9 @@ std::vector<std::vector<double>> read_columns(const std::string& path, size_t co
     size_t column = 0;
     std::string field;
     while (fields >> field) {
-      size_t used = 0;
-      double value = 0;
-      try {
-        value = std::stod(field, &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used != field.size() || !std::isfinite(value) || column >= columns) {
-        throw CharError(path + ":" + std::to_string(number_line) + ": garbled line");
-      }
-      data[column++].push_back(value);
+      const std::optional<double> value = parse_number(field);
+      if (!value || column >= columns) throw CharError(path + ":" + std::to_string(number_line) + ": garbled line");
+      data[column++].push_back(*value);
     }
     if (column != columns) throw CharError(path + ":" + std::to_string(number_line) + ": garbled line");
   }

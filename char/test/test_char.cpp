@@ -97,10 +97,19 @@ TEST(Slowest, UnequalValuesInBothOrders) {
   EXPECT_THROW(slowest({}), CharError);
 }
 
+OutputEdge output_edge(Edge edge, double delay, double slew, Waveform wave = {}) {
+  OutputEdge out;
+  out.edge = edge;
+  out.delay = delay;
+  out.slew = slew;
+  out.wave = std::move(wave);
+  return out;
+}
+
 TEST(SignoffStep, SlowestArcOrTwoNanoseconds) {
   Measured fast, slow;
-  fast.outputs.push_back({0, Edge::rise, "", 100e-12, 100e-12, 0, {}});
-  slow.outputs.push_back({0, Edge::fall, "", 300e-12, 400e-12, 0, {}});
+  fast.outputs.push_back(output_edge(Edge::rise, 100e-12, 100e-12));
+  slow.outputs.push_back(output_edge(Edge::fall, 300e-12, 400e-12));
   EXPECT_DOUBLE_EQ(signoff_step({&fast}), 2e-9);
   EXPECT_NEAR(signoff_step({&fast, &slow}), 4 * 300e-12 + 5 * 400e-12, 1e-18);
   EXPECT_NEAR(signoff_step({&slow, &fast}), 4 * 300e-12 + 5 * 400e-12, 1e-18);
@@ -114,13 +123,13 @@ TEST(ReducedSwing, SlewOnItsOwnSwingOneStepAfter) {
   measured.edge_start = 100e-12;
   measured.input_crossing = 150e-12;
   measured.stop = 5e-9;
-  OutputEdge edge{0, Edge::fall, "", 0, 0, 0, ramp(200e-12, 1000e-12, 1.8, 0.8, 5e-9)};
+  OutputEdge edge = output_edge(Edge::fall, 0, 0, ramp(200e-12, 1000e-12, 1.8, 0.8, 5e-9));
   reread_reduced(edge, measured, 2e-9);
   EXPECT_TRUE(edge.failure.empty()) << edge.failure;
   EXPECT_NEAR(edge.slew, 600e-12, 1e-14);
 
   // A step past the window is read at the window's end and reported as short
-  OutputEdge late{0, Edge::fall, "", 0, 0, 0, ramp(200e-12, 1000e-12, 1.8, 0.8, 5e-9)};
+  OutputEdge late = output_edge(Edge::fall, 0, 0, ramp(200e-12, 1000e-12, 1.8, 0.8, 5e-9));
   reread_reduced(late, measured, 4.95e-9);
   EXPECT_NEAR(late.short_by, 50e-12, 1e-15);
   EXPECT_NE(problem(late).find("window ends 50 ps before"), std::string::npos) << problem(late);

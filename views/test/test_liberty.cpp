@@ -172,13 +172,30 @@ TEST(Liberty, WrongUnitOrPinsFail) {
 }
 
 // WITHOUT LIBERTY
-TEST(Liberty, NoLibertyKeepsCommittedModel) {
-  std::ifstream committed(source_dir + "/verilog/lexadd__xor2_4t_1.v");
-  ASSERT_TRUE(committed);
-  std::stringstream text;
-  text << committed.rdbuf();
+TEST(Liberty, CommittedModelsRegenerateFromCommittedLiberty) {
+  for (const std::string name : {"lexadd__xor2_4t_1", "lexadd__fa_hybrid16_1", "lexadd__fa_cmos28_1"}) {
+    std::ifstream committed(source_dir + "/verilog/" + name + ".v");
+    ASSERT_TRUE(committed) << name;
+    std::stringstream text;
+    text << committed.rdbuf();
+    const CellInfo cell = read_cell_info(source_dir + "/cells/" + name + "/cell.json");
+    LibertyCell liberty = parse_liberty_cell(
+        [&] {
+          std::ifstream input(source_dir + "/lib/lexadd__tt_025C_1v80.lib");
+          std::stringstream library;
+          library << input.rdbuf();
+          return library.str();
+        }(),
+        name, "build/lib/lexadd__tt_025C_1v80.lib");
+    EXPECT_EQ(verilog_model(cell, "cells/" + name + "/cell.json", &liberty), text.str()) << name;
+  }
+}
+
+TEST(Liberty, NoLibertyWritesNoSpecify) {
   const CellInfo cell = read_cell_info(source_dir + "/cells/lexadd__xor2_4t_1/cell.json");
-  EXPECT_EQ(verilog_model(cell, "cells/lexadd__xor2_4t_1/cell.json"), text.str());
+  const std::string model = verilog_model(cell, "cells/lexadd__xor2_4t_1/cell.json");
+  EXPECT_EQ(model.find("specify"), std::string::npos);
+  EXPECT_NE(model.find("    assign X = A ^ B;\n"), std::string::npos);
 }
 
 }  // namespace
