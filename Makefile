@@ -117,7 +117,7 @@ recharacterise: | $(CMAKE_BUILD)/CMakeCache.txt
 	$(CMAKE_BUILD)/char/lexadd-char --merge --out lib/lexadd__$(CORNER).lib lib/lexadd__$(CORNER).lib $(BUILD)/char/$(CELL)/$(CORNER).lib
 
 # VIEWS
-views: cells $(VERILOG) lib
+views: cells $(VERILOG) $(LIBERTY)
 
 $(BUILD)/verilog/%.v: cells/%/cell.json $(BUILD)/lib/lexadd__$(TYPICAL).lib $(VIEWS_SOURCES) | $(CMAKE_BUILD)/CMakeCache.txt
 	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) --target lexadd-views -j $(JOBS)
@@ -131,7 +131,7 @@ update-views: views
 	cp $(VERILOG) verilog/
 
 # TESTS
-pytest: cells lib | packages
+pytest: cells $(LIBERTY) $(BUILD)/char/summary.tsv | packages
 	LEXADD_BUILD=$(BUILD) python3 -m pytest -q tests
 
 # SIGN-OFF

@@ -41,14 +41,14 @@ On the extracted lexadd__fa_cmos28_1 at tt, slew 150 ps and load 8 fF, every edg
 
 At the smallest loads the output edges last about 30 ps. There a 10 ps step left the slew 2 to 3 ps long against a 1 ps run, which failed signoff's 2 ps bound (ff_n40C_1v95, slew 40 ps, 0.5 fF). A 5 ps step brought it within 0.53 ps at a cost of about 30% on those transients, so the two smallest loads use it. Crossings are found on a monotone cubic through the samples, which took the remaining error at 10 ps from 3.0 ps to 2.0 ps on the same point.
 
-signoff's arcs check compared 756 items on the committed lib/ and passed 741 (run `signoff run signoff/lexadd.toml` after `make lib` with this commit's sources). The 15 that fail are in signoff/pending: 8 falling-slew items of the 4T XOR at slew 1500 ps (and one at ss_125C_1v60, 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60 where the table holds the state entered by a falling input, and the three pending rows that name the old state of this list.
+On a clean clone of commit 5b74832 (`.ci/run`), signoff passed 741 of the 753 arcs items, 77 of the 79 liberty items and 37 of the 41 logic items. The rest are in signoff/pending: 8 falling-slew items of the 4T XOR (at slew 1500 ps, and at ss_125C_1v60 slew 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60, where the table holds the state entered by a falling input, and the missing arcs and failing logic at ss_n40C_1v60 (R3).
 
 ## Missing arcs
 
 | cell | corner | arcs missing | cause |
 |---|---|---|---|
 | lexadd__xor2_4t_1 | ss_n40C_1v60 | 4 of 8 (X fall, and X rise from the weak low) | X's weak low never falls through 50% of 1.6 V (R3) |
-| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 14 of 18 | SUM and COUT never cross 50% of 1.6 V with the xor node at its weak low (R3) |
+| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 14 of 18 (every arc from A or B, and CIN to SUM with A equal to B) | SUM or COUT never crosses 50% of 1.6 V with the xor node at its weak low (R3) |
 
 Every other cell and corner has every arc.
 
@@ -72,7 +72,7 @@ Measured with `make -j8 lib` on this machine (8 cores), from a build with no cha
 | lexadd__fa_cmos28_1 | ff_n40C_1v95 | 516 | 196.0 |
 | total | | 5160 | 1888.5 (31.5 CPU-minutes) |
 
-The run took 5 min 26 s of wall time and 31.0 CPU-minutes of user time. lexadd__fa_cmos28_1 at tt alone took 172 s of wall time for 474 transients (171 s of ngspice CPU), 0.36 s a transient with the two model loads.
+The run took 5 min 26 s of wall time and 31.0 CPU-minutes of user time. The characterisation stage of `.ci/run` on a clean clone of commit 5b74832 took 331 s and 31.2 ngspice CPU-minutes for the same 5160 transients. lexadd__fa_cmos28_1 at tt alone took 172 s of wall time for 474 transients (171 s of ngspice CPU), 0.36 s a transient with the two model loads.
 
 The architecture's budget is 50 CPU-minutes for eleven cells, 25 minutes on 2 cores. The three cells here take 31.5 CPU-minutes, about 13.5 for each adder and 4.3 for the 4T XOR. At that rate six adders, the comparator slice and four XOR cells would take about 106 CPU-minutes, twice the budget and 53 minutes on 2 cores, which with the other stages passes the specification's 60 minutes.
 
