@@ -157,10 +157,11 @@ std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& gr
   out << ".option method=gear itl1=200 itl4=20\n\n";
   out << ".control\n";
   out << "set wr_singlescale\n";
-  std::string supply_current;
+  std::string supply_current, inputs_current;
   for (const auto& [name, power] : cell.supplies) {
     if (power) supply_current += "-i(v" + lower(name) + ")";
   }
+  for (const std::string& name : cell.inputs) inputs_current += "-i(v" + lower(name) + ")";
 
   int number_index = 0;
   for (const Transient& transient : transients) {
@@ -185,9 +186,8 @@ std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& gr
     const double step = grid.loads.at(transient.load) < 5e-15 ? options.max_step / 2 : options.max_step;
     out << "tran " << number(step / 10) << " " << number(timing.stop) << " 0 " << number(step) << "\n";
     const std::string input = lower(cell.inputs.at(transient.input));
-    // wrdata would join a leading minus sign to the column before it
-    std::string inputs_current;
-    for (const std::string& name : cell.inputs) inputs_current += "-i(v" + lower(name) + ")";
+
+    // Currents go through vectors, since wrdata would join a leading minus sign to the column before it
     out << "let supply=" << supply_current << "\nlet drive=-i(v" << input << ")\nlet inputs=" << inputs_current << "\n";
     out << "wrdata " << tag << "_" << number_index << ".txt v(" << input << ")";
     for (const std::string& output : cell.outputs) out << " v(" << lower(output) << ")";

@@ -136,6 +136,34 @@ TEST(ReducedSwing, SlewOnItsOwnSwingOneStepAfter) {
   EXPECT_TRUE(problem(edge).empty());
 }
 
+// SETTLING
+TEST(Measure, OutputStillMovingInTheLastTenthOfTheWindow) {
+  CellSpec cell;
+  cell.name = "demo_buf";
+  cell.inputs = {"A"};
+  cell.outputs = {"X"};
+  cell.functions.emplace_back("A", cell.inputs);
+  cell.reduced = {false};
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const Grid grid{{0.06e-9}, {1e-15}};
+  Transient transient;
+  transient.window = 2e-9;  // the edge starts at 100 ps, so the run stops at 2.1 ns
+
+  // The output enters the 2% band 0.9 of the window after the edge starts, give or take 10 ps
+  for (const double offset : {-10e-12, 10e-12}) {
+    const double settled = 100e-12 + 0.9 * 2e-9 + offset;
+    const double ramp_end = 400e-12 + (settled - 400e-12) / 0.98;
+    Trace trace;
+    trace.input = ramp(100e-12, 100e-12, 0, 1.8, 2.1e-9);
+    trace.outputs = {ramp(400e-12, ramp_end - 400e-12, 0, 1.8, 2.1e-9)};
+    trace.supply_current = trace.input_current = trace.inputs_current = ramp(0, 1e-9, 0, 0, 2.1e-9);
+    const Measured measured = measure(cell, corner, grid, transient, trace, 0, "demo.sp");
+    ASSERT_EQ(measured.outputs.size(), 1u);
+    EXPECT_EQ(measured.outputs[0].unsettled, offset > 0) << offset;
+    EXPECT_NEAR(measured.outputs[0].settle, settled - 100e-12, 2e-12);
+  }
+}
+
 // INTERNAL ENERGY
 TEST(Energy, LoadChargeSubtractedOnlyWhereTheSuppliesCarryIt) {
   // 10 fF rising to 1.8 V: 18 fC; the pin's own charge is 5 fF at 1.8 V, 9 fC
