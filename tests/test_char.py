@@ -175,8 +175,10 @@ def test_area_comes_from_the_lef(tmp_path):
 def test_one_cell_edit_recharacterises_that_cell():
     """make -n with one cell.json taken as new lists lexadd-char runs for that cell only. The characteriser's
     own sources are held as old, so that a build older than them does not remake every cell."""
-    held = [str(path.relative_to(ROOT)) for path in (ROOT / "char").rglob("*") if path.is_file()]
-    held.append("signoff/lexadd.limits.toml")
+    listed = subprocess.run(["make", "-s", "--eval", "print-held: ; @echo $(CHAR_SOURCES) $(LIMITS)", "print-held"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert listed.returncode == 0 and listed.stdout.split(), listed.stderr
+    held = listed.stdout.split()
     command = ["make", "-n", f"BUILD={BUILD}", "-W", "cells/lexadd__xor2_4t_1/cell.json"]
     for path in held:
         command += ["-o", path]

@@ -221,11 +221,8 @@ class Runner {
 };
 
 bool toggles(const CellSpec& cell, int output, const Key& key) {
-  Transient transient;
-  transient.input = key.input;
-  transient.edge = key.edge;
-  transient.side = key.side;
-  return cell.functions[output](start_state(transient)) != cell.functions[output](end_state(transient));
+  const State start = start_state(key.input, key.edge, key.side);
+  return cell.functions[output](start) != cell.functions[output](start ^ (1u << key.input));
 }
 
 const OutputEdge* find_output(const Measured& measured, int output) {
@@ -346,7 +343,7 @@ CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& 
     transient.entry_wait = wait;
     return transient;
   };
-  auto entries = [&](const Key& key) { return entry_group(cell, start_state(make(key, {0, 0}, -1, 0, 0))); };
+  auto entries = [&](const Key& key) { return entry_group(cell, start_state(key.input, key.edge, key.side)); };
 
   std::map<std::pair<Key, Point>, std::vector<Measured>> results;
   auto store = [&](std::vector<Measured>&& measured) {
@@ -493,35 +490,34 @@ CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& 
   if (!batch.empty()) store(runner.run(batch, {}));
 
   // REDUCED-SWING SLEWS ON SIGNOFF'S STEP
-  // The first readings time the swing to the end of the window, which overstates the step
-  for (auto& [where, ways] : results) {
-    for (Measured& way : ways) {
-      for (OutputEdge& edge : way.outputs) edge.slew = edge.first_slew;
-    }
-  }
-  std::map<Point, double> steps;
-  for (Point point : all_points) steps[point] = signoff_step(at_point(point));
+  // The first readings time the swing to the end of the window, which overstates the step. Runs that
+  // end before that step run again past it, and the step and the slews are then iterated together.
   if (reduced) {
-    // The step is known only now, so runs that end before it are run again past it
-    batch.clear();
     for (auto& [where, ways] : results) {
       for (Measured& way : ways) {
-        const double needed = way.input_crossing + steps.at(where.second);
-        if (way.stop >= needed) continue;
+        for (OutputEdge& edge : way.outputs) edge.slew = edge.first_slew;
+      }
+    }
+    std::map<Point, double> steps;
+    for (Point point : all_points) steps[point] = signoff_step(at_point(point));
+    auto too_short = [&](const Measured& way, Point point) { return way.stop < way.edge_start + steps.at(point); };
+    batch.clear();
+    for (auto& [where, ways] : results) {
+      for (const Measured& way : ways) {
+        if (!too_short(way, where.second)) continue;
         Transient transient = way.transient;
-        transient.window = 1.2 * (needed - way.edge_start) + 0.2e-9;
+        transient.window = 1.2 * steps.at(where.second) + 0.2e-9;
         batch.push_back(transient);
       }
     }
     if (!batch.empty()) {
       for (auto& [where, ways] : results) {
-        ways.erase(std::remove_if(ways.begin(), ways.end(), [&](const Measured& way) {
-          return way.stop < way.input_crossing + steps.at(where.second);
-        }), ways.end());
+        ways.erase(std::remove_if(ways.begin(), ways.end(), [&](const Measured& way) { return too_short(way, where.second); }),
+                   ways.end());
       }
       store(runner.run(batch, {}));
     }
-    steps = converge(all_points);
+    converge(all_points);
   }
 
   // TABLES

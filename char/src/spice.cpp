@@ -10,9 +10,10 @@
 #include <cstdio>
 #include <fstream>
 #include <iomanip>
-#include <nlohmann/json.hpp>
 #include <regex>
 #include <sstream>
+
+#include "cell_info.hpp"
 
 namespace lexchar {
 
@@ -46,40 +47,30 @@ std::string number(double value) {
 }  // namespace
 
 CellSpec read_cell(const std::string& cell_json, const std::string& netlist, const std::string& lef) {
-  CellSpec cell;
-  nlohmann::json document;
+  lexadd::CellInfo info;
   try {
-    document = nlohmann::json::parse(read_text(cell_json));
-    cell.name = document.at("cell").get<std::string>();
-    std::vector<std::string> functions;
-    for (const auto& port : document.at("ports")) {
-      const std::string name = port.at("name").get<std::string>();
-      const std::string direction = port.at("direction").get<std::string>();
-      const std::string use = port.value("use", "signal");
-      if (use == "power" || use == "ground") {
-        cell.supplies.emplace_back(name, use == "power");
-      } else if (direction == "input") {
-        cell.inputs.push_back(name);
-      } else if (direction == "output") {
-        cell.outputs.push_back(name);
-        functions.push_back(port.at("function").get<std::string>());
-        cell.reduced.push_back(port.value("reduced_swing", false));
-      } else {
-        throw CharError(cell_json + ": port " + name + " is " + direction);
-      }
+    info = lexadd::read_cell_info(cell_json);
+  } catch (const lexadd::ViewError& error) {
+    throw CharError(error.what());
+  }
+  CellSpec cell;
+  cell.name = info.name;
+  cell.inputs = lexadd::signal_pins(info, "input");
+  for (const lexadd::Port& port : info.ports) {
+    if (port.use != "signal") {
+      cell.supplies.emplace_back(port.name, port.use == "power");
+    } else if (port.direction == "output") {
+      cell.outputs.push_back(port.name);
+      cell.functions.emplace_back(port.function, cell.inputs);
+      cell.reduced.push_back(port.reduced_swing);
+    } else if (port.direction != "input") {
+      throw CharError(cell_json + ": signal port " + port.name + " is " + port.direction);
     }
-    for (const std::string& function : functions) cell.functions.emplace_back(function, cell.inputs);
-    for (const auto& name : document.value("pass_inputs", nlohmann::json::array())) {
-      cell.pass_inputs.push_back(name.get<std::string>());
-    }
-    for (const auto& group : document.value("entered_by_fall", nlohmann::json::array())) {
-      std::vector<int> members;
-      for (const auto& name : group) members.push_back(index_of(cell.inputs, name.get<std::string>(), cell_json));
-      if (members.size() < 2) throw CharError(cell_json + ": an entered_by_fall group needs two inputs");
-      cell.entry_groups.push_back(members);
-    }
-  } catch (const nlohmann::json::exception& error) {
-    throw CharError(cell_json + ": " + error.what());
+  }
+  for (const auto& group : info.entered_by_fall) {
+    std::vector<int> members;
+    for (const std::string& name : group) members.push_back(index_of(cell.inputs, name, cell_json));
+    cell.entry_groups.push_back(members);
   }
   if (cell.inputs.empty() || cell.outputs.empty()) throw CharError(cell_json + ": no inputs or no outputs");
 
@@ -113,10 +104,12 @@ CellSpec read_cell(const std::string& cell_json, const std::string& netlist, con
   return cell;
 }
 
-State start_state(const Transient& transient) {
-  const State bit = 1u << transient.input;
-  return transient.edge == Edge::rise ? (transient.side & ~bit) : (transient.side | bit);
+State start_state(int input, Edge edge, State side) {
+  const State bit = 1u << input;
+  return edge == Edge::rise ? (side & ~bit) : (side | bit);
 }
+
+State start_state(const Transient& transient) { return start_state(transient.input, transient.edge, transient.side); }
 
 State end_state(const Transient& transient) { return start_state(transient) ^ (1u << transient.input); }
 
@@ -163,11 +156,8 @@ std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& gr
   }
   for (const std::string& name : cell.inputs) inputs_current += "-i(v" + lower(name) + ")";
 
-  int number_index = 0;
-  for (const Transient& transient : transients) {
-    const Timing timing = transient_timing(transient, grid);
-    const State start = start_state(transient), end = end_state(transient);
-    const State dc = transient.entry >= 0 ? (start | (1u << transient.entry)) : start;
+  // Input levels before the entry edge, between the edges and after the measured edge
+  auto set_levels = [&](State dc, State start, State end) {
     for (size_t i = 0; i < cell.inputs.size(); ++i) {
       const std::string net = lower(cell.inputs[i]);
       auto level = [&](State state) { return (state >> i) & 1u ? "{vdd}" : "0"; };
@@ -175,6 +165,14 @@ std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& gr
       out << "alterparam " << net << "_1=" << level(start) << "\n";
       out << "alterparam " << net << "_2=" << level(end) << "\n";
     }
+  };
+
+  int number_index = 0;
+  for (const Transient& transient : transients) {
+    const Timing timing = transient_timing(transient, grid);
+    const State start = start_state(transient), end = end_state(transient);
+    const State dc = transient.entry >= 0 ? (start | (1u << transient.entry)) : start;
+    set_levels(dc, start, end);
     out << "alterparam ramp=" << number(timing.ramp) << "\n";
     out << "alterparam eramp=" << number(transient.entry >= 0 ? timing.ramp : 1e-12) << "\n";
     out << "alterparam te=" << number(timing.entry_start) << "\n";
@@ -199,12 +197,7 @@ std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& gr
   if (!leakage_states.empty()) {
     int leakage_index = 0;
     for (State state : leakage_states) {
-      for (size_t i = 0; i < cell.inputs.size(); ++i) {
-        const std::string net = lower(cell.inputs[i]);
-        const char* level = (state >> i) & 1u ? "{vdd}" : "0";
-        out << "alterparam " << net << "_0=" << level << "\nalterparam " << net << "_1=" << level << "\nalterparam " << net << "_2=" << level
-            << "\n";
-      }
+      set_levels(state, state, state);
       // reset restores the deck's options, so gmin follows it
       out << "reset\noption gmin=1e-15\nop\n";
       out << "let supply=" << supply_current << "\n";

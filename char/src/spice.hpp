@@ -18,7 +18,6 @@ struct CellSpec {
   std::vector<bool> reduced;        // reduced-swing outputs
   std::vector<std::string> ports;   // subcircuit order
   std::vector<std::vector<int>> entry_groups;  // inputs whose all-low state is entered by one falling input
-  std::vector<std::string> pass_inputs;
   std::vector<std::pair<std::string, bool>> supplies;  // name, true for power
   double area = 0;
 };
@@ -38,6 +37,8 @@ struct Transient {
   double window = 0;      // seconds simulated from the start of the measured edge
 };
 
+// States before and after an edge of one input; the side state's bit for that input is ignored
+State start_state(int input, Edge edge, State side);
 State start_state(const Transient& transient);
 State end_state(const Transient& transient);
 

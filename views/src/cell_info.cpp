@@ -65,7 +65,31 @@ CellInfo parse_cell_info(const std::string& text, const std::string& source) {
       cell.pass_inputs.push_back(pin);
     }
   }
+
+  const std::vector<std::string> inputs = signal_pins(cell, "input");
+  if (document.contains("entered_by_fall")) {
+    for (const auto& group : document["entered_by_fall"]) {
+      std::vector<std::string> members;
+      for (const auto& name : group) {
+        const std::string pin = name.get<std::string>();
+        if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end()) {
+          throw ViewError(source + ": entered_by_fall names " + pin + ", which is not an input");
+        }
+        members.push_back(pin);
+      }
+      if (members.size() < 2) throw ViewError(source + ": an entered_by_fall group needs two inputs");
+      cell.entered_by_fall.push_back(members);
+    }
+  }
   return cell;
+}
+
+std::vector<std::string> signal_pins(const CellInfo& cell, const std::string& direction) {
+  std::vector<std::string> names;
+  for (const Port& port : cell.ports) {
+    if (port.use == "signal" && port.direction == direction) names.push_back(port.name);
+  }
+  return names;
 }
 
 CellInfo read_cell_info(const std::string& path) {
@@ -113,12 +137,7 @@ std::string specify_block(const CellInfo& cell, const LibertyCell& liberty) {
   const auto where = [&](int line) { return liberty.source + ":" + std::to_string(line) + ": "; };
   if (liberty.name != cell.name) throw ViewError(liberty.source + ": timing of " + liberty.name + " given for " + cell.name);
 
-  std::vector<std::string> inputs, outputs;
-  for (const Port& port : cell.ports) {
-    if (port.use != "signal") continue;
-    if (port.direction == "input") inputs.push_back(port.name);
-    if (port.direction == "output") outputs.push_back(port.name);
-  }
+  const std::vector<std::string> inputs = signal_pins(cell, "input"), outputs = signal_pins(cell, "output");
 
   // Liberty and cell.json must name the same pins
   for (const LibertyPin& pin : liberty.outputs) {

@@ -25,10 +25,14 @@ struct CellInfo {
   std::string name;
   std::vector<Port> ports;
   std::vector<std::string> pass_inputs;
+  std::vector<std::vector<std::string>> entered_by_fall;  // inputs whose all-low state is entered by one falling input
 };
 
 CellInfo read_cell_info(const std::string& path);
 CellInfo parse_cell_info(const std::string& text, const std::string& source);
+
+// Signal pins of one direction, in cell.json order
+std::vector<std::string> signal_pins(const CellInfo& cell, const std::string& direction);
 
 std::string verilog_expression(const std::string& function, const std::string& source);
 std::string specify_block(const CellInfo& cell, const LibertyCell& liberty);

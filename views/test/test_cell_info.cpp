@@ -31,6 +31,18 @@ TEST(CellInfo, GarbledOrIncompleteFails) {
   EXPECT_THROW(read_cell_info("no/such/cell.json"), ViewError);
 }
 
+TEST(CellInfo, EnteredByFallNamesInputs) {
+  const std::string head = R"json({"cell": "demo", "ports": [
+    {"name": "A", "direction": "input"}, {"name": "B", "direction": "input"},
+    {"name": "X", "direction": "output", "function": "A ^ B"}], "entered_by_fall": )json";
+  const CellInfo cell = parse_cell_info(head + R"json([["A", "B"]]})json", "x.json");
+  ASSERT_EQ(cell.entered_by_fall.size(), 1u);
+  EXPECT_EQ(cell.entered_by_fall[0], (std::vector<std::string>{"A", "B"}));
+  EXPECT_EQ(signal_pins(cell, "input"), (std::vector<std::string>{"A", "B"}));
+  EXPECT_THROW(parse_cell_info(head + R"json([["A", "X"]]})json", "x.json"), ViewError);
+  EXPECT_THROW(parse_cell_info(head + R"json([["A"]]})json", "x.json"), ViewError);
+}
+
 TEST(Verilog, ExpressionFromLiberty) {
   EXPECT_EQ(verilog_expression("!(A & B) | (A ^ B)", "f"), "~(A & B) | (A ^ B)");
   EXPECT_EQ(verilog_expression("A*B+C", "f"), "A&B|C");
