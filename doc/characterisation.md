@@ -41,7 +41,7 @@ On the extracted lexadd__fa_cmos28_1 at tt, slew 150 ps and load 8 fF, every edg
 
 At the smallest loads the output edges last about 30 ps. There a 10 ps step left the slew 2 to 3 ps long against a 1 ps run, which failed signoff's 2 ps bound (ff_n40C_1v95, slew 40 ps, 0.5 fF). A 5 ps step brought it within 0.53 ps at a cost of about 30% on those transients, so the two smallest loads use it. Crossings are found on a monotone cubic through the samples, which took the remaining error at 10 ps from 3.0 ps to 2.0 ps on the same point.
 
-On a clean clone of commit 5b74832 (`.ci/run`), signoff passed 741 of the 753 arcs items, 77 of the 79 liberty items and 37 of the 41 logic items. The rest are in signoff/pending: 8 falling-slew items of the 4T XOR (at slew 1500 ps, and at ss_125C_1v60 slew 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60, where the table holds the state entered by a falling input, and the missing arcs and failing logic at ss_n40C_1v60 (R3).
+On a clean clone of commit 07c5f36 (`.ci/run`), signoff passed 741 of the 753 arcs items, 77 of the 79 liberty items and 37 of the 41 logic items. The rest are in signoff/pending: 8 falling-slew items of the 4T XOR (at slew 1500 ps, and at ss_125C_1v60 slew 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60, where the table holds the state entered by a falling input, and the missing arcs and failing logic at ss_n40C_1v60 (R3).
 
 ## Missing arcs
 
@@ -54,26 +54,26 @@ Every other cell and corner has every arc.
 
 ## Budget
 
-Measured with `make -j8 lib` on this machine (8 cores), from a build with no characterisation results:
+Measured by the characterisation stage of `.ci/run` on a clean clone of commit 07c5f36, with `make -j8 lib` on this machine (8 cores):
 
 | cell | corner | transients | ngspice CPU (s) |
 |---|---|---|---|
-| lexadd__xor2_4t_1 | tt_025C_1v80 | 264 | 67.0 |
-| lexadd__xor2_4t_1 | ss_n40C_1v60 | 134 | 54.1 |
-| lexadd__xor2_4t_1 | ss_125C_1v60 | 314 | 82.0 |
-| lexadd__xor2_4t_1 | ff_n40C_1v95 | 250 | 57.5 |
-| lexadd__fa_hybrid16_1 | tt_025C_1v80 | 714 | 244.5 |
-| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 204 | 77.4 |
-| lexadd__fa_hybrid16_1 | ss_125C_1v60 | 672 | 260.7 |
-| lexadd__fa_hybrid16_1 | ff_n40C_1v95 | 649 | 250.6 |
-| lexadd__fa_cmos28_1 | tt_025C_1v80 | 474 | 178.2 |
-| lexadd__fa_cmos28_1 | ss_n40C_1v60 | 495 | 216.4 |
-| lexadd__fa_cmos28_1 | ss_125C_1v60 | 474 | 204.1 |
-| lexadd__fa_cmos28_1 | ff_n40C_1v95 | 516 | 196.0 |
-| total | | 5160 | 1888.5 (31.5 CPU-minutes) |
+| lexadd__xor2_4t_1 | tt_025C_1v80 | 250 | 59.4 |
+| lexadd__xor2_4t_1 | ss_n40C_1v60 | 134 | 57.0 |
+| lexadd__xor2_4t_1 | ss_125C_1v60 | 310 | 84.1 |
+| lexadd__xor2_4t_1 | ff_n40C_1v95 | 250 | 58.3 |
+| lexadd__fa_hybrid16_1 | tt_025C_1v80 | 714 | 230.3 |
+| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 204 | 78.0 |
+| lexadd__fa_hybrid16_1 | ss_125C_1v60 | 672 | 246.0 |
+| lexadd__fa_hybrid16_1 | ff_n40C_1v95 | 649 | 226.2 |
+| lexadd__fa_cmos28_1 | tt_025C_1v80 | 474 | 153.5 |
+| lexadd__fa_cmos28_1 | ss_n40C_1v60 | 495 | 193.8 |
+| lexadd__fa_cmos28_1 | ss_125C_1v60 | 474 | 190.4 |
+| lexadd__fa_cmos28_1 | ff_n40C_1v95 | 516 | 176.2 |
+| total | | 5142 | 1753.2 (29.2 CPU-minutes) |
 
-The run took 5 min 26 s of wall time and 31.0 CPU-minutes of user time. The characterisation stage of `.ci/run` on a clean clone of commit 5b74832 took 331 s and 31.2 ngspice CPU-minutes for the same 5160 transients. lexadd__fa_cmos28_1 at tt alone took 172 s of wall time for 474 transients (171 s of ngspice CPU), 0.36 s a transient with the two model loads.
+The stage took 314 s of wall time. lexadd__fa_cmos28_1 at tt run alone (`lexadd-char` by hand, commit fee9b77) took 172 s of wall time for 474 transients (171 s of ngspice CPU), 0.36 s a transient with the two model loads.
 
-The architecture's budget is 50 CPU-minutes for eleven cells, 25 minutes on 2 cores. The three cells here take 31.5 CPU-minutes, about 13.5 for each adder and 4.3 for the 4T XOR. At that rate six adders, the comparator slice and four XOR cells would take about 106 CPU-minutes, twice the budget and 53 minutes on 2 cores, which with the other stages passes the specification's 60 minutes.
+The architecture's budget is 50 CPU-minutes for eleven cells, 25 minutes on 2 cores. The three cells here take 29.2 CPU-minutes, about 13.0 for the 16T adder, 11.9 for the 28T adder and 4.3 for the 4T XOR. At that rate six adders, the comparator slice and four XOR cells would take about 100 CPU-minutes, twice the budget and 50 minutes on 2 cores, which with the other stages passes the specification's 60 minutes.
 
 The next lever is the `reset` between transients. It reloads the circuit with the kit's models, and on 40 transients of the 28T adder's tt deck it cost 0.2 s each: the deck took 16.4 s of CPU, 13.8 s with every window cut to 0.3 ns, and 11.0 s when the sources and loads were changed with `alter` and no `reset` (each figure includes about 6 s of model loading). That halves the time of a transient, and would bring the eleven cells to about 57 CPU-minutes. Screening is the second lever. On the 28T adder the slowest state in delay and the slowest in slew differ in most `when` groups, so 18 of its 24 edges run the full grid.
