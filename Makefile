@@ -87,8 +87,9 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract $(CONFIG) $*
 
 # CHARACTERISATION
-# One target a cell and corner, so that an edit to one cell re-characterises that cell only;
-# make -j runs one ngspice process a core, each in its own run folder
+# One target a cell and corner, so that an edit to one cell re-characterises that cell only.
+# Under make -j a target borrows idle job slots for its long phases, one ngspice process and
+# one run folder a slot.
 define CHARACTERISE
 $(BUILD)/char/$(1)/$(2).lib: $(BUILD)/extracted/$(1).spice $(BUILD)/lef/$(1).lef cells/$(1)/cell.json $(LIMITS) $(CHAR_SOURCES) | $(CMAKE_BUILD)/CMakeCache.txt
 	flock $(CMAKE_BUILD)/build.lock cmake --build $(CMAKE_BUILD) --target lexadd-char -j $(JOBS)
@@ -111,9 +112,10 @@ lib: $(LIBERTY) $(BUILD)/char/summary.tsv
 
 # One cell at one corner again, merged straight into the committed corner library:
 # make recharacterise CELL=lexadd__fa_cmos28_1 CORNER=ss_125C_1v60
+# The inner make runs with a jobserver, so that lexadd-char spreads the one job over the idle cores
 recharacterise: | $(CMAKE_BUILD)/CMakeCache.txt
 	rm -f $(BUILD)/char/$(CELL)/$(CORNER).lib
-	$(MAKE) --no-print-directory $(BUILD)/char/$(CELL)/$(CORNER).lib
+	$(MAKE) --no-print-directory -j $(JOBS) $(BUILD)/char/$(CELL)/$(CORNER).lib
 	$(CMAKE_BUILD)/char/lexadd-char --merge --out lib/lexadd__$(CORNER).lib lib/lexadd__$(CORNER).lib $(BUILD)/char/$(CELL)/$(CORNER).lib
 
 # VIEWS
@@ -132,7 +134,7 @@ update-views: views
 
 # TESTS
 pytest: cells $(LIBERTY) $(BUILD)/char/summary.tsv | packages
-	LEXADD_BUILD=$(BUILD) python3 -m pytest -q tests
+	LEXADD_BUILD=$(BUILD) python3 -m pytest -q --durations=10 tests
 
 # SIGN-OFF
 # Only exit status 0 with a last line of SIGNOFF PASS or SIGNOFF OPEN counts.

@@ -38,8 +38,8 @@ to R11, restated here with their coverage.
        cell and corner from build/char/summary.tsv, and CI runs it. The bar is
        the transient ceiling of 1000 a cell and corner (``CHAR_CEILING``),
        tested one over and at the limit in tests/test_char.py. The measured
-       budget is in doc/characterisation.md, section Budget. It is over the
-       plan's figure, and the section names the next lever.
+       budget is in doc/characterisation.md, section Budget, and T1 of the
+       third review gives the engine that brought it down.
    * - R2
      - The 4T XOR with A low and B falling at tt 25 C 1.8 V. X passes 50% of
        VDD but stops above the 20% threshold (0.36 V), and at ss_n40C_1v60 it
@@ -160,7 +160,7 @@ to R11, restated here with their coverage.
        change. The sizing sweeps in doc/sizing run one ngspice process per
        process corner with alterparam and reset. Liberty has one target a cell
        and corner (build/char/CELL/CORNER.lib), each ngspice process runs its
-       transients with alterparam and reset, and
+       transients with ``alter`` (third review, T1), and
        ``test_one_cell_edit_recharacterises_that_cell`` in tests/test_char.py
        asks make which targets an edit to one cell.json remakes.
    * - R11
@@ -345,3 +345,96 @@ hvtp.4 is its gate or its whole diffusion. The frame columns cover some
 source and drain diffusion of the outermost pfets in the 4T XOR and the 16T
 adder, but no gate. We read the rule as Magic's device check does, gate to
 gate, and the reading is not confirmed.
+
+Third review
+------------
+
+The characterisation engine changed after the first characterisation run, and
+the changed plan went to a reviewer with no part in it, who worked concrete
+cases with short ngspice runs on the project's own decks. The rows below are
+the ones that the engine carries. T2 and F1 (stated swings that their readers
+restore) come with the swing repair, and F4 (weak highs behind pass nfets)
+with the first Release 2 cell that has such a node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 32 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - Characterisation of the three cells took 44.7 CPU-minutes on a loaded
+       machine and CI 2214 s on two cores, so eleven cells would need about
+       100 minutes of CI. Each deck spent 9 to 11 CPU-seconds reading the
+       models through a ``.lib`` line, and each ``reset`` 0.21 to 0.37 s.
+     - high
+     - Every deck includes its corner's model files directly, transients
+       follow each other with ``alter`` and never ``reset``, and a long phase
+       is split into decks that idle job slots take up
+       (doc/characterisation.md, section Running ngspice).
+     - The back-to-back runs of doc/characterisation.md, section Budget:
+       lexadd__fa_cmos28_1 at tt alone took 68.4 CPU-seconds against 242.0
+       (0.28), and the three cells 1073 against 2284 (0.47, above the repair's
+       target of a third, as that section explains). ``make lib`` prints the
+       totals in CI.
+   * - F2
+     - Two loads of libngspice in one process share one circuit, and a
+       second worker's circuit made the first worker's operating point run
+       at 27 C instead of -40 C.
+     - high
+     - The shared library is not used. Every deck is run by ``ngspice -b`` in
+       a process of its own, with the corner's ``.temp`` in the deck.
+     - ``test_every_deck_ran_at_its_corner_temperature`` in
+       tests/test_char.py reads every ngspice log of CI's own ``make lib``,
+       where the twelve cell and corner jobs run at once, and requires each
+       analysis at its corner's temperature.
+   * - F3
+     - ``alter`` on a misspelt name prints an error on stderr only, ngspice
+       exits 0, and the next ``tran`` repeats the previous stimulus.
+     - medium
+     - stderr shares the deck's log, stdout is line-buffered so that each
+       line follows the start marker of its transient, and any Error or
+       Warning line fails the deck, naming the cell, corner, deck and
+       transient.
+     - ``test_failed_alter_fails_naming_the_transient`` in tests/test_char.py
+       (a misspelt load and a non-increasing PWL time planted in one
+       transient of a real deck), and ``Log.ComplaintNamesItsTransient`` in
+       ``char_test``.
+   * - F5
+     - Without ``reset``, the leakage block's gmin of 1e-15 stays set, and a
+       later DC-started transient of the 4T XOR starts X at 0.021 V instead
+       of 0.220 V.
+     - medium
+     - Leakage is a deck of its own and runs in its own process, so its gmin
+       never reaches a transient deck.
+     - ``test_dc_start_after_the_leakage_deck_matches_a_fresh_process`` in
+       tests/test_char.py: X at A = B = 0 from the DC point reads 0.2202 V
+       after the leakage deck, equal within 1 mV to a fresh process at
+       ngspice's default gmin, against 0.0206 V at gmin 1e-15.
+
+A second reviewer read the engine's code once it was written and ran it on
+the extracted cells. One finding needed a fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 32 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - SIGTERM to lexadd-char while it held two borrowed job slots returned
+       neither slot, and one run left an ngspice process behind. The outer
+       make then runs short of slots for the rest of the build.
+     - medium
+     - While decks run, SIGINT, SIGTERM and SIGHUP wait in a signalfd. On one,
+       lexadd-char ends its ngspice processes, gives its slots back and dies
+       of the signal. ngspice starts with the signal mask lexadd-char had
+       before.
+     - ``test_stopped_job_gives_its_slots_back_and_ends_ngspice`` in
+       tests/test_char.py.

@@ -2,16 +2,26 @@ import fnmatch
 import json
 import os
 import re
+import shutil
+import signal
 import subprocess
+import time
+import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = Path(os.environ.get("LEXADD_BUILD", ROOT / "build"))
+BUILD = Path(os.environ.get("LEXADD_BUILD", ROOT / "build")).resolve()
 CHAR = BUILD / "cmake" / "char" / "lexadd-char"
 CASES = ROOT / "tests" / "cases" / "char"
 DEMO = CASES / "demo_ao21"
+MODELS = CASES / "models"  # a model library in the kit's layout; the stub reads no models
+
+
+def clean_environment():
+    """No jobserver of an outer make reaches the runs of a test."""
+    return {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
 
 def characterise(tmp_path, ceiling=1000, **stub):
@@ -20,9 +30,8 @@ def characterise(tmp_path, ceiling=1000, **stub):
     binary.parent.mkdir(parents=True, exist_ok=True)
     binary.write_text(f'#!/bin/sh\nexec python3 {CASES / "stub_ngspice.py"} "$@"\n')
     binary.chmod(0o755)
-    environment = {**os.environ, "PATH": f"{binary.parent}:{os.environ['PATH']}",
-                   "STUB_CELL": str(DEMO / "cell.json"), "STUB_LOG": str(tmp_path / "calls"),
-                   "PDK_ROOT": os.environ.get("PDK_ROOT", "/nokit")}
+    environment = {**clean_environment(), "PATH": f"{binary.parent}:{os.environ['PATH']}",
+                   "STUB_CELL": str(DEMO / "cell.json"), "STUB_LOG": str(tmp_path / "calls"), "PDK_ROOT": str(MODELS)}
     environment.update({f"STUB_{key.upper()}": value for key, value in stub.items()})
     out = tmp_path / "demo_ao21" / "tt_025C_1v80.lib"
     result = subprocess.run(
@@ -85,6 +94,44 @@ def test_ceiling_counts_transients_before_simulating(tmp_path):
     assert len(decks) < len((tmp_path / "whole" / "calls").read_text().split())
 
 
+def test_stopped_job_gives_its_slots_back_and_ends_ngspice(tmp_path):
+    """SIGTERM while three decks hang: the two borrowed jobserver slots come back and no ngspice is left."""
+    binary = tmp_path / "bin" / "ngspice"
+    binary.parent.mkdir()
+    binary.write_text(f'#!/bin/sh\nexec python3 {CASES / "stub_ngspice.py"} "$@"\n')
+    binary.chmod(0o755)
+    fifo = tmp_path / "jobserver"
+    os.mkfifo(fifo)
+    keeper = os.open(fifo, os.O_RDWR | os.O_NONBLOCK)
+    os.write(keeper, b"++")
+    pids = tmp_path / "pids"
+    environment = {**clean_environment(), "PATH": f"{binary.parent}:{os.environ['PATH']}", "PDK_ROOT": str(MODELS),
+                   "STUB_CELL": str(DEMO / "cell.json"), "STUB_PIDS": str(pids), "STUB_HANG": "1",
+                   "MAKEFLAGS": f" -j3 --jobserver-auth=fifo:{fifo}"}
+    job = subprocess.Popen(
+        [str(CHAR), "--cell", str(DEMO / "cell.json"), "--netlist", str(DEMO / "demo_ao21.spice"),
+         "--lef", str(DEMO / "demo_ao21.lef"), "--limits", str(ROOT / "signoff" / "lexadd.limits.toml"),
+         "--corner", "tt_025C_1v80", "--out", str(tmp_path / "x.lib"), "--run", str(tmp_path / "run"),
+         "--max-transients", "1000", "--deck-transients", "4"], env=environment, stderr=subprocess.PIPE, text=True)
+    try:
+        # the leakage deck and three hanging decks; at most 600 looks, 0.1 s apart
+        for _ in range(600):
+            if pids.exists() and len(pids.read_text().split()) == 4:
+                break
+            assert job.poll() is None, job.stderr.read()
+            time.sleep(0.1)
+        assert len(pids.read_text().split()) == 4
+        job.terminate()
+        assert job.wait(timeout=60) == -signal.SIGTERM
+    finally:
+        job.kill()
+    tokens = os.read(keeper, 16)
+    os.close(keeper)
+    assert tokens == b"++"
+    for pid in pids.read_text().split():
+        assert not Path(f"/proc/{pid}").exists(), pid
+
+
 def test_first_phase_over_the_ceiling_runs_nothing(tmp_path):
     result, _ = characterise(tmp_path, ceiling=1)
     assert result.returncode != 0 and "over the ceiling" in result.stderr
@@ -92,19 +139,97 @@ def test_first_phase_over_the_ceiling_runs_nothing(tmp_path):
 
 
 @pytest.mark.parametrize("mode, says", [("missing", "no output"), ("garbled", "garbled line"),
-                                        ("status", "ngspice failed"), ("error", "ngspice reported")])
+                                        ("truncated", "before the window's end"), ("status", "ngspice failed"),
+                                        ("error", "ngspice reported")])
 def test_broken_ngspice_output_fails_naming_the_deck(tmp_path, mode, says):
     result, out = characterise(tmp_path, **{"break": mode})
     assert result.returncode != 0
-    assert says in result.stderr and "phase1.sp" in result.stderr, result.stderr
+    assert says in result.stderr and "phase1_deck1.sp" in result.stderr, result.stderr
+    assert "demo_ao21 tt_025C_1v80" in result.stderr, result.stderr
     assert not out.exists()
+
+
+def extracted(cell):
+    netlist = BUILD / "extracted" / f"{cell}.spice"
+    assert netlist.exists(), f"{netlist} is missing; make extract builds it"
+    return netlist
+
+
+def char_command(cell, corner, run, cell_json=None):
+    return [str(CHAR), "--cell", str(cell_json or ROOT / "cells" / cell / "cell.json"), "--netlist", str(extracted(cell)),
+            "--lef", str(BUILD / "lef" / f"{cell}.lef"), "--limits", str(ROOT / "signoff" / "lexadd.limits.toml"),
+            "--corner", corner, "--run", str(run), "--max-transients", "1000"]
+
+
+@pytest.mark.parametrize("plant, says", [("load:2", "no such device or model name"),
+                                         ("pwl:3", "non-increasing PWL time points")])
+def test_failed_alter_fails_naming_the_transient(tmp_path, plant, says):
+    """ngspice reports these on stderr only, exits 0 and repeats the previous stimulus."""
+    real = shutil.which("ngspice")
+    assert real, "ngspice is not on PATH"
+    wrapper = tmp_path / "bin" / "ngspice"
+    wrapper.parent.mkdir()
+    wrapper.write_text(f'#!/bin/sh\nexec python3 {CASES / "plant_ngspice.py"} "$@"\n')
+    wrapper.chmod(0o755)
+    environment = {**clean_environment(), "PATH": f"{wrapper.parent}:{os.environ['PATH']}", "REAL_NGSPICE": real,
+                   "PLANT": plant, "PLANT_DECK": "phase1_deck1.sp"}
+    out = tmp_path / "xor.lib"
+    result = subprocess.run(char_command("lexadd__xor2_4t_1", "tt_025C_1v80", tmp_path / "run") + ["--out", str(out)],
+                            capture_output=True, text=True, env=environment, timeout=300)
+    assert result.returncode != 0
+    index = plant.split(":")[1]
+    assert says in result.stderr, result.stderr
+    assert "lexadd__xor2_4t_1 tt_025C_1v80:" in result.stderr and "phase1_deck1.sp" in result.stderr, result.stderr
+    assert re.search(r"in transient %s \([AB] (rise|fall), .*slew [\d.]+ ps, load [\d.]+ fF\)" % index, result.stderr), result.stderr
+    assert not out.exists()
+
+
+def test_dc_start_after_the_leakage_deck_matches_a_fresh_process(tmp_path):
+    """X of the 4T XOR at A = B = 0 from the DC operating point is a gmin artefact (about 0.2 V at ngspice's
+    default, near 0 at the leakage deck's 1e-15), so a gmin carried over from the leakage deck would show."""
+    cell = "lexadd__xor2_4t_1"
+    result = subprocess.run(char_command(cell, "tt_025C_1v80", tmp_path / "run", CASES / "xor_dc_start.json")
+                            + ["--grid-point", "0,0"], capture_output=True, text=True, env=clean_environment(), timeout=300)
+    assert result.returncode == 0, result.stderr
+    rows = [line.split("\t") for line in result.stdout.splitlines()]
+    assert rows[0][7] == "start_v"
+    from_zero = [float(row[7]) for row in rows[1:] if row[1] == "rise" and row[2] == "0" and row[4] == "X"]
+    assert len(from_zero) == 2, result.stdout
+
+    deck = tmp_path / "op.sp"
+    deck.write_text((CASES / "xor_dc_op.sp").read_text().format(
+        combined=Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined", netlist=extracted(cell)))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    levels = dict(re.findall(r"^level_x_(\w+) (\S+)", run.stdout, re.M))
+    assert run.returncode == 0 and len(levels) == 2, run.stdout + run.stderr
+    default, small = float(levels["default"]), float(levels["small_gmin"])
+    assert abs(default - small) > 0.1, levels
+    for level in from_zero:
+        assert level == pytest.approx(default, abs=1e-3), (level, levels)
+
+
+def test_one_job_over_two_workers_gives_identical_liberty(tmp_path):
+    cell, corner = "lexadd__xor2_4t_1", "ff_n40C_1v95"
+    liberty = {}
+    for jobs in (1, 3):
+        run = tmp_path / f"run{jobs}"
+        out = tmp_path / f"j{jobs}" / f"{corner}.lib"
+        variables = [f"CHAR={CHAR}", f"CELL_JSON={ROOT / 'cells' / cell / 'cell.json'}", f"NETLIST={extracted(cell)}",
+                     f"LEF={BUILD / 'lef' / f'{cell}.lef'}", f"LIMITS={ROOT / 'signoff' / 'lexadd.limits.toml'}",
+                     f"CORNER={corner}", f"OUT={out}", f"RUN={run}", "DECK_TRANSIENTS=16"]
+        result = subprocess.run(["make", "-s", "-j", str(jobs), "-f", str(CASES / "split.mk")] + variables,
+                                capture_output=True, text=True, env=clean_environment(), timeout=600)
+        assert result.returncode == 0, result.stderr
+        workers = sorted(path.name for path in run.iterdir())
+        assert workers == (["worker0"] if jobs == 1 else ["worker0", "worker1", "worker2"]), workers
+        liberty[jobs] = out.read_bytes()
+    assert liberty[1] == liberty[3]
 
 
 def test_ten_picosecond_step_against_one(tmp_path):
     """One grid point of the extracted 28T adder at tt, every edge and side state, at both maximum steps."""
     cell = "lexadd__fa_cmos28_1"
-    netlist = BUILD / "extracted" / f"{cell}.spice"
-    assert netlist.exists(), f"{netlist} is missing; make extract builds it"
+    netlist = extracted(cell)
     rows = {}
     for step in ("1e-11", "1e-12"):
         result = subprocess.run(
@@ -112,16 +237,28 @@ def test_ten_picosecond_step_against_one(tmp_path):
              "--lef", str(BUILD / "lef" / f"{cell}.lef"), "--limits", str(ROOT / "signoff" / "lexadd.limits.toml"),
              "--corner", "tt_025C_1v80", "--run", str(tmp_path / step), "--max-transients", "100",
              "--max-step", step, "--grid-point", "2,2"],
-            capture_output=True, text=True, timeout=900)
+            capture_output=True, text=True, env=clean_environment(), timeout=900)
         assert result.returncode == 0, result.stderr
         lines = result.stdout.splitlines()
-        assert lines[0].split("\t")[5] == "delay_ps"
-        rows[step] = {tuple(line.split("\t")[:5]): [float(v) for v in line.split("\t")[5:]] for line in lines[1:]}
+        assert lines[0].split("\t")[5:7] == ["delay_ps", "slew_ps"]
+        rows[step] = {tuple(line.split("\t")[:5]): [float(v) for v in line.split("\t")[5:7]] for line in lines[1:]}
     assert rows["1e-11"].keys() == rows["1e-12"].keys() and len(rows["1e-11"]) >= 24
     for key, (delay, slew) in rows["1e-11"].items():
         fine_delay, fine_slew = rows["1e-12"][key]
         assert delay == pytest.approx(fine_delay, abs=1.0), key
         assert slew == pytest.approx(fine_slew, abs=2.0), key
+
+
+def test_every_deck_ran_at_its_corner_temperature():
+    """make lib runs every cell and corner at once; each ngspice process must simulate at its own corner's
+    temperature, which a circuit shared between workers would not."""
+    corners = tomllib.loads((ROOT / "signoff" / "lexadd.limits.toml").read_text())["corner"]
+    for corner in corners:
+        logs = sorted((BUILD / "char").glob(f"*/{corner['name']}/worker*/*.log"))
+        assert logs, f"no ngspice logs for {corner['name']} in build/char"
+        for log in logs:
+            temperatures = {float(value) for value in re.findall(r"analysis at TEMP = (\S+)", log.read_text())}
+            assert temperatures == {float(corner["temp"])}, (log, temperatures)
 
 
 def pending_keys():
@@ -168,7 +305,7 @@ def test_area_comes_from_the_lef(tmp_path):
         [str(CHAR), "--cell", str(DEMO / "cell.json"), "--netlist", str(DEMO / "demo_ao21.spice"),
          "--lef", str(lef), "--limits", str(ROOT / "signoff" / "lexadd.limits.toml"), "--corner", "tt_025C_1v80",
          "--out", str(tmp_path / "x.lib"), "--run", str(tmp_path / "run2"), "--max-transients", "10"],
-        capture_output=True, text=True, env={**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/nokit")}, timeout=60)
+        capture_output=True, text=True, env={**clean_environment(), "PDK_ROOT": str(MODELS)}, timeout=60)
     assert result.returncode != 0 and "no SIZE" in result.stderr
 
 

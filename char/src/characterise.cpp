@@ -22,9 +22,15 @@ Measured measure(const CellSpec& cell, const Corner& corner, const Grid& grid, c
   measured.deck = deck;
   measured.edge_start = timing.edge_start;
   measured.stop = timing.stop;
+  const double last = trace.input.time.back();
+  if (last < timing.stop * (1 - 1e-6)) {
+    char text[160];
+    std::snprintf(text, sizeof text, "the waveform ends at %.4g ns, before the window's end at %.4g ns", last * 1e9, timing.stop * 1e9);
+    throw CharError(text);
+  }
   const Edge input_edge = transient.edge;
   const auto crossing_time = crossing(trace.input, vdd / 2, input_edge, timing.edge_start);
-  if (!crossing_time) throw CharError(deck + ": the input never crosses mid-supply");
+  if (!crossing_time) throw CharError("the input never crosses mid-supply");
   measured.input_crossing = *crossing_time;
   const Thresholds input_levels{vdd / 2, 0.2 * vdd, 0.8 * vdd};
 
@@ -36,6 +42,7 @@ Measured measure(const CellSpec& cell, const Corner& corner, const Grid& grid, c
     edge.output = static_cast<int>(o);
     edge.edge = function(end) ? Edge::rise : Edge::fall;
     const Waveform& wave = trace.outputs[o];
+    edge.start_level = value_at(wave, timing.edge_start);
     Thresholds levels{vdd / 2, 0.2 * vdd, 0.8 * vdd};
     if (cell.reduced[o]) {
       // First reading: the swing from before the edge to the end of the window
@@ -141,66 +148,50 @@ struct Key {
 
 using Point = std::pair<int, int>;  // slew, load
 
+// Decks of nearly equal length, at most options.deck_transients each, so that idle workers can share a phase.
+// The split depends on the list alone, never on the number of workers.
+std::vector<std::pair<size_t, size_t>> split(size_t count, int most) {
+  const size_t decks = std::max<size_t>(1, (count + static_cast<size_t>(most) - 1) / static_cast<size_t>(most));
+  std::vector<std::pair<size_t, size_t>> ranges;
+  size_t begin = 0;
+  for (size_t deck = 0; deck < decks; ++deck) {
+    const size_t length = count / decks + (deck < count % decks ? 1 : 0);
+    ranges.emplace_back(begin, begin + length);
+    begin += length;
+  }
+  return ranges;
+}
+
+std::vector<State> every_state(size_t inputs) {
+  std::vector<State> states;
+  for (State state = 0; state < (1u << inputs); ++state) states.push_back(state);
+  return states;
+}
+
+// Runs phases of transients; before the first, once the ceiling allows it, the leakage deck of the given states
 class Runner {
  public:
-  Runner(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options)
-      : cell_(cell), corner_(corner), grid_(grid), options_(options) {}
+  Runner(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, Jobserver& jobserver,
+         std::vector<State> leakage_states)
+      : cell_(cell), corner_(corner), grid_(grid), options_(options), jobserver_(jobserver), leakage_states_(std::move(leakage_states)) {}
 
   // Transients whose outputs are still moving at the end run again with twice the window, at most three times
-  std::vector<Measured> run(const std::vector<Transient>& transients, const std::vector<State>& leakage_states) {
-    std::vector<Measured> results = run_once(transients, leakage_states);
+  std::vector<Measured> run(const std::vector<Transient>& transients) {
+    std::vector<Measured> results = run_once(transients);
     for (int round = 0; round < 3; ++round) {
       std::vector<Transient> again;
-      std::vector<size_t> where;
+      std::vector<size_t> positions;
       for (size_t i = 0; i < results.size(); ++i) {
         bool unsettled = false;
         for (const OutputEdge& edge : results[i].outputs) unsettled = unsettled || edge.unsettled;
         if (!unsettled) continue;
         again.push_back(results[i].transient);
         again.back().window *= 2;
-        where.push_back(i);
+        positions.push_back(i);
       }
       if (again.empty()) break;
-      std::vector<Measured> longer = run_once(again, {});
-      for (size_t i = 0; i < where.size(); ++i) results[where[i]] = std::move(longer[i]);
-    }
-    return results;
-  }
-
-  // One deck; the leakage of each state is read first when asked, and is used for the energies
-  std::vector<Measured> run_once(const std::vector<Transient>& transients, const std::vector<State>& leakage_states) {
-    if (transients_ + static_cast<int>(transients.size()) > options_.max_transients) {
-      throw CharError(cell_.name + " " + corner_.name + ": the job list reaches " +
-                      std::to_string(transients_ + transients.size()) + " transients, over the ceiling of " +
-                      std::to_string(options_.max_transients));
-    }
-    const std::string tag = "phase" + std::to_string(++decks_);
-    const std::string deck = tag + ".sp";
-    std::filesystem::create_directories(options_.run_folder);
-    std::ofstream(options_.run_folder + "/" + deck) << deck_text(cell_, corner_, grid_, options_.deck, transients, leakage_states, tag);
-    cpu_seconds_ += run_ngspice(options_.run_folder, deck).cpu_seconds;
-    transients_ += static_cast<int>(transients.size());
-
-    const std::string where = options_.run_folder + "/" + deck;
-    std::vector<Measured> results;
-    try {
-      for (size_t i = 0; i < leakage_states.size(); ++i) {
-        leakage_[leakage_states[i]] = read_leakage(options_.run_folder + "/" + tag + "_leakage_" + std::to_string(i) + ".txt");
-      }
-      for (size_t i = 0; i < transients.size(); ++i) {
-        const std::string file = options_.run_folder + "/" + tag + "_" + std::to_string(i) + ".txt";
-        const Trace trace = read_trace(file, cell_.outputs.size());
-        const State end = end_state(transients[i]);
-        if (!leakage_.count(end)) throw CharError("no leakage for the end state");
-        results.push_back(measure(cell_, corner_, grid_, transients[i], trace, leakage_.at(end), where));
-      }
-    } catch (const CharError& error) {
-      throw CharError(where + ": " + error.what());
-    }
-
-    // Waveforms of a run that was read in full are not kept
-    for (size_t i = 0; i < transients.size(); ++i) {
-      std::filesystem::remove(options_.run_folder + "/" + tag + "_" + std::to_string(i) + ".txt");
+      std::vector<Measured> longer = run_once(again);
+      for (size_t i = 0; i < positions.size(); ++i) results[positions[i]] = std::move(longer[i]);
     }
     return results;
   }
@@ -210,12 +201,92 @@ class Runner {
   double cpu_seconds() const { return cpu_seconds_; }
 
  private:
+  std::string where() const { return cell_.name + " " + corner_.name + ": "; }
+
+  // Supply current of each state at its operating point, in a deck of its own so that its gmin stays there
+  void run_leakage() {
+    const std::vector<State>& states = leakage_states_;
+    Deck deck;
+    deck.name = "leakage.sp";
+    deck.unit_kind = "leakage";
+    deck.text = leakage_deck_text(cell_, corner_, options_.deck, states, "leakage");
+    for (State state : states) deck.units.push_back("input state " + std::to_string(state));
+    const std::vector<DeckRun> runs = execute({deck});
+    for (size_t i = 0; i < states.size(); ++i) {
+      const std::string file = runs[0].folder + "/leakage_" + std::to_string(i) + ".txt";
+      try {
+        leakage_[states[i]] = read_leakage(file);
+      } catch (const CharError& error) {
+        throw CharError(where() + error.what());
+      }
+    }
+  }
+
+  std::vector<DeckRun> execute(const std::vector<Deck>& decks) {
+    try {
+      const std::vector<DeckRun> runs = run_decks(options_.run_folder, decks, jobserver_);
+      for (const DeckRun& run : runs) cpu_seconds_ += run.cpu_seconds;
+      return runs;
+    } catch (const CharError& error) {
+      throw CharError(where() + error.what());
+    }
+  }
+
+  // One phase, split into decks; the energies use the leakage of each end state
+  std::vector<Measured> run_once(const std::vector<Transient>& transients) {
+    if (transients.empty()) return {};
+    if (transients_ + static_cast<int>(transients.size()) > options_.max_transients) {
+      throw CharError(where() + "the job list reaches " + std::to_string(transients_ + transients.size()) +
+                      " transients, over the ceiling of " + std::to_string(options_.max_transients));
+    }
+    if (phases_ == 0) run_leakage();
+    const int phase = ++phases_;
+    std::vector<Deck> decks;
+    const auto ranges = split(transients.size(), options_.deck_transients);
+    for (size_t d = 0; d < ranges.size(); ++d) {
+      const std::string tag = "phase" + std::to_string(phase) + "_deck" + std::to_string(d + 1);
+      const std::vector<Transient> part(transients.begin() + static_cast<long>(ranges[d].first),
+                                        transients.begin() + static_cast<long>(ranges[d].second));
+      Deck deck;
+      deck.name = tag + ".sp";
+      deck.text = deck_text(cell_, corner_, grid_, options_.deck, part, tag);
+      for (const Transient& transient : part) deck.units.push_back(describe(cell_, grid_, transient));
+      decks.push_back(deck);
+    }
+    const std::vector<DeckRun> runs = execute(decks);
+    transients_ += static_cast<int>(transients.size());
+
+    std::vector<Measured> results;
+    for (size_t d = 0; d < ranges.size(); ++d) {
+      const std::string deck = runs[d].folder + "/" + decks[d].name;
+      const std::string stem = runs[d].folder + "/" + decks[d].name.substr(0, decks[d].name.rfind('.'));
+      try {
+        for (size_t i = ranges[d].first; i < ranges[d].second; ++i) {
+          const Trace trace = read_trace(stem + "_" + std::to_string(i - ranges[d].first) + ".txt", cell_.outputs.size());
+          const State end = end_state(transients[i]);
+          if (!leakage_.count(end)) throw CharError("no leakage for the end state");
+          results.push_back(measure(cell_, corner_, grid_, transients[i], trace, leakage_.at(end), deck));
+        }
+      } catch (const CharError& error) {
+        throw CharError(where() + deck + ": " + error.what());
+      }
+
+      // Waveforms of a deck that was read in full are not kept
+      for (size_t i = ranges[d].first; i < ranges[d].second; ++i) {
+        std::filesystem::remove(stem + "_" + std::to_string(i - ranges[d].first) + ".txt");
+      }
+    }
+    return results;
+  }
+
   const CellSpec& cell_;
   const Corner& corner_;
   const Grid& grid_;
   const CharOptions& options_;
+  Jobserver& jobserver_;
+  std::vector<State> leakage_states_;
   std::map<State, double> leakage_;
-  int decks_ = 0;
+  int phases_ = 0;
   int transients_ = 0;
   double cpu_seconds_ = 0;
 };
@@ -274,14 +345,384 @@ double interpolate(const Grid& grid, const std::map<Point, double>& corners, int
   return low * (1 - s) + high * s;
 }
 
+// One cell at one corner, phase by phase
+class Characterisation {
+ public:
+  Characterisation(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, Jobserver& jobserver)
+      : cell_(cell), corner_(corner), grid_(grid), runner_(cell, corner, grid, options, jobserver, every_state(cell.inputs.size())) {
+    inputs_ = static_cast<int>(cell.inputs.size());
+    last_slew_ = static_cast<int>(grid.slews.size()) - 1;
+    last_load_ = static_cast<int>(grid.loads.size()) - 1;
+    corners_ = {{0, 0}, {0, last_load_}, {last_slew_, 0}, {last_slew_, last_load_}};
+    for (int slew = 0; slew <= last_slew_; ++slew) {
+      for (int load = 0; load <= last_load_; ++load) all_points_.push_back({slew, load});
+    }
+    reduced_ = std::find(cell.reduced.begin(), cell.reduced.end(), true) != cell.reduced.end();
+  }
+
+  CellResult run() {
+    result_.cell = cell_;
+    result_.corner = corner_;
+    result_.grid = grid_;
+    list_keys();
+    screen_plain();
+    screen_entered();
+    choose_full_grid();
+    run_full_grid();
+    if (reduced_) reduced_slews_on_step();
+    write_tables();
+    pin_capacitance();
+    internal_energy_tables();
+    for (const auto& [state, current] : runner_.leakage()) result_.leakage.emplace_back(state, current * corner_.vdd);
+    result_.transients = runner_.transients();
+    result_.cpu_seconds = runner_.cpu_seconds();
+    return result_;
+  }
+
+ private:
+  Transient make(const Key& key, Point point, int entry, double window, double wait) const {
+    Transient transient;
+    transient.input = key.input;
+    transient.edge = key.edge;
+    transient.side = key.side;
+    transient.slew = point.first;
+    transient.load = point.second;
+    transient.entry = entry;
+    transient.window = window;
+    transient.entry_wait = wait;
+    return transient;
+  }
+
+  std::vector<int> entries(const Key& key) const { return entry_group(cell_, start_state(key.input, key.edge, key.side)); }
+
+  void store(std::vector<Measured>&& measured) {
+    for (Measured& item : measured) {
+      const Transient& t = item.transient;
+      results_[{Key{t.input, t.edge, t.side}, Point{t.slew, t.load}}].push_back(std::move(item));
+    }
+  }
+
+  std::vector<const Measured*> at_point(Point point) const {
+    std::vector<const Measured*> list;
+    for (const auto& [where, ways] : results_) {
+      if (where.second == point) list.push_back(&worse(ways));
+    }
+    return list;
+  }
+
+  // Signoff's step and the reduced-swing slews that it depends on, iterated together at each point
+  std::map<Point, double> converge(const std::vector<Point>& points) {
+    std::map<Point, double> steps;
+    for (Point point : points) {
+      double step = signoff_step(at_point(point));
+      for (int round = 0; round < 20; ++round) {
+        for (auto& [where, ways] : results_) {
+          if (where.second != point) continue;
+          for (Measured& way : ways) {
+            for (OutputEdge& edge : way.outputs) reread_reduced(edge, way, step);
+          }
+        }
+        const double next = signoff_step(at_point(point));
+        const bool settled = std::fabs(next - step) < 0.5e-12;
+        step = next;
+        if (settled) break;
+      }
+      steps[point] = step;
+    }
+    return steps;
+  }
+
+  // EDGES AND SIDE STATES
+  void list_keys() {
+    for (int input = 0; input < inputs_; ++input) {
+      for (Edge edge : {Edge::rise, Edge::fall}) {
+        for (State side = 0; side < (1u << inputs_); ++side) {
+          if (side & (1u << input)) continue;
+          const Key key{input, edge, side};
+          bool any = false;
+          for (size_t o = 0; o < cell_.outputs.size(); ++o) any = any || toggles(cell_, static_cast<int>(o), key);
+          if (any) keys_.push_back(key);
+        }
+      }
+    }
+  }
+
+  // SCREENING: STATES FROM THE OPERATING POINT
+  void screen_plain() {
+    std::vector<Transient> batch;
+    for (const Key& key : keys_) {
+      if (!entries(key).empty()) continue;
+      for (Point point : corners_) batch.push_back(make(key, point, -1, first_window(grid_, reduced_, point), 0));
+    }
+    store(runner_.run(batch));
+  }
+
+  // SCREENING: STATES ENTERED BY A FALLING INPUT
+  void screen_entered() {
+    std::map<Point, double> steps = converge(corners_);
+    std::vector<Transient> batch;
+    for (const Key& key : keys_) {
+      for (int member : entries(key)) {
+        for (Point point : corners_) batch.push_back(make(key, point, member, first_window(grid_, reduced_, point), steps[point]));
+      }
+    }
+    store(runner_.run(batch));
+    corner_steps_ = converge(corners_);
+  }
+
+  // SLOWEST SIDE STATE OF EACH WHEN
+  void choose_full_grid() {
+    for (size_t o = 0; o < cell_.outputs.size(); ++o) {
+      for (int input = 0; input < inputs_; ++input) {
+        for (bool positive : {true, false}) {
+          TimingArc arc;
+          arc.output = static_cast<int>(o);
+          arc.input = input;
+          arc.positive = positive;
+          for (State side = 0; side < (1u << inputs_); ++side) {
+            if (side & (1u << input)) continue;
+            const Key key{input, Edge::rise, side};
+            if (!toggles(cell_, arc.output, key)) continue;
+            const bool follows = cell_.functions[o](side | (1u << input));
+            if (follows == positive) arc.sides.push_back(side);
+          }
+          if (arc.sides.empty()) continue;
+          result_.arcs.push_back(arc);
+          for (Edge edge : {Edge::rise, Edge::fall}) choose_states(arc, edge);
+        }
+      }
+    }
+  }
+
+  void choose_states(const TimingArc& arc, Edge edge) {
+    std::set<size_t> delay_choice, slew_choice;
+    for (Point point : corners_) {
+      std::vector<double> delays, slews;
+      for (State side : arc.sides) {
+        const OutputEdge* found = find_output(worse(results_.at({Key{arc.input, edge, side}, point})), arc.output);
+        if (!found || !found->failure.empty()) return;
+        delays.push_back(found->delay);
+        slews.push_back(found->slew);
+      }
+      delay_choice.insert(slowest(delays));
+      slew_choice.insert(slowest(slews));
+    }
+    if (delay_choice.size() == 1 && slew_choice.size() == 1) {
+      full_grid_.insert(Key{arc.input, edge, arc.sides[*delay_choice.begin()]});
+      full_grid_.insert(Key{arc.input, edge, arc.sides[*slew_choice.begin()]});
+    } else {
+      for (State side : arc.sides) full_grid_.insert(Key{arc.input, edge, side});
+    }
+  }
+
+  // FULL GRID FOR THE CHOSEN STATES
+  // States from the operating point run first, so that the states entered by a falling input
+  // wait one step measured at their own grid point
+  void run_full_grid() {
+    store(runner_.run(full_grid_batch(false, {})));
+    const std::map<Point, double> steps = converge(all_points_);
+    store(runner_.run(full_grid_batch(true, steps)));
+  }
+
+  std::vector<Transient> full_grid_batch(bool entered, const std::map<Point, double>& steps) const {
+    std::vector<Transient> list;
+    for (const Key& key : full_grid_) {
+      const std::vector<int> members = worse_entries(key);
+      if (members.empty() == entered) continue;
+      std::map<Point, double> settles;
+      for (Point point : corners_) {
+        double settle = 0;
+        for (const Measured& way : results_.at({key, point})) {
+          for (const OutputEdge& edge : way.outputs) settle = std::max(settle, edge.settle);
+        }
+        settles[point] = settle;
+      }
+      for (Point point : all_points_) {
+        if (std::find(corners_.begin(), corners_.end(), point) != corners_.end()) continue;
+        const double ramp = grid_.slews[point.first] / 0.6;
+        const double step = steps.count(point) ? steps.at(point) : interpolate(grid_, corner_steps_, point.first, point.second);
+        double window = std::max({1e-9, 2 * interpolate(grid_, settles, point.first, point.second), ramp + 0.5e-9});
+        if (reduced_) window = std::max(window, 1.3 * (ramp / 2 + step));
+        if (members.empty()) list.push_back(make(key, point, -1, window, 0));
+        for (int member : members) list.push_back(make(key, point, member, window, step));
+      }
+    }
+    return list;
+  }
+
+  // The entries into a key's start state that run on the full grid: the one that is worse at every corner
+  // of the grid, or every entry where the worse one changes between them
+  std::vector<int> worse_entries(const Key& key) const {
+    const std::vector<int> members = entries(key);
+    std::set<int> chosen;
+    for (Point point : corners_) chosen.insert(worse(results_.at({key, point})).transient.entry);
+    return chosen.size() == 1 && members.size() > 1 ? std::vector<int>{*chosen.begin()} : members;
+  }
+
+  // REDUCED-SWING SLEWS ON SIGNOFF'S STEP
+  // The first readings time the swing to the end of the window, which overstates the step. Runs that
+  // end before that step run again past it, and the step and the slews are then iterated together.
+  void reduced_slews_on_step() {
+    for (auto& [where, ways] : results_) {
+      for (Measured& way : ways) {
+        for (OutputEdge& edge : way.outputs) edge.slew = edge.first_slew;
+      }
+    }
+    std::map<Point, double> steps;
+    for (Point point : all_points_) steps[point] = signoff_step(at_point(point));
+    auto too_short = [&](const Measured& way, Point point) { return way.stop < way.edge_start + steps.at(point); };
+    std::vector<Transient> batch;
+    for (auto& [where, ways] : results_) {
+      for (const Measured& way : ways) {
+        if (!too_short(way, where.second)) continue;
+        Transient transient = way.transient;
+        transient.window = 1.2 * steps.at(where.second) + 0.2e-9;
+        batch.push_back(transient);
+      }
+    }
+    if (!batch.empty()) {
+      for (auto& [where, ways] : results_) {
+        ways.erase(std::remove_if(ways.begin(), ways.end(), [&](const Measured& way) { return too_short(way, where.second); }),
+                   ways.end());
+      }
+      store(runner_.run(batch));
+    }
+    converge(all_points_);
+  }
+
+  // TABLES
+  void write_tables() {
+    auto sense_name = [](bool positive) { return positive ? "positive_unate" : "negative_unate"; };
+    for (TimingArc& arc : result_.arcs) {
+      for (Edge output_edge : {Edge::rise, Edge::fall}) {
+        const Edge input_edge = arc.positive ? output_edge : (output_edge == Edge::rise ? Edge::fall : Edge::rise);
+        Table delay(grid_.slews.size(), std::vector<double>(grid_.loads.size(), 0));
+        Table slew = delay;
+        std::string failure, missing;
+        for (int s = 0; s <= last_slew_ && failure.empty(); ++s) {
+          for (int l = 0; l <= last_load_ && failure.empty(); ++l) {
+            bool any = false;
+            for (State side : arc.sides) {
+              const auto found = results_.find({Key{arc.input, input_edge, side}, Point{s, l}});
+              if (found == results_.end()) continue;
+              const Measured& way = worse(found->second);
+              const OutputEdge* edge = find_output(way, arc.output);
+              if (!edge) continue;
+              if (!problem(*edge).empty()) {
+                char where[300];
+                std::snprintf(where, sizeof where, " at slew %.0f ps, load %.1f fF (%s)", grid_.slews[s] * 1e12, grid_.loads[l] * 1e15,
+                              way.deck.c_str());
+                failure = problem(*edge) + where;
+                break;
+              }
+              delay[s][l] = any ? std::max(delay[s][l], edge->delay) : edge->delay;
+              slew[s][l] = any ? std::max(slew[s][l], edge->slew) : edge->slew;
+              any = true;
+            }
+            if (!any && missing.empty()) missing = "no measurement";
+          }
+        }
+        if (failure.empty()) failure = missing;
+        const std::string name = cell_.inputs[arc.input] + " to " + cell_.outputs[arc.output] + " " +
+                                 (output_edge == Edge::rise ? "rise" : "fall") + " (" + sense_name(arc.positive) + ", when " +
+                                 when_text(arc.sides, cell_.inputs, arc.input) + ")";
+        if (!failure.empty()) {
+          result_.failures.push_back(cell_.name + " " + corner_.name + " " + name + ": " + failure);
+          continue;
+        }
+        if (output_edge == Edge::rise) {
+          arc.cell_rise = delay;
+          arc.rise_transition = slew;
+        } else {
+          arc.cell_fall = delay;
+          arc.fall_transition = slew;
+        }
+      }
+    }
+  }
+
+  // PIN CAPACITANCE: CHARGE OVER SWING ON THE FIRST GRID POINT
+  void pin_capacitance() {
+    for (int input = 0; input < inputs_; ++input) {
+      double rise = 0, fall = 0;
+      int rises = 0, falls = 0;
+      for (const auto& [where, ways] : results_) {
+        if (where.first.input != input || where.second != Point{0, 0}) continue;
+        const Measured& way = ways.front();
+        if (way.transient.entry >= 0) continue;
+        if (where.first.edge == Edge::rise) {
+          rise += way.input_charge / corner_.vdd;
+          ++rises;
+        } else {
+          fall -= way.input_charge / corner_.vdd;
+          ++falls;
+        }
+      }
+      if (!rises || !falls) throw CharError(cell_.name + " " + corner_.name + ": no capacitance for input " + cell_.inputs[input]);
+      result_.rise_capacitance.push_back(rise / rises);
+      result_.fall_capacitance.push_back(fall / falls);
+    }
+  }
+
+  // INTERNAL ENERGY
+  void internal_energy_tables() {
+    for (size_t o = 0; o < cell_.outputs.size(); ++o) {
+      for (int input = 0; input < inputs_; ++input) {
+        PowerArc power;
+        power.output = static_cast<int>(o);
+        power.input = input;
+        for (Edge output_edge : {Edge::rise, Edge::fall}) {
+          Table table(grid_.slews.size(), std::vector<double>(grid_.loads.size(), 0));
+          bool complete = true;
+          for (int s = 0; s <= last_slew_; ++s) {
+            for (int l = 0; l <= last_load_; ++l) {
+              double sum = 0;
+              int count = 0;
+              for (const Key& key : full_grid_) {
+                if (key.input != input) continue;
+                const auto found = results_.find({key, Point{s, l}});
+                if (found == results_.end()) continue;
+                const Measured& way = worse(found->second);
+                const OutputEdge* edge = find_output(way, power.output);
+                if (!edge || edge->edge != output_edge || !problem(*edge).empty()) continue;
+                const double capacitance =
+                    way.transient.edge == Edge::rise ? result_.rise_capacitance[input] : result_.fall_capacitance[input];
+                sum += internal_energy(way, capacitance, corner_.vdd) / way.outputs.size();
+                ++count;
+              }
+              if (count == 0) complete = false;
+              table[s][l] = count ? sum / count : 0;
+            }
+          }
+          if (!complete) continue;
+          (output_edge == Edge::rise ? power.rise : power.fall) = table;
+        }
+        if (power.rise || power.fall) result_.power.push_back(power);
+      }
+    }
+  }
+
+  const CellSpec& cell_;
+  const Corner& corner_;
+  const Grid& grid_;
+  Runner runner_;
+  int inputs_ = 0, last_slew_ = 0, last_load_ = 0;
+  bool reduced_ = false;
+  std::vector<Point> corners_, all_points_;
+  std::vector<Key> keys_;
+  std::map<std::pair<Key, Point>, std::vector<Measured>> results_;
+  std::map<Point, double> corner_steps_;
+  std::set<Key> full_grid_;
+  CellResult result_;
+};
+
 }  // namespace
 
 std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, int slew,
                                     int load) {
-  Runner runner(cell, corner, grid, options);
+  Jobserver jobserver = Jobserver::from_environment();
   const int inputs = static_cast<int>(cell.inputs.size());
-  std::vector<State> all_states;
-  for (State state = 0; state < (1u << inputs); ++state) all_states.push_back(state);
+  Runner runner(cell, corner, grid, options, jobserver, every_state(inputs));
   std::vector<Transient> plain, entered;
   for (int input = 0; input < inputs; ++input) {
     for (Edge edge : {Edge::rise, Edge::fall}) {
@@ -304,332 +745,21 @@ std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, 
       }
     }
   }
-  std::vector<Measured> results = runner.run(plain, all_states);
-  if (!entered.empty()) {
-    for (Measured& measured : runner.run(entered, {})) results.push_back(std::move(measured));
-  }
+  std::vector<Measured> results = runner.run(plain);
+  for (Measured& measured : runner.run(entered)) results.push_back(std::move(measured));
   return results;
 }
 
+std::vector<Measured> run_transients(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options,
+                                     const std::vector<State>& leakage_states, const std::vector<Transient>& transients) {
+  Jobserver jobserver = Jobserver::from_environment();
+  Runner runner(cell, corner, grid, options, jobserver, leakage_states);
+  return runner.run(transients);
+}
+
 CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options) {
-  Runner runner(cell, corner, grid, options);
-  const int inputs = static_cast<int>(cell.inputs.size());
-  const int last_slew = static_cast<int>(grid.slews.size()) - 1, last_load = static_cast<int>(grid.loads.size()) - 1;
-  const std::vector<Point> corners = {{0, 0}, {0, last_load}, {last_slew, 0}, {last_slew, last_load}};
-  const bool reduced = std::find(cell.reduced.begin(), cell.reduced.end(), true) != cell.reduced.end();
-
-  // EDGES AND SIDE STATES
-  std::vector<Key> keys;
-  for (int input = 0; input < inputs; ++input) {
-    for (Edge edge : {Edge::rise, Edge::fall}) {
-      for (State side = 0; side < (1u << inputs); ++side) {
-        if (side & (1u << input)) continue;
-        const Key key{input, edge, side};
-        bool any = false;
-        for (size_t o = 0; o < cell.outputs.size(); ++o) any = any || toggles(cell, static_cast<int>(o), key);
-        if (any) keys.push_back(key);
-      }
-    }
-  }
-  auto make = [&](const Key& key, Point point, int entry, double window, double wait) {
-    Transient transient;
-    transient.input = key.input;
-    transient.edge = key.edge;
-    transient.side = key.side;
-    transient.slew = point.first;
-    transient.load = point.second;
-    transient.entry = entry;
-    transient.window = window;
-    transient.entry_wait = wait;
-    return transient;
-  };
-  auto entries = [&](const Key& key) { return entry_group(cell, start_state(key.input, key.edge, key.side)); };
-
-  std::map<std::pair<Key, Point>, std::vector<Measured>> results;
-  auto store = [&](std::vector<Measured>&& measured) {
-    for (Measured& item : measured) {
-      const Transient& t = item.transient;
-      results[{Key{t.input, t.edge, t.side}, Point{t.slew, t.load}}].push_back(std::move(item));
-    }
-  };
-  auto at_point = [&](Point point) {
-    std::vector<const Measured*> list;
-    for (const auto& [where, ways] : results) {
-      if (where.second == point) list.push_back(&worse(ways));
-    }
-    return list;
-  };
-
-  // Signoff's step and the reduced-swing slews that it depends on, iterated together at each point
-  auto converge = [&](const std::vector<Point>& points) {
-    std::map<Point, double> steps;
-    for (Point point : points) {
-      double step = signoff_step(at_point(point));
-      for (int round = 0; round < 20; ++round) {
-        for (auto& [where, ways] : results) {
-          if (where.second != point) continue;
-          for (Measured& way : ways) {
-            for (OutputEdge& edge : way.outputs) reread_reduced(edge, way, step);
-          }
-        }
-        const double next = signoff_step(at_point(point));
-        const bool settled = std::fabs(next - step) < 0.5e-12;
-        step = next;
-        if (settled) break;
-      }
-      steps[point] = step;
-    }
-    return steps;
-  };
-
-  // SCREENING: STATES FROM THE OPERATING POINT
-  std::vector<Transient> batch;
-  for (const Key& key : keys) {
-    if (!entries(key).empty()) continue;
-    for (Point point : corners) batch.push_back(make(key, point, -1, first_window(grid, reduced, point), 0));
-  }
-  std::vector<State> all_states;
-  for (State state = 0; state < (1u << inputs); ++state) all_states.push_back(state);
-  store(runner.run(batch, all_states));
-
-  // SCREENING: STATES ENTERED BY A FALLING INPUT
-  batch.clear();
-  std::map<Point, double> corner_steps = converge(corners);
-  for (const Key& key : keys) {
-    for (int member : entries(key)) {
-      for (Point point : corners) batch.push_back(make(key, point, member, first_window(grid, reduced, point), corner_steps[point]));
-    }
-  }
-  if (!batch.empty()) store(runner.run(batch, {}));
-  corner_steps = converge(corners);
-
-  // SLOWEST SIDE STATE OF EACH WHEN
-  CellResult result;
-  result.cell = cell;
-  result.corner = corner;
-  result.grid = grid;
-  std::set<Key> full_grid;
-  for (size_t o = 0; o < cell.outputs.size(); ++o) {
-    for (int input = 0; input < inputs; ++input) {
-      for (bool positive : {true, false}) {
-        TimingArc arc;
-        arc.output = static_cast<int>(o);
-        arc.input = input;
-        arc.positive = positive;
-        for (State side = 0; side < (1u << inputs); ++side) {
-          if (side & (1u << input)) continue;
-          const Key key{input, Edge::rise, side};
-          if (!toggles(cell, arc.output, key)) continue;
-          const bool follows = cell.functions[o](side | (1u << input));
-          if (follows == positive) arc.sides.push_back(side);
-        }
-        if (arc.sides.empty()) continue;
-        result.arcs.push_back(arc);
-        for (Edge edge : {Edge::rise, Edge::fall}) {
-          std::set<size_t> delay_choice, slew_choice;
-          bool failed = false;
-          for (Point point : corners) {
-            std::vector<double> delays, slews;
-            for (State side : arc.sides) {
-              const OutputEdge* found = find_output(worse(results.at({Key{input, edge, side}, point})), arc.output);
-              if (!found || !found->failure.empty()) failed = true;
-              delays.push_back(found ? found->delay : 0);
-              slews.push_back(found ? found->slew : 0);
-            }
-            delay_choice.insert(slowest(delays));
-            slew_choice.insert(slowest(slews));
-          }
-          if (failed) continue;
-          if (delay_choice.size() == 1 && slew_choice.size() == 1) {
-            full_grid.insert(Key{input, edge, arc.sides[*delay_choice.begin()]});
-            full_grid.insert(Key{input, edge, arc.sides[*slew_choice.begin()]});
-          } else {
-            for (State side : arc.sides) full_grid.insert(Key{input, edge, side});
-          }
-        }
-      }
-    }
-  }
-
-  // FULL GRID FOR THE CHOSEN STATES
-  // States from the operating point run first, so that the states entered by a falling input
-  // wait one step measured at their own grid point
-  std::vector<Point> all_points;
-  for (int slew = 0; slew <= last_slew; ++slew) {
-    for (int load = 0; load <= last_load; ++load) all_points.push_back({slew, load});
-  }
-  auto full_grid_batch = [&](bool entered, const std::map<Point, double>& steps) {
-    std::vector<Transient> list;
-    for (const Key& key : full_grid) {
-      const std::vector<int> members = entries(key);
-      if (members.empty() == entered) continue;
-      std::map<Point, double> settles;
-      for (Point point : corners) {
-        double settle = 0;
-        for (const Measured& way : results.at({key, point})) {
-          for (const OutputEdge& edge : way.outputs) settle = std::max(settle, edge.settle);
-        }
-        settles[point] = settle;
-      }
-      for (Point point : all_points) {
-        if (std::find(corners.begin(), corners.end(), point) != corners.end()) continue;
-        const double ramp = grid.slews[point.first] / 0.6;
-        const double step = steps.count(point) ? steps.at(point) : interpolate(grid, corner_steps, point.first, point.second);
-        double window = std::max({1e-9, 2 * interpolate(grid, settles, point.first, point.second), ramp + 0.5e-9});
-        if (reduced) window = std::max(window, 1.3 * (ramp / 2 + step));
-        if (members.empty()) list.push_back(make(key, point, -1, window, 0));
-        for (int member : members) list.push_back(make(key, point, member, window, step));
-      }
-    }
-    return list;
-  };
-  batch = full_grid_batch(false, {});
-  if (!batch.empty()) store(runner.run(batch, {}));
-  const std::map<Point, double> grid_steps = converge(all_points);
-  batch = full_grid_batch(true, grid_steps);
-  if (!batch.empty()) store(runner.run(batch, {}));
-
-  // REDUCED-SWING SLEWS ON SIGNOFF'S STEP
-  // The first readings time the swing to the end of the window, which overstates the step. Runs that
-  // end before that step run again past it, and the step and the slews are then iterated together.
-  if (reduced) {
-    for (auto& [where, ways] : results) {
-      for (Measured& way : ways) {
-        for (OutputEdge& edge : way.outputs) edge.slew = edge.first_slew;
-      }
-    }
-    std::map<Point, double> steps;
-    for (Point point : all_points) steps[point] = signoff_step(at_point(point));
-    auto too_short = [&](const Measured& way, Point point) { return way.stop < way.edge_start + steps.at(point); };
-    batch.clear();
-    for (auto& [where, ways] : results) {
-      for (const Measured& way : ways) {
-        if (!too_short(way, where.second)) continue;
-        Transient transient = way.transient;
-        transient.window = 1.2 * steps.at(where.second) + 0.2e-9;
-        batch.push_back(transient);
-      }
-    }
-    if (!batch.empty()) {
-      for (auto& [where, ways] : results) {
-        ways.erase(std::remove_if(ways.begin(), ways.end(), [&](const Measured& way) { return too_short(way, where.second); }),
-                   ways.end());
-      }
-      store(runner.run(batch, {}));
-    }
-    converge(all_points);
-  }
-
-  // TABLES
-  auto sense_name = [](bool positive) { return positive ? "positive_unate" : "negative_unate"; };
-  for (TimingArc& arc : result.arcs) {
-    for (Edge output_edge : {Edge::rise, Edge::fall}) {
-      const Edge input_edge = arc.positive ? output_edge : (output_edge == Edge::rise ? Edge::fall : Edge::rise);
-      Table delay(grid.slews.size(), std::vector<double>(grid.loads.size(), 0));
-      Table slew = delay;
-      std::string failure, missing;
-      for (int s = 0; s <= last_slew && failure.empty(); ++s) {
-        for (int l = 0; l <= last_load && failure.empty(); ++l) {
-          bool any = false;
-          for (State side : arc.sides) {
-            const auto found = results.find({Key{arc.input, input_edge, side}, Point{s, l}});
-            if (found == results.end()) continue;
-            const Measured& way = worse(found->second);
-            const OutputEdge* edge = find_output(way, arc.output);
-            if (!edge) continue;
-            if (!problem(*edge).empty()) {
-              char where[200];
-              std::snprintf(where, sizeof where, " at slew %.0f ps, load %.1f fF (%s)", grid.slews[s] * 1e12, grid.loads[l] * 1e15,
-                            way.deck.c_str());
-              failure = problem(*edge) + where;
-              break;
-            }
-            delay[s][l] = any ? std::max(delay[s][l], edge->delay) : edge->delay;
-            slew[s][l] = any ? std::max(slew[s][l], edge->slew) : edge->slew;
-            any = true;
-          }
-          if (!any && missing.empty()) missing = "no measurement";
-        }
-      }
-      if (failure.empty()) failure = missing;
-      const std::string name = cell.inputs[arc.input] + " to " + cell.outputs[arc.output] + " " +
-                               (output_edge == Edge::rise ? "rise" : "fall") + " (" + sense_name(arc.positive) + ", when " +
-                               when_text(arc.sides, cell.inputs, arc.input) + ")";
-      if (!failure.empty()) {
-        result.failures.push_back(cell.name + " " + corner.name + " " + name + ": " + failure);
-        continue;
-      }
-      if (output_edge == Edge::rise) {
-        arc.cell_rise = delay;
-        arc.rise_transition = slew;
-      } else {
-        arc.cell_fall = delay;
-        arc.fall_transition = slew;
-      }
-    }
-  }
-
-  // PIN CAPACITANCE: CHARGE OVER SWING ON THE FIRST GRID POINT
-  for (int input = 0; input < inputs; ++input) {
-    double rise = 0, fall = 0;
-    int rises = 0, falls = 0;
-    for (const auto& [where, ways] : results) {
-      if (where.first.input != input || where.second != Point{0, 0}) continue;
-      const Measured& way = ways.front();
-      if (way.transient.entry >= 0) continue;
-      if (where.first.edge == Edge::rise) {
-        rise += way.input_charge / corner.vdd;
-        ++rises;
-      } else {
-        fall -= way.input_charge / corner.vdd;
-        ++falls;
-      }
-    }
-    if (!rises || !falls) throw CharError(cell.name + " " + corner.name + ": no capacitance for input " + cell.inputs[input]);
-    result.rise_capacitance.push_back(rise / rises);
-    result.fall_capacitance.push_back(fall / falls);
-  }
-
-  // INTERNAL ENERGY
-  for (size_t o = 0; o < cell.outputs.size(); ++o) {
-    for (int input = 0; input < inputs; ++input) {
-      PowerArc power;
-      power.output = static_cast<int>(o);
-      power.input = input;
-      for (Edge output_edge : {Edge::rise, Edge::fall}) {
-        Table table(grid.slews.size(), std::vector<double>(grid.loads.size(), 0));
-        bool complete = true;
-        for (int s = 0; s <= last_slew; ++s) {
-          for (int l = 0; l <= last_load; ++l) {
-            double sum = 0;
-            int count = 0;
-            for (const Key& key : full_grid) {
-              if (key.input != input) continue;
-              const auto found = results.find({key, Point{s, l}});
-              if (found == results.end()) continue;
-              const Measured& way = worse(found->second);
-              const OutputEdge* edge = find_output(way, power.output);
-              if (!edge || edge->edge != output_edge || !problem(*edge).empty()) continue;
-              const double capacitance = way.transient.edge == Edge::rise ? result.rise_capacitance[input] : result.fall_capacitance[input];
-              sum += internal_energy(way, capacitance, corner.vdd) / way.outputs.size();
-              ++count;
-            }
-            if (count == 0) complete = false;
-            table[s][l] = count ? sum / count : 0;
-          }
-        }
-        if (!complete) continue;
-        (output_edge == Edge::rise ? power.rise : power.fall) = table;
-      }
-      if (power.rise || power.fall) result.power.push_back(power);
-    }
-  }
-
-  // LEAKAGE
-  for (const auto& [state, current] : runner.leakage()) result.leakage.emplace_back(state, current * corner.vdd);
-  result.transients = runner.transients();
-  result.cpu_seconds = runner.cpu_seconds();
-  return result;
+  Jobserver jobserver = Jobserver::from_environment();
+  return Characterisation(cell, corner, grid, options, jobserver).run();
 }
 
 }  // namespace lexchar

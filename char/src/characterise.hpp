@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "pool.hpp"
 #include "spice.hpp"
 
 namespace lexchar {
@@ -41,6 +42,7 @@ struct CharOptions {
   DeckOptions deck;
   std::string run_folder;
   int max_transients = 0;
+  int deck_transients = 64;  // most transients in one deck
 };
 
 // One output's edge in one transient
@@ -49,6 +51,7 @@ struct OutputEdge {
   Edge edge = Edge::rise;
   std::string failure;  // empty when measured
   double delay = 0, slew = 0, settle = 0;
+  double start_level = 0;  // volts at the start of the input edge
   Waveform wave;           // kept for reduced-swing outputs
   bool unsettled = false;  // still moving near the end of the window
   double first_slew = 0;   // reduced swing: timed to the end of the window
@@ -97,5 +100,9 @@ namespace lexchar {
 // Every edge and side state at one grid point, entered as characterise does, without screening
 std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, int slew,
                                     int load);
+
+// The leakage deck of the given states, then the transients, as characterise runs its phases
+std::vector<Measured> run_transients(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options,
+                                     const std::vector<State>& leakage_states, const std::vector<Transient>& transients);
 
 }  // namespace lexchar

@@ -10,9 +10,11 @@ struct Corner {
   std::string process;  // tt ss ff sf fs
   double vdd = 0;
   double temp = 0;
+  std::string res = "typ";  // passive corners: typ, high or low
+  std::string cap = "typ";
 };
 
-// The [[corner]] tables of a signoff limits file (name, process, vdd, temp)
+// The [[corner]] tables of a signoff limits file (name, process, vdd, temp, and res and cap where given)
 std::vector<Corner> read_corners(const std::string& path);
 Corner find_corner(const std::vector<Corner>& corners, const std::string& name);
 

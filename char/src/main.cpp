@@ -16,7 +16,8 @@ namespace {
 
 const char* usage =
     "usage: lexadd-char --cell CELL.json --netlist CELL.spice --lef CELL.lef --limits LIMITS.toml --corner NAME\n"
-    "                   --out CELL/CORNER.lib --run FOLDER --max-transients N [--max-step SECONDS] [--grid-point SLEW,LOAD]\n"
+    "                   --out CELL/CORNER.lib --run FOLDER --max-transients N [--max-step SECONDS] [--deck-transients N]\n"
+    "                   [--grid-point SLEW,LOAD]\n"
     "       lexadd-char --merge --out LIBRARY.lib CELL.lib...\n";
 
 std::string read_text(const std::string& path) {
@@ -81,12 +82,14 @@ int main(int argc, char** argv) {
     if (values.count("max-step")) options.deck.max_step = std::stod(values["max-step"]);
     options.run_folder = values["run"];
     options.max_transients = std::stoi(values["max-transients"]);
+    if (values.count("deck-transients")) options.deck_transients = std::stoi(values["deck-transients"]);
+    if (options.deck_transients < 1) throw lexchar::CharError("--deck-transients must be at least 1");
     std::filesystem::remove_all(options.run_folder);
 
     if (values.count("grid-point")) {
       int slew = 0, load = 0;
       if (std::sscanf(values["grid-point"].c_str(), "%d,%d", &slew, &load) != 2) throw lexchar::CharError(usage);
-      std::printf("input\tedge\tside\tentry\toutput\tdelay_ps\tslew_ps\n");
+      std::printf("input\tedge\tside\tentry\toutput\tdelay_ps\tslew_ps\tstart_v\n");
       int failed = 0;
       for (const lexchar::Measured& measured : lexchar::measure_point(cell, corner, grid, options, slew, load)) {
         for (const lexchar::OutputEdge& edge : measured.outputs) {
@@ -97,9 +100,10 @@ int main(int argc, char** argv) {
             ++failed;
             continue;
           }
-          std::printf("%s\t%s\t%u\t%d\t%s\t%.3f\t%.3f\n", cell.inputs[measured.transient.input].c_str(),
+          std::printf("%s\t%s\t%u\t%d\t%s\t%.3f\t%.3f\t%.5f\n", cell.inputs[measured.transient.input].c_str(),
                       measured.transient.edge == lexchar::Edge::rise ? "rise" : "fall", measured.transient.side,
-                      measured.transient.entry, cell.outputs[edge.output].c_str(), edge.delay * 1e12, edge.slew * 1e12);
+                      measured.transient.entry, cell.outputs[edge.output].c_str(), edge.delay * 1e12, edge.slew * 1e12,
+                      edge.start_level);
         }
       }
       return failed ? 1 : 0;

@@ -1,13 +1,8 @@
 #include "spice.hpp"
 
-#include <sys/resource.h>
-#include <sys/wait.h>
-#include <unistd.h>
-
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <fstream>
 #include <iomanip>
 #include <regex>
@@ -38,9 +33,9 @@ int index_of(const std::vector<std::string>& names, const std::string& name, con
   return static_cast<int>(found - names.begin());
 }
 
-std::string number(double value) {
+std::string number(double value, int digits = 6) {
   std::ostringstream out;
-  out << std::setprecision(6) << value;
+  out << std::setprecision(digits) << value;
   return out.str();
 }
 
@@ -122,91 +117,129 @@ Timing transient_timing(const Transient& transient, const Grid& grid) {
   return timing;
 }
 
-std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& grid, const DeckOptions& options,
-                      const std::vector<Transient>& transients, const std::vector<State>& leakage_states,
-                      const std::string& tag) {
+std::vector<std::pair<double, double>> input_points(const Corner& corner, const Grid& grid, const Transient& transient, int input) {
+  const Timing timing = transient_timing(transient, grid);
+  const State start = start_state(transient), end = end_state(transient);
+  const State dc = transient.entry >= 0 ? (start | (1u << transient.entry)) : start;
+  auto level = [&](State state) { return (state >> input) & 1u ? corner.vdd : 0.0; };
+  const double entry_ramp = transient.entry >= 0 ? timing.ramp : 1e-12;
+  return {{0, level(dc)},
+          {timing.entry_start, level(dc)},
+          {timing.entry_start + entry_ramp, level(start)},
+          {timing.edge_start, level(start)},
+          {timing.edge_start + timing.ramp, level(end)}};
+}
+
+std::string describe(const CellSpec& cell, const Grid& grid, const Transient& transient) {
   std::ostringstream out;
+  out << cell.inputs.at(transient.input) << (transient.edge == Edge::rise ? " rise" : " fall");
+  const State start = start_state(transient);
+  std::string sides;
+  for (size_t i = 0; i < cell.inputs.size(); ++i) {
+    if (static_cast<int>(i) == transient.input) continue;
+    sides += (sides.empty() ? "" : " ") + cell.inputs[i] + "=" + std::to_string((start >> i) & 1u);
+  }
+  if (!sides.empty()) out << ", " << sides;
+  if (transient.entry >= 0) out << ", entered by " << cell.inputs.at(transient.entry) << " falling";
+  out << ", slew " << number(grid.slews.at(transient.slew) * 1e12) << " ps, load " << number(grid.loads.at(transient.load) * 1e15)
+      << " fF";
+  return out.str();
+}
+
+// Output edges at the smallest loads last about 30 ps, and a 10 ps step leaves their slew 2 to 3 ps long
+// against a 1 ps run; half the step brings it within 0.5 ps
+double max_step(const DeckOptions& options, double load) { return load < 5e-15 ? options.max_step / 2 : options.max_step; }
+
+namespace {
+
+// Title, models, the cell, its supplies, a source on every input and a load on every output, and the
+// start of the control block
+void write_circuit(std::ostream& out, const CellSpec& cell, const Corner& corner, const DeckOptions& options,
+                   const std::string& tag, const std::string& options_line) {
   out << "* lexadd-char " << cell.name << " " << corner.name << " " << tag << "\n";
   out << model_header(corner, options.pdk_root);
-  out << ".param ramp=1e-10 eramp=1e-12 te=2e-11 tm=1e-10 cl=1e-15\n";
-  for (const std::string& input : cell.inputs) {
-    const std::string net = lower(input);
-    out << ".param " << net << "_0=0 " << net << "_1=0 " << net << "_2=0\n";
-  }
   out << ".include " << options.netlist << "\n\n";
-
   out << "xdut";
   for (const std::string& port : cell.ports) out << " " << lower(port);
   out << " " << cell.name << "\n";
-  for (const auto& [name, power] : cell.supplies) out << "v" << lower(name) << " " << lower(name) << " 0 " << (power ? "{vdd}" : "0") << "\n";
-  for (const std::string& input : cell.inputs) {
-    const std::string net = lower(input);
-    out << "v" << net << " " << net << " 0 pwl(0 {" << net << "_0} {te} {" << net << "_0} {te+eramp} {" << net << "_1} {tm} {"
-        << net << "_1} {tm+ramp} {" << net << "_2})\n";
-  }
-  for (const std::string& output : cell.outputs) out << "c" << lower(output) << " " << lower(output) << " 0 {cl}\n";
-
+  for (const auto& [name, power] : cell.supplies) out << "v" << lower(name) << " " << lower(name) << " 0 " << (power ? number(corner.vdd) : "0") << "\n";
+  for (const std::string& input : cell.inputs) out << "v" << lower(input) << " " << lower(input) << " 0 pwl(0 0 1e-09 0)\n";
+  for (const std::string& output : cell.outputs) out << "c" << lower(output) << " " << lower(output) << " 0 1e-15\n";
   // Step and iteration limits end a stuck run
-  out << ".option method=gear itl1=200 itl4=20\n\n";
+  out << ".option " << options_line << "\n\n";
   out << ".control\n";
   out << "set wr_singlescale\n";
-  std::string supply_current, inputs_current;
+}
+
+std::string supply_current(const CellSpec& cell) {
+  std::string text;
   for (const auto& [name, power] : cell.supplies) {
-    if (power) supply_current += "-i(v" + lower(name) + ")";
+    if (power) text += "-i(v" + lower(name) + ")";
   }
+  return text;
+}
+
+std::string pwl_alter(const std::string& input, const std::vector<std::pair<double, double>>& points) {
+  std::ostringstream out;
+  out << "alter @v" << lower(input) << "[pwl] = [";
+  for (const auto& [time, value] : points) out << " " << number(time, 10) << " " << number(value, 10);
+  out << " ]\n";
+  return out.str();
+}
+
+}  // namespace
+
+std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& grid, const DeckOptions& options,
+                      const std::vector<Transient>& transients, const std::string& tag) {
+  std::ostringstream out;
+  write_circuit(out, cell, corner, options, tag, "method=gear itl1=200 itl4=20");
+  std::string inputs_current;
   for (const std::string& name : cell.inputs) inputs_current += "-i(v" + lower(name) + ")";
 
-  // Input levels before the entry edge, between the edges and after the measured edge
-  auto set_levels = [&](State dc, State start, State end) {
-    for (size_t i = 0; i < cell.inputs.size(); ++i) {
-      const std::string net = lower(cell.inputs[i]);
-      auto level = [&](State state) { return (state >> i) & 1u ? "{vdd}" : "0"; };
-      out << "alterparam " << net << "_0=" << level(dc) << "\n";
-      out << "alterparam " << net << "_1=" << level(start) << "\n";
-      out << "alterparam " << net << "_2=" << level(end) << "\n";
-    }
-  };
-
-  int number_index = 0;
-  for (const Transient& transient : transients) {
+  for (size_t index = 0; index < transients.size(); ++index) {
+    const Transient& transient = transients[index];
     const Timing timing = transient_timing(transient, grid);
-    const State start = start_state(transient), end = end_state(transient);
-    const State dc = transient.entry >= 0 ? (start | (1u << transient.entry)) : start;
-    set_levels(dc, start, end);
-    out << "alterparam ramp=" << number(timing.ramp) << "\n";
-    out << "alterparam eramp=" << number(transient.entry >= 0 ? timing.ramp : 1e-12) << "\n";
-    out << "alterparam te=" << number(timing.entry_start) << "\n";
-    out << "alterparam tm=" << number(timing.edge_start) << "\n";
-    out << "alterparam cl=" << number(grid.loads.at(transient.load)) << "\n";
-    out << "reset\n";
-    // Output edges at the smallest loads last about 30 ps, and a 10 ps step leaves their slew 2 to 3 ps
-    // long against a 1 ps run; half the step brings it within 0.5 ps
-    const double step = grid.loads.at(transient.load) < 5e-15 ? options.max_step / 2 : options.max_step;
-    out << "tran " << number(step / 10) << " " << number(timing.stop) << " 0 " << number(step) << "\n";
+    out << "\n* " << describe(cell, grid, transient) << "\n";
+    out << "echo lexadd-char transient " << index << " start\n";
+    for (size_t i = 0; i < cell.inputs.size(); ++i) {
+      out << pwl_alter(cell.inputs[i], input_points(corner, grid, transient, static_cast<int>(i)));
+    }
+    for (const std::string& output : cell.outputs) out << "alter c" << lower(output) << " = " << number(grid.loads.at(transient.load)) << "\n";
+
+    const double step = max_step(options, grid.loads.at(transient.load));
+    out << "tran " << number(step / 10) << " " << number(timing.stop, 10) << " 0 " << number(step) << "\n";
     const std::string input = lower(cell.inputs.at(transient.input));
 
     // Currents go through vectors, since wrdata would join a leading minus sign to the column before it
-    out << "let supply=" << supply_current << "\nlet drive=-i(v" << input << ")\nlet inputs=" << inputs_current << "\n";
-    out << "wrdata " << tag << "_" << number_index << ".txt v(" << input << ")";
+    out << "let supply=" << supply_current(cell) << "\nlet drive=-i(v" << input << ")\nlet inputs=" << inputs_current << "\n";
+    out << "wrdata " << tag << "_" << index << ".txt v(" << input << ")";
     for (const std::string& output : cell.outputs) out << " v(" << lower(output) << ")";
     out << " supply drive inputs\n";
-    out << "echo lexadd-char transient " << number_index << " done\n";
-    ++number_index;
-  }
 
-  if (!leakage_states.empty()) {
-    int leakage_index = 0;
-    for (State state : leakage_states) {
-      set_levels(state, state, state);
-      // reset restores the deck's options, so gmin follows it
-      out << "reset\noption gmin=1e-15\nop\n";
-      out << "let supply=" << supply_current << "\n";
-      out << "wrdata " << tag << "_leakage_" << leakage_index << ".txt supply\n";
-      out << "echo lexadd-char leakage " << leakage_index << " done\n";
-      ++leakage_index;
-    }
+    // A plot kept in memory makes every later transient of the deck slower
+    out << "destroy all\n";
+    out << "echo lexadd-char transient " << index << " done\n";
   }
-  out << "echo lexadd-char deck complete\nquit\n.endc\n.end\n";
+  out << "\necho lexadd-char deck complete\nquit\n.endc\n.end\n";
+  return out.str();
+}
+
+std::string leakage_deck_text(const CellSpec& cell, const Corner& corner, const DeckOptions& options,
+                              const std::vector<State>& states, const std::string& tag) {
+  std::ostringstream out;
+  write_circuit(out, cell, corner, options, tag, "method=gear itl1=200 itl4=20 gmin=1e-15");
+  for (size_t index = 0; index < states.size(); ++index) {
+    out << "\necho lexadd-char leakage " << index << " start\n";
+    for (size_t i = 0; i < cell.inputs.size(); ++i) {
+      const double level = (states[index] >> i) & 1u ? corner.vdd : 0.0;
+      out << pwl_alter(cell.inputs[i], {{0, level}, {1e-9, level}});
+    }
+    out << "op\n";
+    out << "let supply=" << supply_current(cell) << "\n";
+    out << "wrdata " << tag << "_" << index << ".txt supply\n";
+    out << "echo lexadd-char leakage " << index << " done\n";
+  }
+  out << "\necho lexadd-char deck complete\nquit\n.endc\n.end\n";
   return out.str();
 }
 
@@ -256,48 +289,6 @@ double read_leakage(const std::string& path) {
   const auto data = read_columns(path, 2);
   if (data[1].size() != 1) throw CharError(path + ": expected one value");
   return data[1][0];
-}
-
-RunStats run_ngspice(const std::string& folder, const std::string& deck_name) {
-  const std::string where = folder + "/" + deck_name;
-  std::ofstream(folder + "/.spiceinit") << "set ng_nomodcheck\nset num_threads=1\n";
-
-  struct rusage before {};
-  getrusage(RUSAGE_CHILDREN, &before);
-  // The child would otherwise write out a copy of what the parent has buffered
-  std::fflush(nullptr);
-  const pid_t child = fork();
-  if (child < 0) throw CharError(where + ": cannot fork");
-  if (child == 0) {
-    if (chdir(folder.c_str()) != 0) _exit(127);
-    const std::string log = deck_name.substr(0, deck_name.rfind('.')) + ".log";
-    if (!freopen(log.c_str(), "w", stdout) || !freopen(log.c_str(), "a", stderr)) _exit(127);
-    setenv("OMP_NUM_THREADS", "1", 1);
-    execlp("ngspice", "ngspice", "-b", deck_name.c_str(), static_cast<char*>(nullptr));
-    _exit(127);
-  }
-  int status = 0;
-  if (waitpid(child, &status, 0) < 0) throw CharError(where + ": lost ngspice");
-  struct rusage after {};
-  getrusage(RUSAGE_CHILDREN, &after);
-  RunStats stats;
-  stats.cpu_seconds = (after.ru_utime.tv_sec - before.ru_utime.tv_sec) + (after.ru_stime.tv_sec - before.ru_stime.tv_sec) +
-                      1e-6 * ((after.ru_utime.tv_usec - before.ru_utime.tv_usec) + (after.ru_stime.tv_usec - before.ru_stime.tv_usec));
-
-  const std::string log_path = folder + "/" + deck_name.substr(0, deck_name.rfind('.')) + ".log";
-  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
-    throw CharError(where + ": ngspice failed (status " + std::to_string(WEXITSTATUS(status)) + "), see " + log_path);
-  }
-  const std::string log = read_text(log_path);
-  const std::regex failure(R"((^|\n)[^\n]*(error|aborted|too small|singular|failed)[^\n]*)", std::regex::icase);
-  std::smatch match;
-  if (std::regex_search(log, match, failure)) {
-    std::string line = match[0].str();
-    line.erase(0, line.find_first_not_of('\n'));
-    throw CharError(where + ": ngspice reported \"" + line + "\"");
-  }
-  if (log.find("lexadd-char deck complete") == std::string::npos) throw CharError(where + ": ngspice stopped before the end of the deck");
-  return stats;
 }
 
 }  // namespace lexchar

@@ -59,10 +59,23 @@ struct Timing {
 };
 Timing transient_timing(const Transient& transient, const Grid& grid);
 
-// A deck running every transient, then one operating point a state for leakage (gmin 1e-15)
+// Points of an input's PWL source in one transient, seconds and volts
+std::vector<std::pair<double, double>> input_points(const Corner& corner, const Grid& grid, const Transient& transient, int input);
+
+// Largest time step of a transient at an output load, from the base step of the options
+double max_step(const DeckOptions& options, double load);
+
+// One line naming a transient for logs and errors, e.g. "A rise, B=1 CIN=0, slew 150 ps, load 8 fF"
+std::string describe(const CellSpec& cell, const Grid& grid, const Transient& transient);
+
+// A deck running the transients one after another; sources and loads change by alter, so the circuit
+// and its options are loaded once
 std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& grid, const DeckOptions& options,
-                      const std::vector<Transient>& transients, const std::vector<State>& leakage_states,
-                      const std::string& tag);
+                      const std::vector<Transient>& transients, const std::string& tag);
+
+// A deck of one operating point an input state, with gmin 1e-15, kept apart from every transient deck
+std::string leakage_deck_text(const CellSpec& cell, const Corner& corner, const DeckOptions& options,
+                              const std::vector<State>& states, const std::string& tag);
 
 struct Trace {
   Waveform input;                // the measured input
@@ -78,12 +91,5 @@ Trace read_trace(const std::string& path, size_t outputs);
 
 // Supply current at a leakage operating point, amperes
 double read_leakage(const std::string& path);
-
-struct RunStats {
-  double cpu_seconds = 0;
-};
-
-// ngspice -b in folder; a failed run, an error in its log or a missing end mark throws naming the deck
-RunStats run_ngspice(const std::string& folder, const std::string& deck_name);
 
 }  // namespace lexchar

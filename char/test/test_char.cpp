@@ -1,14 +1,20 @@
+#include <fcntl.h>
 #include <gtest/gtest.h>
+#include <sys/stat.h>
+#include <unistd.h>
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <set>
 
 #include "characterise.hpp"
 #include "corner.hpp"
 #include "liberty.hpp"
 #include "logic.hpp"
+#include "pool.hpp"
 #include "spice.hpp"
 #include "waveform.hpp"
 
@@ -137,13 +143,18 @@ TEST(ReducedSwing, SlewOnItsOwnSwingOneStepAfter) {
 }
 
 // SETTLING
-TEST(Measure, OutputStillMovingInTheLastTenthOfTheWindow) {
+CellSpec demo_buffer() {
   CellSpec cell;
   cell.name = "demo_buf";
   cell.inputs = {"A"};
   cell.outputs = {"X"};
   cell.functions.emplace_back("A", cell.inputs);
   cell.reduced = {false};
+  return cell;
+}
+
+TEST(Measure, OutputStillMovingInTheLastTenthOfTheWindow) {
+  const CellSpec cell = demo_buffer();
   const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
   const Grid grid{{0.06e-9}, {1e-15}};
   Transient transient;
@@ -161,6 +172,30 @@ TEST(Measure, OutputStillMovingInTheLastTenthOfTheWindow) {
     ASSERT_EQ(measured.outputs.size(), 1u);
     EXPECT_EQ(measured.outputs[0].unsettled, offset > 0) << offset;
     EXPECT_NEAR(measured.outputs[0].settle, settled - 100e-12, 2e-12);
+  }
+}
+
+TEST(Measure, WaveformEndingBeforeTheWindowFails) {
+  const CellSpec cell = demo_buffer();
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const Grid grid{{0.06e-9}, {1e-15}};
+  Transient transient;
+  transient.window = 2e-9;
+  for (const double end : {2.1e-9, 2.095e-9}) {
+    Trace trace;
+    trace.input = ramp(100e-12, 100e-12, 0, 1.8, end);
+    trace.outputs = {ramp(400e-12, 100e-12, 0, 1.8, end)};
+    trace.supply_current = trace.input_current = trace.inputs_current = ramp(0, 1e-9, 0, 0, end);
+    if (end < 2.1e-9) {
+      try {
+        measure(cell, corner, grid, transient, trace, 0, "demo.sp");
+        ADD_FAILURE() << "a waveform ending 5 ps early was read";
+      } catch (const CharError& error) {
+        EXPECT_NE(std::string(error.what()).find("before the window's end"), std::string::npos) << error.what();
+      }
+    } else {
+      EXPECT_EQ(measure(cell, corner, grid, transient, trace, 0, "demo.sp").outputs.size(), 1u);
+    }
   }
 }
 
@@ -210,13 +245,223 @@ TEST(Corners, ReadsTheLockedLimits) {
   EXPECT_DOUBLE_EQ(slow.vdd, 1.6);
   EXPECT_DOUBLE_EQ(slow.temp, 125);
   EXPECT_THROW(find_corner(corners, "nokit_corner"), CharError);
-  EXPECT_NE(model_header(slow, "/pdk").find(".temp 125\n"), std::string::npos);
 }
 
 TEST(Corners, MissingOrGarbledFails) {
   EXPECT_THROW(read_corners(cases + "no_such_limits.toml"), CharError);
   EXPECT_THROW(read_corners(cases + "limits_without_temp.toml"), CharError);
   EXPECT_THROW(read_corners(cases + "limits_garbled_vdd.toml"), CharError);
+}
+
+// MODELS
+std::string pdk_root() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw CharError("PDK_ROOT is not set");
+  return root;
+}
+
+TEST(Models, CornerSectionWrittenOutWithWholePaths) {
+  const std::string root = pdk_root();
+  const Corner slow = find_corner(read_corners(std::string(LEXADD_SOURCE_DIR) + "/signoff/lexadd.limits.toml"), "ss_125C_1v60");
+  const std::string header = model_header(slow, root);
+  const std::string combined = root + "/sky130A/libs.tech/combined/";
+  EXPECT_EQ(header.find(".lib"), std::string::npos) << header;
+  EXPECT_NE(header.find(".include " + combined + "continuous/parameters_fet_ss.spice\n"), std::string::npos) << header;
+  EXPECT_NE(header.find(".include " + combined + "continuous/models_fet.spice\n"), std::string::npos) << header;
+  EXPECT_NE(header.find(".include " + combined + "corners/ss.spice\n"), std::string::npos) << header;
+  EXPECT_EQ(header.find("parameters_fet_tt"), std::string::npos);
+  EXPECT_NE(header.find(".temp 125\n"), std::string::npos);
+  EXPECT_NE(header.find(".param vdd=1.6\n"), std::string::npos);
+
+  // The locked slow corners take the kit's high resistor and capacitor corners
+  EXPECT_EQ(slow.res, "high");
+  EXPECT_NE(header.find(".include " + combined + "continuous/parameters_res_high.spice\n"), std::string::npos) << header;
+  EXPECT_NE(header.find(".include " + combined + "continuous/parameters_cap_high.spice\n"), std::string::npos) << header;
+  EXPECT_NE(header.find(".include " + combined + "rescap/res_high__cap_high.spice\n"), std::string::npos) << header;
+  EXPECT_EQ(header.find("_nom"), std::string::npos) << header;
+  Corner typical = slow;
+  typical.process = "tt";
+  typical.res = typical.cap = "typ";
+  EXPECT_NE(model_header(typical, root).find("continuous/parameters_res_nom.spice\n"), std::string::npos);
+
+  Corner unknown = slow;
+  unknown.process = "nokit";
+  EXPECT_THROW(model_header(unknown, root), CharError);
+  EXPECT_THROW(model_header(slow, "/nokit"), CharError);
+}
+
+TEST(Models, CalledSectionsAndGarbledCards) {
+  const std::string root = cases + "models";
+  Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const std::string header = model_header(corner, root);
+  const std::string combined = root + "/sky130A/libs.tech/combined/";
+  EXPECT_NE(header.find(".param corner_factor=1\n"), std::string::npos) << header;
+  EXPECT_NE(header.find(".include " + combined + "continuous/models_fet.spice\n"), std::string::npos) << header;
+  EXPECT_NE(header.find(".include " + combined + "corners/inner.spice\n"), std::string::npos) << header;
+  corner.res = "high";
+  EXPECT_THROW(model_header(corner, root), CharError);  // no passive corner to replace
+  corner.res = "typ";
+  corner.process = "ss";
+  try {
+    model_header(corner, root);
+    ADD_FAILURE() << "a section with an .option card was read";
+  } catch (const CharError& error) {
+    EXPECT_NE(std::string(error.what()).find("sky130.lib.spice:"), std::string::npos) << error.what();
+  }
+}
+
+// NGSPICE LOGS
+Deck named_deck() {
+  Deck deck;
+  deck.name = "phase2_deck1.sp";
+  deck.units = {"A rise, B=0, slew 10 ps, load 0.5 fF", "B fall, A=1, slew 10 ps, load 0.5 fF"};
+  return deck;
+}
+
+std::string log_file(const std::string& name, const std::string& text) {
+  const std::string path = testing::TempDir() + name;
+  std::ofstream(path) << text;
+  return path;
+}
+
+std::string log_complaint(const std::string& path, int status) {
+  try {
+    check_log(path, named_deck(), status);
+  } catch (const CharError& error) {
+    return error.what();
+  }
+  return "";
+}
+
+TEST(Log, ComplaintNamesItsTransient) {
+  const std::string clean =
+      "Circuit: * lexadd-char\nlexadd-char transient 0 start\nNo. of Data Rows : 649\nlexadd-char transient 0 done\n"
+      "lexadd-char transient 1 start\nlexadd-char transient 1 done\nlexadd-char deck complete\n";
+  EXPECT_EQ(log_complaint(log_file("clean.log", clean), 0), "");
+
+  const std::string warned = "lexadd-char transient 0 start\nlexadd-char transient 0 done\nlexadd-char transient 1 start\n"
+                             "Warning : voltage source va has non-increasing PWL time points.\nlexadd-char transient 1 done\n"
+                             "lexadd-char deck complete\n";
+  const std::string said = log_complaint(log_file("warned.log", warned), 0);
+  EXPECT_NE(said.find("non-increasing PWL"), std::string::npos) << said;
+  EXPECT_NE(said.find("in transient 1 (B fall, A=1, slew 10 ps, load 0.5 fF)"), std::string::npos) << said;
+
+  const std::string misspelt = "lexadd-char transient 0 start\nError: no such device or model name cxx\n"
+                               "lexadd-char transient 0 done\nlexadd-char deck complete\n";
+  EXPECT_NE(log_complaint(log_file("misspelt.log", misspelt), 0).find("in transient 0 (A rise"), std::string::npos);
+
+  const std::string cut = "lexadd-char transient 0 start\nlexadd-char transient 0 done\nlexadd-char transient 1 start\n";
+  const std::string stopped = log_complaint(log_file("cut.log", cut), 0);
+  EXPECT_NE(stopped.find("stopped before the end of the deck, in transient 1"), std::string::npos) << stopped;
+  EXPECT_NE(log_complaint(log_file("status.log", clean), 3).find("status 3"), std::string::npos);
+  EXPECT_NE(log_complaint(testing::TempDir() + "no_such.log", 0).find("no log"), std::string::npos);
+}
+
+// WORKERS
+Deck divider_deck(const std::string& name, const std::string& extra = "") {
+  Deck deck;
+  deck.name = name;
+  deck.units = {"divider"};
+  deck.text = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\necho lexadd-char transient 0 start\n" + extra +
+              "op\nwrdata " + name.substr(0, name.rfind('.')) +
+              "_0.txt v(b)\necho lexadd-char transient 0 done\necho lexadd-char deck complete\nquit\n.endc\n.end\n";
+  return deck;
+}
+
+std::string make_fifo(const std::string& name) {
+  const std::string path = testing::TempDir() + name;
+  std::filesystem::remove(path);
+  if (mkfifo(path.c_str(), 0600) != 0) throw CharError("cannot make " + path);
+  return path;
+}
+
+// The test's own end of the fifo, holding one token for lexadd-char to borrow
+int open_with_token(const std::string& fifo) {
+  const int keeper = open(fifo.c_str(), O_RDWR | O_NONBLOCK);
+  if (keeper >= 0 && write(keeper, "+", 1) != 1) {
+    close(keeper);
+    return -1;
+  }
+  return keeper;
+}
+
+// Reads every token left in the fifo, without blocking
+int tokens_in(int fd) {
+  int count = 0;
+  char token = 0;
+  while (read(fd, &token, 1) == 1) ++count;
+  return count;
+}
+
+TEST(Workers, BorrowedTokenRunsASecondWorkerAndGoesBack) {
+  const std::string fifo = make_fifo("tokens_ok");
+  const int keeper = open_with_token(fifo);
+  ASSERT_GE(keeper, 0);
+  const std::string folder = testing::TempDir() + "workers_ok";
+  std::filesystem::remove_all(folder);
+  {
+    Jobserver jobserver(fifo);
+    const std::vector<DeckRun> runs =
+        run_decks(folder, {divider_deck("one.sp"), divider_deck("two.sp"), divider_deck("three.sp")}, jobserver);
+    std::set<std::string> folders;
+    for (const DeckRun& run : runs) folders.insert(run.folder);
+    EXPECT_EQ(folders, (std::set<std::string>{folder + "/worker0", folder + "/worker1"}));
+    for (size_t i = 0; i < runs.size(); ++i) {
+      const std::string stem = std::vector<std::string>{"one", "two", "three"}[i];
+      EXPECT_TRUE(std::filesystem::exists(runs[i].folder + "/" + stem + "_0.txt")) << stem;
+    }
+    EXPECT_EQ(jobserver.held(), 0);
+  }
+  EXPECT_EQ(tokens_in(keeper), 1);
+  close(keeper);
+}
+
+TEST(Workers, WithoutJobserverOneWorker) {
+  const std::string folder = testing::TempDir() + "workers_one";
+  std::filesystem::remove_all(folder);
+  Jobserver none;
+  for (const DeckRun& run : run_decks(folder, {divider_deck("one.sp"), divider_deck("two.sp")}, none)) {
+    EXPECT_EQ(run.folder, folder + "/worker0");
+  }
+}
+
+TEST(Workers, FailedDeckStopsAndGivesTokensBack) {
+  const std::string fifo = make_fifo("tokens_failed");
+  const int keeper = open_with_token(fifo);
+  ASSERT_GE(keeper, 0);
+  const std::string folder = testing::TempDir() + "workers_failed";
+  std::filesystem::remove_all(folder);
+  {
+    Jobserver jobserver(fifo);
+    try {
+      run_decks(folder, {divider_deck("one.sp"), divider_deck("two.sp", "alter rnone = 2k\n"), divider_deck("three.sp")}, jobserver);
+      ADD_FAILURE() << "a misspelt alter passed";
+    } catch (const CharError& error) {
+      const std::string said = error.what();
+      EXPECT_NE(said.find("two.sp: ngspice reported \"Error: no such device or model name rnone\" in transient 0 (divider)"),
+                std::string::npos)
+          << said;
+    }
+    EXPECT_EQ(jobserver.held(), 0);
+  }
+  EXPECT_EQ(tokens_in(keeper), 1);
+  close(keeper);
+}
+
+TEST(Workers, JobserverFromMakeflags) {
+  const char* saved = std::getenv("MAKEFLAGS");
+  const std::string fifo = make_fifo("tokens_env");
+  setenv("MAKEFLAGS", " -j1", 1);
+  EXPECT_FALSE(Jobserver::from_environment().present());
+  setenv("MAKEFLAGS", (" -j4 --jobserver-auth=fifo:" + fifo).c_str(), 1);
+  EXPECT_TRUE(Jobserver::from_environment().present());
+  setenv("MAKEFLAGS", " -j4 --jobserver-auth=fifo:/nokit/fifo", 1);
+  EXPECT_FALSE(Jobserver::from_environment().present());
+  if (saved) {
+    setenv("MAKEFLAGS", saved, 1);
+  } else {
+    unsetenv("MAKEFLAGS");
+  }
 }
 
 // NGSPICE OUTPUT

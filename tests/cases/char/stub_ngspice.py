@@ -2,12 +2,18 @@
 import json
 import os
 import re
+import signal
 import sys
 
 deck_name = sys.argv[-1]
 if os.environ.get("STUB_LOG"):
     with open(os.environ["STUB_LOG"], "a") as log:
         log.write(deck_name + "\n")
+if os.environ.get("STUB_PIDS"):
+    with open(os.environ["STUB_PIDS"], "a") as pids:
+        pids.write(f"{os.getpid()}\n")
+if os.environ.get("STUB_HANG") and deck_name != "leakage.sp":
+    signal.pause()  # a deck that runs until it is stopped
 
 text = open(deck_name).read()
 params = {}
@@ -23,20 +29,18 @@ for item in filter(None, os.environ.get("STUB_EXTRA", "").split(",")):
     key, value = item.split("=")
     extra[key] = float(value) * 1e-12
 stall = os.environ.get("STUB_STALL", "")  # INPUT:EDGE left 5 mV short of 80% of the supply
-broken = os.environ.get("STUB_BREAK", "")  # missing, garbled, status or error on the first transient
+broken = os.environ.get("STUB_BREAK", "")  # missing, garbled, truncated, status or error on the first transient
 
 
-def number(value):
-    return vdd if value == "{vdd}" else float(value)
+sources = {}  # input net: PWL points from the last alter
+loads = {}    # load name: farads
 
 
 def level(name, time):
-    """Input level from the deck's pwl: net_0, te, eramp, net_1, tm, ramp, net_2."""
-    net = name.lower()
-    points = [(0, number(params[net + "_0"])), (float(params["te"]), number(params[net + "_0"])),
-              (float(params["te"]) + float(params["eramp"]), number(params[net + "_1"])),
-              (float(params["tm"]), number(params[net + "_1"])),
-              (float(params["tm"]) + float(params["ramp"]), number(params[net + "_2"]))]
+    """Input level from the PWL that the deck last gave the input's source."""
+    points = sources[name.lower()]
+    if time <= points[0][0]:
+        return points[0][1]
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if time <= t1:
             return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
@@ -53,9 +57,11 @@ for line in text.split(".control", 1)[1].splitlines():
     words = line.split()
     if not words:
         continue
-    if words[0] == "alterparam":
-        name, value = words[1].split("=")
-        params[name] = value
+    if words[0] == "alter" and words[1].endswith("[pwl]"):
+        values = [float(value) for value in line.split("[", 2)[2].strip(" ]").split()]
+        sources[words[1][2:-5]] = list(zip(values[0::2], values[1::2]))
+    elif words[0] == "alter":
+        loads[words[1]] = float(words[3])
     elif words[0] == "tran":
         stop = float(words[2])
     elif words[0] == "op":
@@ -68,14 +74,18 @@ for line in text.split(".control", 1)[1].splitlines():
     elif words[0] == "wrdata":
         measured = re.match(r"v\((\w+)\)", words[2]).group(1).upper()
         times = [i * 5e-12 for i in range(int(stop / 5e-12) + 1)]
-        tm, ramp = float(params["tm"]), float(params["ramp"])
+        if times[-1] < stop:
+            times.append(stop)
+        edge = sources[measured.lower()]
+        tm, ramp = edge[3][0], edge[4][0] - edge[3][0]
+        load = max(loads.values()) / 1e-15
         before = {name: level(name, 0.0) > vdd / 2 for name in inputs}
         before.update({name: level(name, tm) > vdd / 2 for name in inputs})
         after = {name: level(name, stop) > vdd / 2 for name in inputs}
         rising = after[measured]
         side = "".join(name for name in inputs if name != measured and after[name])
-        delay = 50e-12 + 2e-12 * float(params["cl"]) / 1e-15 + extra.get(side, 0.0)
-        out_ramp = (30e-12 + 3e-12 * float(params["cl"]) / 1e-15) / 0.6
+        delay = 50e-12 + 2e-12 * load + extra.get(side, 0.0)
+        out_ramp = (30e-12 + 3e-12 * load) / 0.6
         rows = []
         for time in times:
             row = [time, level(measured, time)]
@@ -92,6 +102,8 @@ for line in text.split(".control", 1)[1].splitlines():
             drive = (1e-6 if rising else -1e-6) if in_ramp else 0.0
             row += [0.0, drive, drive]
             rows.append(row)
+        if first and broken == "truncated":
+            rows = rows[:len(rows) // 2]
         if first and broken == "missing":
             pass
         else:

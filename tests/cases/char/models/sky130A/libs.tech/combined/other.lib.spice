@@ -1,0 +1,4 @@
+* A library that the tt section calls
+.lib inner
+.include corners/inner.spice
+.endl inner

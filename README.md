@@ -27,7 +27,7 @@ Other targets are `make cells`, `make proof`, `make views`, `make extract`, `mak
 
 ## Liberty
 
-lexadd-char (char/) characterises the netlist that `signoff extract` writes, with ngspice and the kit's combined models, at the four corners of signoff/lexadd.limits.toml. Each cell and corner is its own target, build/char/CELL/CORNER.lib, and `make lib` merges them into build/lib/lexadd__CORNER.lib and prints the transient count, the ngspice CPU time and every arc that could not be measured. Tables are 5 input slews by 5 loads with the kit's thresholds. doc/characterisation.md gives the method, the measured budget and the arcs that are missing at each corner.
+lexadd-char (char/) characterises the netlist that `signoff extract` writes, with ngspice and the kit's combined models, at the four corners of signoff/lexadd.limits.toml. Each cell and corner is its own target, build/char/CELL/CORNER.lib, and `make lib` merges them into build/lib/lexadd__CORNER.lib and prints the transient count, the ngspice CPU time and every arc that could not be measured. Tables are 5 input slews by 5 loads with the kit's thresholds. Under `make -jN` a cell and corner with a long phase borrows idle job slots and runs its ngspice decks on several workers, and its Liberty is the same whatever the number of workers. doc/characterisation.md gives the method, the measured budget and the arcs that are missing at each corner.
 
 `make recharacterise CELL=NAME CORNER=NAME` runs one cell at one corner again and merges it into the committed lib/.
 

@@ -31,9 +31,17 @@ An arc edge that cannot be measured (a threshold never crossed, an output still 
 
 ## Running ngspice
 
-Each phase of a cell and corner is one deck and one ngspice process, and every transient in it follows `alterparam` and `reset`. `make -j` runs one target a core, and each target has its own run folder, build/char/CELL/CORNER/. Every ngspice process has one thread (`set num_threads=1` and OMP_NUM_THREADS=1).
+Every deck includes the model files of its corner directly: lexadd-char writes out the corner's section of the kit's sky130.lib.spice (its parameters and .include lines, with whole paths). ngspice spends 9 to 11 CPU-seconds reading the models through a `.lib` line, and about 0.4 s this way.
 
-Limits are counts. A job list that would take a cell and corner past `CHAR_CEILING` transients (1000) stops before it simulates. ngspice's own iteration limits (itl1 200, itl4 20) and its minimum time step end a stuck run. A failed ngspice process, an error in its log, a missing end mark, a missing output file or a garbled line stops lexadd-char with the deck's name. None of these is read as a zero.
+Within a deck the transients follow each other without `reset`. Before each `tran`, the deck sets the PWL of every input source and the load on every output with `alter` (`alter @va[pwl] = [ ... ]`, `alter csum = 8e-15`), so the circuit is parsed once. After writing its waveforms a transient destroys its plot, since plots kept in memory slowed the later transients of a deck by about 10%. A comment line above each transient names its edge, side state, entry, slew and load, and any deck can be rerun by hand with `ngspice -b` in its run folder.
+
+- Leakage is a deck of its own (leakage.sp), one operating point an input state with gmin 1e-15. It runs before the first phase. Every deck is its own ngspice process, so that gmin never reaches a transient.
+- A phase is split into decks of at most 64 transients and of nearly equal length. The split depends on the phase's list alone (`--deck-transients` changes the length).
+- Each target starts with its own job slot. Under `make -j`, lexadd-char takes idle slots from make's jobserver while a deck of the phase waits, and gives each back as soon as no deck needs it, so that the slowest cell and corner does not set the wall time. Each slot is a worker with its own run folder (build/char/CELL/CORNER/workerN/), and each runs one ngspice process of one thread (`set num_threads=1` and OMP_NUM_THREADS=1). Outside make, or under make without `-j`, lexadd-char uses one worker.
+- The Liberty does not depend on the split. One job over one and over three workers gives byte-identical Liberty (a pytest), and so did decks of 16 and of 64 transients on lexadd__xor2_4t_1 at ss_n40C_1v60 (a run by hand).
+- ngspice writes a misspelt `alter` target or a non-increasing PWL time on stderr only, exits 0 and runs the next `tran` on the previous stimulus. So stdout and stderr share the deck's log, stdout is line-buffered (`stdbuf -oL`) so that every line lands after the start marker of its transient, and any line with Error or Warning (or aborted, too small, singular, failed) fails the deck. The message names the cell, the corner, the deck and the transient.
+
+Limits are counts. A job list that would take a cell and corner past `CHAR_CEILING` transients (1000) stops before it simulates. ngspice's own iteration limits (itl1 200, itl4 20) and its minimum time step end a stuck run. A failed ngspice process, a complaint in its log, a missing end mark, a missing output file, a garbled line or a waveform that ends before its window stops lexadd-char with the deck's name. None of these is read as a zero, and a failed deck stops the other workers of its job.
 
 ## Accuracy
 
