@@ -211,7 +211,7 @@ def test_dc_start_after_the_leakage_deck_matches_a_fresh_process(tmp_path):
 def test_one_job_over_two_workers_gives_identical_liberty(tmp_path):
     cell, corner = "lexadd__xor2_4t_1", "ff_n40C_1v95"
     liberty = {}
-    for jobs in (1, 3):
+    for jobs in (1, 2):
         run = tmp_path / f"run{jobs}"
         out = tmp_path / f"j{jobs}" / f"{corner}.lib"
         variables = [f"CHAR={CHAR}", f"CELL_JSON={ROOT / 'cells' / cell / 'cell.json'}", f"NETLIST={extracted(cell)}",
@@ -221,9 +221,9 @@ def test_one_job_over_two_workers_gives_identical_liberty(tmp_path):
                                 capture_output=True, text=True, env=clean_environment(), timeout=600)
         assert result.returncode == 0, result.stderr
         workers = sorted(path.name for path in run.iterdir())
-        assert workers == (["worker0"] if jobs == 1 else ["worker0", "worker1", "worker2"]), workers
+        assert workers == ["worker0", "worker1"][:jobs], workers
         liberty[jobs] = out.read_bytes()
-    assert liberty[1] == liberty[3]
+    assert liberty[1] == liberty[2]
 
 
 def test_ten_picosecond_step_against_one(tmp_path):

@@ -19,7 +19,7 @@ Each arc has a `when` that names the side states it covers (for example `B&!CIN 
 
 - One transient applies one input edge in one side state and measures every output that toggles, so a full adder needs 24 transients at a grid point.
 - Screening runs every side state at the four corners of the grid. The full grid runs only the states that are slowest in delay and in slew for each `when`, and all of its states where the slowest one changes between the four corners.
-- States in which both inputs of an `entered_by_fall` group of cell.json are low (A and B of the 4T XOR and of the 16T adder) are entered by one falling input, from 01 and from 10. The measured edge follows one step later and the worse entry is kept. The step is the one below, measured at the same grid point before these states run.
+- States in which both inputs of an `entered_by_fall` group of cell.json are low (A and B of the 4T XOR and of the 16T adder) are entered by one falling input, from 01 and from 10. The measured edge follows one step later and the worse entry is kept. The step is the one below, measured at the same grid point before these states run. Both entries run at the four corners of the grid. Where the same entry is the worse at all four, only that one runs on the rest of the grid, and otherwise both do, as with side states. On the three cells this left every table byte-identical and saved 84 of the 16T adder's 714 transients at tt.
 - A transient runs until every output has settled within 2% of VDD. One still moving in the last tenth of its window runs again with twice the window, at most three times.
 - The maximum time step is 10 ps, and 5 ps at the two smallest loads (see Accuracy).
 - A reduced-swing output (`reduced_swing` in cell.json) is timed at 50% of VDD for its delay. Its slew is timed at 20% and 80% of its own swing, from the level before the edge to the level one step after the edge starts. The step is the larger of 2 ns and four delays plus five slews of the slowest arc at that grid point. The step and these slews depend on each other, so they are iterated until the step moves by less than 0.5 ps, and a run that ends before the step runs again past it.
@@ -31,7 +31,7 @@ An arc edge that cannot be measured (a threshold never crossed, an output still 
 
 ## Running ngspice
 
-Every deck includes the model files of its corner directly: lexadd-char writes out the corner's section of the kit's sky130.lib.spice (its parameters and .include lines, with whole paths). ngspice spends 9 to 11 CPU-seconds reading the models through a `.lib` line, and about 0.4 s this way.
+Every deck includes the model files of its corner directly: lexadd-char writes out the corner's section of the kit's sky130.lib.spice (its parameters and .include lines, with whole paths). ngspice spends 9 to 11 CPU-seconds reading the models through a `.lib` line, and about 0.4 s this way. The kit pairs its resistor and capacitor corners with typical transistors only, so a corner's `res` and `cap` of signoff/lexadd.limits.toml (high at the slow corners, low at the fast one) replace the section's nominal files. The cells have no resistor or capacitor devices, and the swap left every table byte-identical.
 
 Within a deck the transients follow each other without `reset`. Before each `tran`, the deck sets the PWL of every input source and the load on every output with `alter` (`alter @va[pwl] = [ ... ]`, `alter csum = 8e-15`), so the circuit is parsed once. After writing its waveforms a transient destroys its plot, since plots kept in memory slowed the later transients of a deck by about 10%. A comment line above each transient names its edge, side state, entry, slew and load, and any deck can be rerun by hand with `ngspice -b` in its run folder.
 
