@@ -376,9 +376,10 @@ with the first Release 2 cell that has such a node.
        is split into decks that idle job slots take up
        (doc/characterisation.md, section Running ngspice).
      - The back-to-back runs of doc/characterisation.md, section Budget:
-       lexadd__fa_cmos28_1 at tt alone took 68.4 CPU-seconds against 242.0
-       (0.28), and the three cells 1073 against 2284 (0.47, above the repair's
-       target of a third, as that section explains). ``make lib`` prints the
+       lexadd__fa_cmos28_1 at tt alone took 72.7 CPU-seconds against 202.8
+       (0.36), and the three cells 879.5 against 2235.1 (0.39, short of the
+       repair's third, pending as plan:budget:characterisation). ``.ci/run``
+       on two cores took 1183 s against 2214 s. ``make lib`` prints the
        totals in CI.
    * - F2
      - Two loads of libngspice in one process share one circuit, and a

@@ -750,13 +750,6 @@ std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, 
   return results;
 }
 
-std::vector<Measured> run_transients(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options,
-                                     const std::vector<State>& leakage_states, const std::vector<Transient>& transients) {
-  Jobserver jobserver = Jobserver::from_environment();
-  Runner runner(cell, corner, grid, options, jobserver, leakage_states);
-  return runner.run(transients);
-}
-
 CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options) {
   Jobserver jobserver = Jobserver::from_environment();
   return Characterisation(cell, corner, grid, options, jobserver).run();

@@ -101,8 +101,4 @@ namespace lexchar {
 std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, int slew,
                                     int load);
 
-// The leakage deck of the given states, then the transients, as characterise runs its phases
-std::vector<Measured> run_transients(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options,
-                                     const std::vector<State>& leakage_states, const std::vector<Transient>& transients);
-
 }  // namespace lexchar

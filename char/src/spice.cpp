@@ -117,19 +117,6 @@ Timing transient_timing(const Transient& transient, const Grid& grid) {
   return timing;
 }
 
-std::vector<std::pair<double, double>> input_points(const Corner& corner, const Grid& grid, const Transient& transient, int input) {
-  const Timing timing = transient_timing(transient, grid);
-  const State start = start_state(transient), end = end_state(transient);
-  const State dc = transient.entry >= 0 ? (start | (1u << transient.entry)) : start;
-  auto level = [&](State state) { return (state >> input) & 1u ? corner.vdd : 0.0; };
-  const double entry_ramp = transient.entry >= 0 ? timing.ramp : 1e-12;
-  return {{0, level(dc)},
-          {timing.entry_start, level(dc)},
-          {timing.entry_start + entry_ramp, level(start)},
-          {timing.edge_start, level(start)},
-          {timing.edge_start + timing.ramp, level(end)}};
-}
-
 std::string describe(const CellSpec& cell, const Grid& grid, const Transient& transient) {
   std::ostringstream out;
   out << cell.inputs.at(transient.input) << (transient.edge == Edge::rise ? " rise" : " fall");
@@ -146,11 +133,25 @@ std::string describe(const CellSpec& cell, const Grid& grid, const Transient& tr
   return out.str();
 }
 
+namespace {
+
+// Points of an input's PWL source in one transient, seconds and volts
+std::vector<std::pair<double, double>> input_points(const Corner& corner, const Grid& grid, const Transient& transient, int input) {
+  const Timing timing = transient_timing(transient, grid);
+  const State start = start_state(transient), end = end_state(transient);
+  const State dc = transient.entry >= 0 ? (start | (1u << transient.entry)) : start;
+  auto level = [&](State state) { return (state >> input) & 1u ? corner.vdd : 0.0; };
+  const double entry_ramp = transient.entry >= 0 ? timing.ramp : 1e-12;
+  return {{0, level(dc)},
+          {timing.entry_start, level(dc)},
+          {timing.entry_start + entry_ramp, level(start)},
+          {timing.edge_start, level(start)},
+          {timing.edge_start + timing.ramp, level(end)}};
+}
+
 // Output edges at the smallest loads last about 30 ps, and a 10 ps step leaves their slew 2 to 3 ps long
 // against a 1 ps run; half the step brings it within 0.5 ps
 double max_step(const DeckOptions& options, double load) { return load < 5e-15 ? options.max_step / 2 : options.max_step; }
-
-namespace {
 
 // Title, models, the cell, its supplies, a source on every input and a load on every output, and the
 // start of the control block

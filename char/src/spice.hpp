@@ -59,12 +59,6 @@ struct Timing {
 };
 Timing transient_timing(const Transient& transient, const Grid& grid);
 
-// Points of an input's PWL source in one transient, seconds and volts
-std::vector<std::pair<double, double>> input_points(const Corner& corner, const Grid& grid, const Transient& transient, int input);
-
-// Largest time step of a transient at an output load, from the base step of the options
-double max_step(const DeckOptions& options, double load);
-
 // One line naming a transient for logs and errors, e.g. "A rise, B=1 CIN=0, slew 150 ps, load 8 fF"
 std::string describe(const CellSpec& cell, const Grid& grid, const Transient& transient);
 

@@ -33,12 +33,12 @@ An arc edge that cannot be measured (a threshold never crossed, an output still 
 
 Every deck includes the model files of its corner directly: lexadd-char writes out the corner's section of the kit's sky130.lib.spice (its parameters and .include lines, with whole paths). ngspice spends 9 to 11 CPU-seconds reading the models through a `.lib` line, and about 0.4 s this way. The kit pairs its resistor and capacitor corners with typical transistors only, so a corner's `res` and `cap` of signoff/lexadd.limits.toml (high at the slow corners, low at the fast one) replace the section's nominal files. The cells have no resistor or capacitor devices, and the swap left every table byte-identical.
 
-Within a deck the transients follow each other without `reset`. Before each `tran`, the deck sets the PWL of every input source and the load on every output with `alter` (`alter @va[pwl] = [ ... ]`, `alter csum = 8e-15`), so the circuit is parsed once. After writing its waveforms a transient destroys its plot, since plots kept in memory slowed the later transients of a deck by about 10%. A comment line above each transient names its edge, side state, entry, slew and load, and any deck can be rerun by hand with `ngspice -b` in its run folder.
+Within a deck the transients follow each other without `reset`. Before each `tran`, the deck sets the PWL of every input source and the load on every output with `alter` (`alter @va[pwl] = [ ... ]`, `alter csum = 8e-15`), so the circuit is parsed once. After writing its waveforms a transient destroys its plot, since plots kept in memory slowed the later transients of a deck by about 10%. A comment line above each transient names its edge, side state, entry, slew and load, and any deck reruns with `ngspice -b` in its run folder.
 
 - Leakage is a deck of its own (leakage.sp), one operating point an input state with gmin 1e-15. It runs before the first phase. Every deck is its own ngspice process, so that gmin never reaches a transient.
 - A phase is split into decks of at most 64 transients and of nearly equal length. The split depends on the phase's list alone (`--deck-transients` changes the length).
-- Each target starts with its own job slot. Under `make -j`, lexadd-char takes idle slots from make's jobserver while a deck of the phase waits, and gives each back as soon as no deck needs it, so that the slowest cell and corner does not set the wall time. Each slot is a worker with its own run folder (build/char/CELL/CORNER/workerN/), and each runs one ngspice process of one thread (`set num_threads=1` and OMP_NUM_THREADS=1). Outside make, or under make without `-j`, lexadd-char uses one worker.
-- The Liberty does not depend on the split. One job over one and over three workers gives byte-identical Liberty (a pytest), and so did decks of 16 and of 64 transients on lexadd__xor2_4t_1 at ss_n40C_1v60 (a run by hand).
+- Each target starts with its own job slot. Under `make -jN`, lexadd-char takes idle slots from make's jobserver while a deck of the phase waits, and gives each back as soon as no deck needs it, so that the slowest cell and corner does not set the wall time. Each slot is a worker with its own run folder (build/char/CELL/CORNER/workerN/), and each runs one ngspice process of one thread (`set num_threads=1` and OMP_NUM_THREADS=1). Outside make, or under make without a job count, lexadd-char uses one worker.
+- The Liberty does not depend on the split. One job over one and over two workers gives byte-identical Liberty (`test_one_job_over_two_workers_gives_identical_liberty`), and so did decks of 16 and of 64 transients on lexadd__xor2_4t_1 at ss_n40C_1v60 (two lexadd-char runs with `--deck-transients`).
 - ngspice writes a misspelt `alter` target or a non-increasing PWL time on stderr only, exits 0 and runs the next `tran` on the previous stimulus. So stdout and stderr share the deck's log, stdout is line-buffered (`stdbuf -oL`) so that every line lands after the start marker of its transient, and any line with Error or Warning (or aborted, too small, singular, failed) fails the deck. The message names the cell, the corner, the deck and the transient.
 
 Limits are counts. A job list that would take a cell and corner past `CHAR_CEILING` transients (1000) stops before it simulates. ngspice's own iteration limits (itl1 200, itl4 20) and its minimum time step end a stuck run. A failed ngspice process, a complaint in its log, a missing end mark, a missing output file, a garbled line or a waveform that ends before its window stops lexadd-char with the deck's name. None of these is read as a zero, and a failed deck stops the other workers of its job.
@@ -49,7 +49,7 @@ On the extracted lexadd__fa_cmos28_1 at tt, slew 150 ps and load 8 fF, every edg
 
 At the smallest loads the output edges last about 30 ps. There a 10 ps step left the slew 2 to 3 ps long against a 1 ps run, which failed signoff's 2 ps bound (ff_n40C_1v95, slew 40 ps, 0.5 fF). A 5 ps step brought it within 0.53 ps at a cost of about 30% on those transients, so the two smallest loads use it. Crossings are found on a monotone cubic through the samples, which took the remaining error at 10 ps from 3.0 ps to 2.0 ps on the same point.
 
-On a clean clone of commit 07c5f36 (`.ci/run`), signoff passed 741 of the 753 arcs items, 77 of the 79 liberty items and 37 of the 41 logic items. The rest are in signoff/pending: 8 falling-slew items of the 4T XOR (at slew 1500 ps, and at ss_125C_1v60 slew 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60, where the table holds the state entered by a falling input, and the missing arcs and failing logic at ss_n40C_1v60 (R3).
+On a clean clone of commit 4d2582b (`.ci/run` on two cores), signoff passed 741 of the 753 arcs items, 77 of the 79 liberty items and 37 of the 41 logic items, as with the engine before it. The rest are in signoff/pending: 8 falling-slew items of the 4T XOR (at slew 1500 ps, and at ss_125C_1v60 slew 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60, where the table holds the state entered by a falling input, and the missing arcs and failing logic at ss_n40C_1v60 (R3).
 
 ## Missing arcs
 
@@ -62,26 +62,45 @@ Every other cell and corner has every arc.
 
 ## Budget
 
-Measured by the characterisation stage of `.ci/run` on a clean clone of commit 07c5f36, with `make -j8 lib` on this machine (8 cores):
+The engine of commit c168741 (models through `.lib`, `alterparam` and `reset` before every transient) and the engine of commit 11a5c2b ran back to back on this machine (8 cores), each as `make -f doc/budget/engines.mk -j8 ENGINE=...` on the same extracted netlists. The figures are the ngspice CPU time that lexadd-char reports.
 
-| cell | corner | transients | ngspice CPU (s) |
-|---|---|---|---|
-| lexadd__xor2_4t_1 | tt_025C_1v80 | 250 | 59.4 |
-| lexadd__xor2_4t_1 | ss_n40C_1v60 | 134 | 57.0 |
-| lexadd__xor2_4t_1 | ss_125C_1v60 | 310 | 84.1 |
-| lexadd__xor2_4t_1 | ff_n40C_1v95 | 250 | 58.3 |
-| lexadd__fa_hybrid16_1 | tt_025C_1v80 | 714 | 230.3 |
-| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 204 | 78.0 |
-| lexadd__fa_hybrid16_1 | ss_125C_1v60 | 672 | 246.0 |
-| lexadd__fa_hybrid16_1 | ff_n40C_1v95 | 649 | 226.2 |
-| lexadd__fa_cmos28_1 | tt_025C_1v80 | 474 | 153.5 |
-| lexadd__fa_cmos28_1 | ss_n40C_1v60 | 495 | 193.8 |
-| lexadd__fa_cmos28_1 | ss_125C_1v60 | 474 | 190.4 |
-| lexadd__fa_cmos28_1 | ff_n40C_1v95 | 516 | 176.2 |
-| total | | 5142 | 1753.2 (29.2 CPU-minutes) |
+| cell | corner | transients, c168741 | CPU (s), c168741 | transients, 11a5c2b | CPU (s), 11a5c2b | ratio |
+|---|---|---|---|---|---|---|
+| lexadd__xor2_4t_1 | tt_025C_1v80 | 250 | 73.9 | 229 | 19.8 | 0.27 |
+| lexadd__xor2_4t_1 | ss_n40C_1v60 | 134 | 66.6 | 134 | 25.1 | 0.38 |
+| lexadd__xor2_4t_1 | ss_125C_1v60 | 310 | 100.9 | 281 | 33.6 | 0.33 |
+| lexadd__xor2_4t_1 | ff_n40C_1v95 | 250 | 72.6 | 208 | 17.7 | 0.24 |
+| lexadd__fa_hybrid16_1 | tt_025C_1v80 | 714 | 332.3 | 630 | 163.0 | 0.49 |
+| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 204 | 91.8 | 204 | 41.4 | 0.45 |
+| lexadd__fa_hybrid16_1 | ss_125C_1v60 | 672 | 320.8 | 588 | 143.2 | 0.45 |
+| lexadd__fa_hybrid16_1 | ff_n40C_1v95 | 649 | 292.9 | 544 | 131.3 | 0.45 |
+| lexadd__fa_cmos28_1 | tt_025C_1v80 | 474 | 202.4 | 474 | 65.9 | 0.33 |
+| lexadd__fa_cmos28_1 | ss_n40C_1v60 | 495 | 232.8 | 495 | 89.2 | 0.38 |
+| lexadd__fa_cmos28_1 | ss_125C_1v60 | 474 | 218.2 | 474 | 79.4 | 0.36 |
+| lexadd__fa_cmos28_1 | ff_n40C_1v95 | 516 | 229.9 | 516 | 69.9 | 0.30 |
+| total | | 5142 | 2235.1 | 4777 | 879.5 | 0.39 |
 
-The stage took 314 s of wall time. lexadd__fa_cmos28_1 at tt run alone (`lexadd-char` by hand, commit fee9b77) took 172 s of wall time for 474 transients (171 s of ngspice CPU), 0.36 s a transient with the two model loads.
+The whole run took 336 s of wall time with the old engine and 128 s with the new one, which borrowed idle job slots for its long phases. lexadd__fa_cmos28_1 at tt run alone, with no jobserver, took 202.8 CPU-seconds with the old engine and 72.7 with the new one (0.36), one after the other.
 
-The architecture's budget is 50 CPU-minutes for eleven cells, 25 minutes on 2 cores. The three cells here take 29.2 CPU-minutes, about 13.0 for the 16T adder, 11.9 for the 28T adder and 4.3 for the 4T XOR. At that rate six adders, the comparator slice and four XOR cells would take about 100 CPU-minutes, twice the budget and 50 minutes on 2 cores, which with the other stages passes the specification's 60 minutes.
+- The 28T adder and the 4T XOR spent most of their old time loading models and resetting, and come down to 0.24 to 0.38.
+- The 16T adder comes down to 0.45 to 0.49 only. Its entered states wait one signoff step before the measured edge, and the step at tt is 9 to 44 ns, set by the cell's own A to SUM rise (a 1 to 3.7 ns delay with a 1 to 5.9 ns slew). That wait is simulated at the 5 or 10 ps maximum step, so it is simulation and not overhead. Screening the two entries saved 84 of its 714 transients at tt.
+- The three cells together are at 0.39, short of the third that the engine repair aimed at. signoff/pending keeps this as plan:budget:characterisation.
+- A larger step at the two largest loads was tried and dropped. At 40 ps for 70 fF the 16T adder's delays and slews moved by up to 3.4% from a 1 ps run (55 ps of delay at slew 10 ps, tt, by `lexadd-char --grid-point 0,4 --max-step`), against 0.3% with the 10 ps step, which would spend most of signoff's 5%.
 
-The next lever is the `reset` between transients. It reloads the circuit with the kit's models, and on 40 transients of the 28T adder's tt deck it cost 0.2 s each: the deck took 16.4 s of CPU, 13.8 s with every window cut to 0.3 ns, and 11.0 s when the sources and loads were changed with `alter` and no `reset` (each figure includes about 6 s of model loading). That halves the time of a transient, and would bring the eleven cells to about 57 CPU-minutes. Screening is the second lever. On the 28T adder the slowest state in delay and the slowest in slew differ in most `when` groups, so 18 of its 24 edges run the full grid.
+At these rates the 16T adder costs 8.0 CPU-minutes over its four corners, the 28T adder 5.1 and the 4T XOR 1.6. Six adders between the two we have, with the comparator slice and the four XOR cells at the 4T XOR's cost, come to 39 to 56 CPU-minutes, against the architecture's 40. On two cores that is 20 to 28 minutes of characterisation.
+
+`.ci/run` on a clean clone of commit 4d2582b, with an empty HOME and `taskset -c 0,1` (two cores), passed in 1183 s and ended SIGNOFF OPEN. The same run on a clean clone of c168741 took 2214 s.
+
+| stage | two cores, c168741 (s) | two cores, 4d2582b (s) |
+|---|---|---|
+| packages, C++ build and unit tests | 132 | 121 |
+| cells, extraction, views and writer proof | 11 | 11 |
+| characterisation | 1443 | 508 |
+| pytest | 205 | 223 |
+| signoff (of which the two faults) | 423 (358) | 319 (246) |
+| total | 2214 | 1183 |
+
+The characterisation stage ran 4777 transients in 16.0 ngspice CPU-minutes there. pytest's slowest test is the split over workers (44 s), then the 10 ps against 1 ps comparison (28 s).
+
+With eleven cells and the routed block the same stages would take about 2 minutes to build, 20 to 28 minutes to characterise, 8 minutes for the block (the architecture's budget), about 5 minutes of pytest and 9 to 10 minutes of signoff with four faults, 44 to 53 minutes in all on two cores. That fits the specification's 60 minutes with little to spare, and the characterisation share is the first to watch as the Release 2 cells land.
+
