@@ -149,6 +149,17 @@ def test_broken_ngspice_output_fails_naming_the_deck(tmp_path, mode, says):
     assert not out.exists()
 
 
+def run_together(commands, timeout):
+    """Starts the commands at once and waits for each; they share the cores of a CI run."""
+    started = [subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                env=clean_environment()) for command in commands]
+    results = []
+    for process in started:
+        stdout, stderr = process.communicate(timeout=timeout)
+        results.append(subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr))
+    return results
+
+
 def extracted(cell):
     netlist = BUILD / "extracted" / f"{cell}.spice"
     assert netlist.exists(), f"{netlist} is missing; make extract builds it"
@@ -210,20 +221,18 @@ def test_dc_start_after_the_leakage_deck_matches_a_fresh_process(tmp_path):
 
 def test_one_job_over_two_workers_gives_identical_liberty(tmp_path):
     cell, corner = "lexadd__xor2_4t_1", "ff_n40C_1v95"
-    liberty = {}
+    commands = []
     for jobs in (1, 2):
-        run = tmp_path / f"run{jobs}"
-        out = tmp_path / f"j{jobs}" / f"{corner}.lib"
         variables = [f"CHAR={CHAR}", f"CELL_JSON={ROOT / 'cells' / cell / 'cell.json'}", f"NETLIST={extracted(cell)}",
                      f"LEF={BUILD / 'lef' / f'{cell}.lef'}", f"LIMITS={ROOT / 'signoff' / 'lexadd.limits.toml'}",
-                     f"CORNER={corner}", f"OUT={out}", f"RUN={run}", "DECK_TRANSIENTS=16"]
-        result = subprocess.run(["make", "-s", "-j", str(jobs), "-f", str(CASES / "split.mk")] + variables,
-                                capture_output=True, text=True, env=clean_environment(), timeout=600)
+                     f"CORNER={corner}", f"OUT={tmp_path / f'j{jobs}' / 'out.lib'}", f"RUN={tmp_path / f'run{jobs}'}",
+                     "DECK_TRANSIENTS=16"]
+        commands.append(["make", "-s", "-j", str(jobs), "-f", str(CASES / "split.mk")] + variables)
+    for jobs, result in zip((1, 2), run_together(commands, timeout=600)):
         assert result.returncode == 0, result.stderr
-        workers = sorted(path.name for path in run.iterdir())
+        workers = sorted(path.name for path in (tmp_path / f"run{jobs}").iterdir())
         assert workers == ["worker0", "worker1"][:jobs], workers
-        liberty[jobs] = out.read_bytes()
-    assert liberty[1] == liberty[2]
+    assert (tmp_path / "j1" / "out.lib").read_bytes() == (tmp_path / "j2" / "out.lib").read_bytes()
 
 
 def test_ten_picosecond_step_against_one(tmp_path):
@@ -231,13 +240,12 @@ def test_ten_picosecond_step_against_one(tmp_path):
     cell = "lexadd__fa_cmos28_1"
     netlist = extracted(cell)
     rows = {}
-    for step in ("1e-11", "1e-12"):
-        result = subprocess.run(
-            [str(CHAR), "--cell", str(ROOT / "cells" / cell / "cell.json"), "--netlist", str(netlist),
-             "--lef", str(BUILD / "lef" / f"{cell}.lef"), "--limits", str(ROOT / "signoff" / "lexadd.limits.toml"),
-             "--corner", "tt_025C_1v80", "--run", str(tmp_path / step), "--max-transients", "100",
-             "--max-step", step, "--grid-point", "2,2"],
-            capture_output=True, text=True, env=clean_environment(), timeout=900)
+    steps = ("1e-11", "1e-12")
+    commands = [[str(CHAR), "--cell", str(ROOT / "cells" / cell / "cell.json"), "--netlist", str(netlist),
+                 "--lef", str(BUILD / "lef" / f"{cell}.lef"), "--limits", str(ROOT / "signoff" / "lexadd.limits.toml"),
+                 "--corner", "tt_025C_1v80", "--run", str(tmp_path / step), "--max-transients", "100",
+                 "--max-step", step, "--grid-point", "2,2"] for step in steps]
+    for step, result in zip(steps, run_together(commands, timeout=900)):
         assert result.returncode == 0, result.stderr
         lines = result.stdout.splitlines()
         assert lines[0].split("\t")[5:7] == ["delay_ps", "slew_ps"]
