@@ -9,6 +9,8 @@
 #include <set>
 #include <tuple>
 
+#include "pool.hpp"
+
 namespace lexchar {
 
 // MEASUREMENT
@@ -242,9 +244,10 @@ class Runner {
     if (phases_ == 0) run_leakage();
     const int phase = ++phases_;
     std::vector<Deck> decks;
+    std::vector<std::string> tags;
     const auto ranges = split(transients.size(), options_.deck_transients);
     for (size_t d = 0; d < ranges.size(); ++d) {
-      const std::string tag = "phase" + std::to_string(phase) + "_deck" + std::to_string(d + 1);
+      const std::string tag = tags.emplace_back("phase" + std::to_string(phase) + "_deck" + std::to_string(d + 1));
       const std::vector<Transient> part(transients.begin() + static_cast<long>(ranges[d].first),
                                         transients.begin() + static_cast<long>(ranges[d].second));
       Deck deck;
@@ -259,10 +262,10 @@ class Runner {
     std::vector<Measured> results;
     for (size_t d = 0; d < ranges.size(); ++d) {
       const std::string deck = runs[d].folder + "/" + decks[d].name;
-      const std::string stem = runs[d].folder + "/" + decks[d].name.substr(0, decks[d].name.rfind('.'));
+      auto trace_file = [&](size_t i) { return runs[d].folder + "/" + tags[d] + "_" + std::to_string(i - ranges[d].first) + ".txt"; };
       try {
         for (size_t i = ranges[d].first; i < ranges[d].second; ++i) {
-          const Trace trace = read_trace(stem + "_" + std::to_string(i - ranges[d].first) + ".txt", cell_.outputs.size());
+          const Trace trace = read_trace(trace_file(i), cell_.outputs.size());
           const State end = end_state(transients[i]);
           if (!leakage_.count(end)) throw CharError("no leakage for the end state");
           results.push_back(measure(cell_, corner_, grid_, transients[i], trace, leakage_.at(end), deck));
@@ -272,9 +275,7 @@ class Runner {
       }
 
       // Waveforms of a deck that was read in full are not kept
-      for (size_t i = ranges[d].first; i < ranges[d].second; ++i) {
-        std::filesystem::remove(stem + "_" + std::to_string(i - ranges[d].first) + ".txt");
-      }
+      for (size_t i = ranges[d].first; i < ranges[d].second; ++i) std::filesystem::remove(trace_file(i));
     }
     return results;
   }

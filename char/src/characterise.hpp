@@ -4,7 +4,6 @@
 #include <string>
 #include <vector>
 
-#include "pool.hpp"
 #include "spice.hpp"
 
 namespace lexchar {

@@ -126,11 +126,11 @@ std::string model_header(const Corner& corner, const std::string& pdk_root) {
   // The kit pairs its passive corners with typical transistors only, so a slow or fast corner's own
   // resistor and capacitor corners are swapped into the section
   if (corner.res != "typ" || corner.cap != "typ") {
+    auto named = [](const std::string& value, const char* typical) { return value == "typ" ? std::string(typical) : value; };
     const std::vector<std::pair<std::string, std::string>> swaps = {
-        {"parameters_res_nom", "parameters_res_" + (corner.res == "typ" ? std::string("nom") : corner.res)},
-        {"parameters_cap_nom", "parameters_cap_" + (corner.cap == "typ" ? std::string("nom") : corner.cap)},
-        {"res_typical__cap_typical", "res_" + (corner.res == "typ" ? std::string("typical") : corner.res) + "__cap_" +
-                                         (corner.cap == "typ" ? std::string("typical") : corner.cap)}};
+        {"parameters_res_nom", "parameters_res_" + named(corner.res, "nom")},
+        {"parameters_cap_nom", "parameters_cap_" + named(corner.cap, "nom")},
+        {"res_typical__cap_typical", "res_" + named(corner.res, "typical") + "__cap_" + named(corner.cap, "typical")}};
     for (const auto& [from, to] : swaps) {
       if (models.find(from) == std::string::npos) throw CharError("section " + corner.process + " names no " + from + " to replace");
       for (size_t at = models.find(from); at != std::string::npos; at = models.find(from, at + to.size())) models.replace(at, from.size(), to);

@@ -82,9 +82,9 @@ void Jobserver::release() {
 }
 
 // LOG
-void check_log(const std::string& log_path, const Deck& deck, int exit_status) {
+void check_log(const std::string& log_path, const std::string& deck_path, const Deck& deck, int exit_status) {
   std::ifstream input(log_path);
-  if (!input) throw CharError(deck.name + ": no log " + log_path);
+  if (!input) throw CharError(deck_path + ": no log " + log_path);
   const std::regex marker(R"(^lexadd-char (\w+) (\d+) (start|done)\s*$)");
   const std::regex complaint(R"(\b(error|warning|aborted|too small|singular|failed)\b)", std::regex::icase);
   std::string unit = "the deck's set-up";
@@ -106,13 +106,13 @@ void check_log(const std::string& log_path, const Deck& deck, int exit_status) {
       continue;
     }
     if (std::regex_search(line, complaint)) {
-      throw CharError(deck.name + ": ngspice reported \"" + line + "\" in " + unit + ", see " + log_path);
+      throw CharError(deck_path + ": ngspice reported \"" + line + "\" in " + unit + ", see " + log_path);
     }
   }
   if (exit_status != 0) {
-    throw CharError(deck.name + ": ngspice failed (status " + std::to_string(exit_status) + ") in " + unit + ", see " + log_path);
+    throw CharError(deck_path + ": ngspice failed (status " + std::to_string(exit_status) + ") in " + unit + ", see " + log_path);
   }
-  if (!complete) throw CharError(deck.name + ": ngspice stopped before the end of the deck, in " + unit + ", see " + log_path);
+  if (!complete) throw CharError(deck_path + ": ngspice stopped before the end of the deck, in " + unit + ", see " + log_path);
 }
 
 // WORKERS
@@ -301,10 +301,9 @@ std::vector<DeckRun> run_decks(const std::string& run_folder, const std::vector<
         busy[item.slot] = false;
         runs[item.deck].cpu_seconds = cpu_of(usage);
         const int exit_status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
-        const Deck& deck = decks[item.deck];
-        Deck named = deck;
-        named.name = runs[item.deck].folder + "/" + deck.name;
-        check_log(runs[item.deck].folder + "/" + stem(deck.name) + ".log", named, exit_status);
+        const std::string& folder = runs[item.deck].folder;
+        check_log(folder + "/" + stem(decks[item.deck].name) + ".log", folder + "/" + decks[item.deck].name, decks[item.deck],
+                  exit_status);
       }
 
       // Tokens that no waiting deck needs go back at once

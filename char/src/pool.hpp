@@ -47,7 +47,7 @@ struct DeckRun {
 std::vector<DeckRun> run_decks(const std::string& run_folder, const std::vector<Deck>& decks, Jobserver& jobserver);
 
 // Reads an ngspice log: a failed status, any Error or Warning line (stderr shares the log) or a missing end mark
-// throws naming the deck and the unit whose start marker precedes the line
-void check_log(const std::string& log_path, const Deck& deck, int exit_status);
+// throws naming the deck's path and the unit whose start marker precedes the line
+void check_log(const std::string& log_path, const std::string& deck_path, const Deck& deck, int exit_status);
 
 }  // namespace lexchar

@@ -326,7 +326,7 @@ std::string log_file(const std::string& name, const std::string& text) {
 
 std::string log_complaint(const std::string& path, int status) {
   try {
-    check_log(path, named_deck(), status);
+    check_log(path, "phase2_deck1.sp", named_deck(), status);
   } catch (const CharError& error) {
     return error.what();
   }
