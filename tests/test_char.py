@@ -257,6 +257,30 @@ def test_ten_picosecond_step_against_one(tmp_path):
         assert slew == pytest.approx(fine_slew, abs=2.0), key
 
 
+def test_wait_at_ngspice_step_against_one_picosecond(tmp_path):
+    """The 16T adder's states entered by a falling input, with a 20 ns wait, at one grid point at tt: the
+    engine, whose wait runs at ngspice's own step, against a run at a 1 ps step throughout. Each delay and
+    slew must agree within 1%, a fifth of signoff's 5%."""
+    cell = "lexadd__fa_hybrid16_1"
+    runs = {"engine": [], "fine": ["--wait", "max", "--max-step", "1e-12"]}
+    commands = [[str(CHAR), "--cell", str(ROOT / "cells" / cell / "cell.json"), "--netlist", str(extracted(cell)),
+                 "--lef", str(BUILD / "lef" / f"{cell}.lef"), "--limits", str(ROOT / "signoff" / "lexadd.limits.toml"),
+                 "--corner", "tt_025C_1v80", "--run", str(tmp_path / name), "--max-transients", "100",
+                 "--grid-point", "2,2", "--entry-wait", "20e-9"] + extra for name, extra in runs.items()]
+    rows = {}
+    for name, result in zip(runs, run_together(commands, timeout=900)):
+        assert result.returncode == 0, result.stderr
+        lines = result.stdout.splitlines()
+        assert lines[0].split("\t")[3:7] == ["entry", "output", "delay_ps", "slew_ps"]
+        rows[name] = {tuple(line.split("\t")[:5]): [float(v) for v in line.split("\t")[5:7]]
+                      for line in lines[1:] if line.split("\t")[3] != "-1"}
+    assert rows["engine"].keys() == rows["fine"].keys() and len(rows["engine"]) >= 16
+    for key, (delay, slew) in rows["engine"].items():
+        fine_delay, fine_slew = rows["fine"][key]
+        assert delay == pytest.approx(fine_delay, rel=0.01), key
+        assert slew == pytest.approx(fine_slew, rel=0.01), key
+
+
 def test_every_deck_ran_at_its_corner_temperature():
     """make lib runs every cell and corner at once; each ngspice process must simulate at its own corner's
     temperature, which a circuit shared between workers would not."""

@@ -14,6 +14,20 @@
 namespace lexchar {
 
 // MEASUREMENT
+void check_window_steps(const Waveform& wave, double from, double step) {
+  if (wave.time.size() < 2) throw CharError("the waveform has fewer than two points");
+  for (size_t i = 0; i + 1 < wave.time.size(); ++i) {
+    const double length = wave.time[i + 1] - wave.time[i];
+    // wrdata writes times to nine digits, a part in 1e8 of a 50 ns run
+    if (wave.time[i + 1] > from + 1e-15 && length > step * 1.001) {
+      char text[200];
+      std::snprintf(text, sizeof text, "ngspice stepped %.2f ps to %.4f ns, inside the window from %.4f ns, above the maximum step of %.2f ps",
+                    length * 1e12, wave.time[i + 1] * 1e9, from * 1e9, step * 1e12);
+      throw CharError(text);
+    }
+  }
+}
+
 Measured measure(const CellSpec& cell, const Corner& corner, const Grid& grid, const Transient& transient, const Trace& trace,
                  double leakage_current, const std::string& deck) {
   const Timing timing = transient_timing(transient, grid);
@@ -268,6 +282,8 @@ class Runner {
           const Trace trace = read_trace(trace_file(i), cell_.outputs.size());
           const State end = end_state(transients[i]);
           if (!leakage_.count(end)) throw CharError("no leakage for the end state");
+          check_window_steps(trace.input, transient_timing(transients[i], grid_).edge_start,
+                             max_step(options_.deck, grid_.loads.at(transients[i].load)));
           results.push_back(measure(cell_, corner_, grid_, transients[i], trace, leakage_.at(end), deck));
         }
       } catch (const CharError& error) {
@@ -720,7 +736,7 @@ class Characterisation {
 }  // namespace
 
 std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, int slew,
-                                    int load) {
+                                    int load, double entry_wait) {
   Jobserver jobserver = Jobserver::from_environment();
   const int inputs = static_cast<int>(cell.inputs.size());
   Runner runner(cell, corner, grid, options, jobserver, every_state(inputs));
@@ -740,7 +756,7 @@ std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, 
         if (group.empty()) plain.push_back(transient);
         for (int member : group) {
           transient.entry = member;
-          transient.entry_wait = 2e-9;
+          transient.entry_wait = entry_wait;
           entered.push_back(transient);
         }
       }

@@ -72,6 +72,10 @@ struct Measured {
 Measured measure(const CellSpec& cell, const Corner& corner, const Grid& grid, const Transient& transient, const Trace& trace,
                  double leakage_current, const std::string& deck);
 
+// Fails where a step that ends inside the window, after from, is longer than the maximum step: the wait
+// before a measured edge runs at ngspice's own step, and the edge must not
+void check_window_steps(const Waveform& wave, double from, double step);
+
 // Internal energy: the supplies' energy less the load's charge at the supply where the supplies, and not
 // the inputs, carried it. The inputs' share is their charge less the measured pin's own (capacitance times
 // its swing), so a pass output charged from an input keeps its supply energy whole.
@@ -96,8 +100,9 @@ CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& 
 
 namespace lexchar {
 
-// Every edge and side state at one grid point, entered as characterise does, without screening
+// Every edge and side state at one grid point without screening; a state entered by a falling input
+// waits entry_wait before its measured edge
 std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, int slew,
-                                    int load);
+                                    int load, double entry_wait);
 
 }  // namespace lexchar

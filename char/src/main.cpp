@@ -16,8 +16,8 @@ namespace {
 
 const char* usage =
     "usage: lexadd-char --cell CELL.json --netlist CELL.spice --lef CELL.lef --limits LIMITS.toml --corner NAME\n"
-    "                   --out CELL/CORNER.lib --run FOLDER --max-transients N [--max-step SECONDS] [--deck-transients N]\n"
-    "                   [--grid-point SLEW,LOAD]\n"
+    "                   --out CELL/CORNER.lib --run FOLDER --max-transients N [--max-step SECONDS] [--wait max]\n"
+    "                   [--deck-transients N] [--grid-point SLEW,LOAD [--entry-wait SECONDS]]\n"
     "       lexadd-char --merge --out LIBRARY.lib CELL.lib...\n";
 
 std::string read_text(const std::string& path) {
@@ -80,6 +80,10 @@ int main(int argc, char** argv) {
     options.deck.pdk_root = pdk_root;
     options.deck.netlist = std::filesystem::absolute(values["netlist"]).string();
     if (values.count("max-step")) options.deck.max_step = std::stod(values["max-step"]);
+    if (values.count("wait")) {
+      if (values["wait"] != "max") throw lexchar::CharError("--wait takes max, which runs a wait at the maximum step\n" + std::string(usage));
+      options.deck.free_wait = false;
+    }
     options.run_folder = values["run"];
     options.max_transients = std::stoi(values["max-transients"]);
     if (values.count("deck-transients")) options.deck_transients = std::stoi(values["deck-transients"]);
@@ -89,9 +93,10 @@ int main(int argc, char** argv) {
     if (values.count("grid-point")) {
       int slew = 0, load = 0;
       if (std::sscanf(values["grid-point"].c_str(), "%d,%d", &slew, &load) != 2) throw lexchar::CharError(usage);
+      const double entry_wait = values.count("entry-wait") ? std::stod(values["entry-wait"]) : 2e-9;
       std::printf("input\tedge\tside\tentry\toutput\tdelay_ps\tslew_ps\tstart_v\n");
       int failed = 0;
-      for (const lexchar::Measured& measured : lexchar::measure_point(cell, corner, grid, options, slew, load)) {
+      for (const lexchar::Measured& measured : lexchar::measure_point(cell, corner, grid, options, slew, load, entry_wait)) {
         for (const lexchar::OutputEdge& edge : measured.outputs) {
           if (!edge.failure.empty()) {
             std::fprintf(stderr, "lexadd-char: %s: input %s %s, side %u, entry %d, output %s: %s\n", measured.deck.c_str(),

@@ -133,6 +133,10 @@ std::string describe(const CellSpec& cell, const Grid& grid, const Transient& tr
   return out.str();
 }
 
+// Output edges at the smallest loads last about 30 ps, and a 10 ps step leaves their slew 2 to 3 ps long
+// against a 1 ps run; half the step brings it within 0.5 ps
+double max_step(const DeckOptions& options, double load) { return load < 5e-15 ? options.max_step / 2 : options.max_step; }
+
 namespace {
 
 // Points of an input's PWL source in one transient, seconds and volts
@@ -149,9 +153,34 @@ std::vector<std::pair<double, double>> input_points(const Corner& corner, const 
           {timing.edge_start + timing.ramp, level(end)}};
 }
 
-// Output edges at the smallest loads last about 30 ps, and a 10 ps step leaves their slew 2 to 3 ps long
-// against a 1 ps run; half the step brings it within 0.5 ps
-double max_step(const DeckOptions& options, double load) { return load < 5e-15 ? options.max_step / 2 : options.max_step; }
+// A state entered by a falling input waits one signoff step, 9 to 44 ns, before its measured edge, and
+// most of that time the cell only settles. The transient stops twice: once the entry has had as long as
+// the measured window to settle, and ten and a half steps before the measured edge. Between the two
+// stops, nostepsizelimit is set and ngspice steps up to a fiftieth of the run; elsewhere the step is at
+// most tstep, the maximum step, since ngspice reads the step limit again on every resume
+// (check_window_steps fails a run where it did not).
+// - The last step before the edge then falls half a step short and is cut to meet it, as in a run at the
+//   maximum step throughout, and ngspice starts the edge at a tenth of that step. Resumed at the edge
+//   itself, or a whole number of steps before it, a slow edge ran at exactly the maximum step to the end
+//   of the window, landed 2e-21 s short of the stop, and failed there with "Timestep too small" (16T
+//   adder, A rise, slew 1500 ps, 70 fF, tt).
+// - An op analysis first sets the circuit's time back to zero, since the stop command warns of, and sets
+//   no break at, a time that the previous transient has already passed.
+std::string tran_commands(const DeckOptions& options, const Transient& transient, const Timing& timing, double step) {
+  std::ostringstream out;
+  const double settled = timing.entry_start + timing.ramp + (timing.stop - timing.edge_start);
+  const double resumed = timing.edge_start - 10.5 * step;
+  if (!options.free_wait || transient.entry < 0 || settled >= resumed) {
+    out << "tran " << number(step / 10) << " " << number(timing.stop, 10) << " 0 " << number(step) << "\n";
+    return out.str();
+  }
+  out << "op\ndestroy all\n";
+  out << "stop when time = " << number(settled, 10) << "\nstop when time = " << number(resumed, 10) << "\n";
+  out << "tran " << number(step) << " " << number(timing.stop, 10) << "\n";
+  out << "set nostepsizelimit\nresume\n";
+  out << "unset nostepsizelimit\ndelete all\nresume\n";
+  return out.str();
+}
 
 // Title, models, the cell, its supplies, a source on every input and a load on every output, and the
 // start of the control block
@@ -207,8 +236,7 @@ std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& gr
     }
     for (const std::string& output : cell.outputs) out << "alter c" << lower(output) << " = " << number(grid.loads.at(transient.load)) << "\n";
 
-    const double step = max_step(options, grid.loads.at(transient.load));
-    out << "tran " << number(step / 10) << " " << number(timing.stop, 10) << " 0 " << number(step) << "\n";
+    out << tran_commands(options, transient, timing, max_step(options, grid.loads.at(transient.load)));
     const std::string input = lower(cell.inputs.at(transient.input));
 
     // Currents go through vectors, since wrdata would join a leading minus sign to the column before it

@@ -50,8 +50,15 @@ struct Grid {
 struct DeckOptions {
   std::string pdk_root;
   std::string netlist;
+  // Largest step, halved below 5 fF
   double max_step = 10e-12;
+  // A state entered by a falling input, once its entry has settled, waits for its measured edge at
+  // ngspice's own step; false runs the whole transient at the largest step
+  bool free_wait = true;
 };
+
+// The largest step of a transient at a load
+double max_step(const DeckOptions& options, double load);
 
 // Times of the stimulus of one transient
 struct Timing {

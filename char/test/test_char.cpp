@@ -333,6 +333,85 @@ std::string log_complaint(const std::string& path, int status) {
   return "";
 }
 
+// STEPS INSIDE THE WINDOW
+Waveform times(const std::vector<double>& points) {
+  Waveform wave;
+  wave.time = points;
+  wave.value.assign(points.size(), 0.0);
+  return wave;
+}
+
+TEST(Steps, LongerThanTheMaximumInsideTheWindowFails) {
+  const double from = 1e-9, step = 10e-12;
+  // A wait at 500 ps steps, then steps of the maximum up to 2 ns
+  std::vector<double> points = {0, 0.5e-9, 1e-9};
+  for (int i = 1; i <= 100; ++i) points.push_back(from + i * step);
+  EXPECT_NO_THROW(check_window_steps(times(points), from, step));
+
+  // Just inside and just past the 0.1% allowed for nine-digit times
+  for (const double length : {10.005e-12, 10.02e-12}) {
+    std::vector<double> stretched = points;
+    for (size_t i = 40; i < stretched.size(); ++i) stretched[i] += length - step;
+    if (length < 10.01e-12) {
+      EXPECT_NO_THROW(check_window_steps(times(stretched), from, step));
+    } else {
+      try {
+        check_window_steps(times(stretched), from, step);
+        ADD_FAILURE() << "a 10.02 ps step inside the window was read";
+      } catch (const CharError& error) {
+        EXPECT_NE(std::string(error.what()).find("above the maximum step of 10.00 ps"), std::string::npos) << error.what();
+      }
+    }
+  }
+
+  // A long step that ends inside the window fails; one that ends at its start does not
+  EXPECT_THROW(check_window_steps(times({0, 0.99e-9, 1.02e-9}), from, step), CharError);
+  EXPECT_NO_THROW(check_window_steps(times({0, 0.99e-9, 1e-9, 1.01e-9}), from, step));
+  EXPECT_THROW(check_window_steps(times({1e-9}), from, step), CharError);
+}
+
+// A state entered by a falling input waits at ngspice's own step between two stops
+TEST(Deck, EnteredStateWaitsBetweenTwoStops) {
+  CellSpec cell;
+  cell.name = "demo_xor";
+  cell.inputs = {"A", "B"};
+  cell.outputs = {"X"};
+  cell.ports = {"A", "B", "X"};
+  cell.functions.emplace_back("A&!B | !A&B", cell.inputs);
+  cell.reduced = {false};
+  const Corner corner = find_corner(read_corners(std::string(LEXADD_SOURCE_DIR) + "/signoff/lexadd.limits.toml"), "tt_025C_1v80");
+  const Grid grid{{0.15e-9}, {8e-15}};
+  DeckOptions options;
+  options.pdk_root = pdk_root();
+  options.netlist = "demo_xor.spice";
+  Transient entered;
+  entered.input = 0;
+  entered.side = 0;
+  entered.entry = 1;
+  entered.entry_wait = 20e-9;
+  entered.window = 2e-9;
+  Transient plain = entered;
+  plain.entry = -1;
+  plain.entry_wait = 0;
+
+  // Entry ramp 250 ps from 20 ps, the edge at 20.27 ns and the stop at 22.27 ns; the plain edge at 100 ps
+  const std::string text = deck_text(cell, corner, grid, options, {entered, plain}, "demo");
+  const std::string first = text.substr(0, text.find("transient 1 start")), second = text.substr(text.find("transient 1 start"));
+  EXPECT_NE(first.find("op\ndestroy all\nstop when time = 2.27e-09\nstop when time = 2.0165e-08\ntran 1e-11 2.227e-08\n"
+                       "set nostepsizelimit\nresume\nunset nostepsizelimit\ndelete all\nresume\n"),
+            std::string::npos)
+      << first;
+  EXPECT_NE(second.find("tran 1e-12 2.1e-09 0 1e-11\n"), std::string::npos) << second;
+  EXPECT_EQ(second.find("stop when"), std::string::npos) << second;
+
+  // A wait at the maximum step, and an entry that has not settled ten and a half steps before the edge
+  options.free_wait = false;
+  EXPECT_EQ(deck_text(cell, corner, grid, options, {entered}, "demo").find("stop when"), std::string::npos);
+  options.free_wait = true;
+  entered.entry_wait = 1.8e-9;
+  EXPECT_EQ(deck_text(cell, corner, grid, options, {entered}, "demo").find("stop when"), std::string::npos);
+}
+
 TEST(Log, ComplaintNamesItsTransient) {
   const std::string clean =
       "Circuit: * lexadd-char\nlexadd-char transient 0 start\nNo. of Data Rows : 649\nlexadd-char transient 0 done\n"
