@@ -375,12 +375,13 @@ with the first Release 2 cell that has such a node.
        follow each other with ``alter`` and never ``reset``, and a long phase
        is split into decks that idle job slots take up
        (doc/characterisation.md, section Running ngspice).
-     - The back-to-back runs of doc/characterisation.md, section Budget:
-       lexadd__fa_cmos28_1 at tt alone took 72.7 CPU-seconds against 202.8
-       (0.36), and the three cells 879.5 against 2235.1 (0.39, short of the
-       repair's third, pending as plan:budget:characterisation). ``.ci/run``
-       on two cores took 1183 s against 2214 s. ``make lib`` prints the
-       totals in CI.
+     - The side-by-side runs of doc/characterisation.md, section Budget,
+       after the entered states' wait moved to ngspice's own step (commit
+       98c29d4): the three cells took 846.1 CPU-seconds against 2601.7
+       (0.325; 0.327 over three runs of the new engine), and
+       lexadd__fa_cmos28_1 at tt 78.1 against 271.0 (0.29). ``make lib``
+       prints the totals in CI, and doc/characterisation.md gives the
+       two-core stage times of ``.ci/run``.
    * - F2
      - Two loads of libngspice in one process share one circuit, and a
        second worker's circuit made the first worker's operating point run
@@ -403,7 +404,10 @@ with the first Release 2 cell that has such a node.
      - ``test_failed_alter_fails_naming_the_transient`` in tests/test_char.py
        (a misspelt load and a non-increasing PWL time planted in one
        transient of a real deck), and ``Log.ComplaintNamesItsTransient`` in
-       ``char_test``.
+       ``char_test``. A probe of the wait repair found that ngspice also
+       drops an ``alter`` of a PWL of 500 points without a word; the
+       measured input must now cross mid-supply within 1 ps of the time its
+       PWL was written (``Measure.InputOtherThanItsPwlFails``).
    * - F5
      - Without ``reset``, the leakage block's gmin of 1e-15 stays set, and a
        later DC-started transient of the 4T XOR starts X at 0.021 V instead

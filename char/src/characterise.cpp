@@ -47,6 +47,14 @@ Measured measure(const CellSpec& cell, const Corner& corner, const Grid& grid, c
   const Edge input_edge = transient.edge;
   const auto crossing_time = crossing(trace.input, vdd / 2, input_edge, timing.edge_start);
   if (!crossing_time) throw CharError("the input never crosses mid-supply");
+  // ngspice drops an alter of a long PWL (500 points) without a word and repeats the previous stimulus
+  const double written = timing.edge_start + timing.ramp / 2;
+  if (std::fabs(*crossing_time - written) > 1e-12 + 1e-3 * timing.ramp) {
+    char text[200];
+    std::snprintf(text, sizeof text, "the input crosses mid-supply at %.4f ns, not at %.4f ns as its PWL was written",
+                  *crossing_time * 1e9, written * 1e9);
+    throw CharError(text);
+  }
   measured.input_crossing = *crossing_time;
   const Thresholds input_levels{vdd / 2, 0.2 * vdd, 0.8 * vdd};
 

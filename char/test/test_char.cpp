@@ -199,6 +199,31 @@ TEST(Measure, WaveformEndingBeforeTheWindowFails) {
   }
 }
 
+TEST(Measure, InputOtherThanItsPwlFails) {
+  const CellSpec cell = demo_buffer();
+  const Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+  const Grid grid{{0.06e-9}, {1e-15}};
+  Transient transient;
+  transient.window = 2e-9;
+  // The PWL ramps from 100 ps for 100 ps; a stimulus 5 ps late is not the one written
+  for (const double start : {100e-12, 105e-12}) {
+    Trace trace;
+    trace.input = ramp(start, 100e-12, 0, 1.8, 2.1e-9);
+    trace.outputs = {ramp(400e-12, 100e-12, 0, 1.8, 2.1e-9)};
+    trace.supply_current = trace.input_current = trace.inputs_current = ramp(0, 1e-9, 0, 0, 2.1e-9);
+    if (start > 100e-12) {
+      try {
+        measure(cell, corner, grid, transient, trace, 0, "demo.sp");
+        ADD_FAILURE() << "an input 5 ps late was read";
+      } catch (const CharError& error) {
+        EXPECT_NE(std::string(error.what()).find("as its PWL was written"), std::string::npos) << error.what();
+      }
+    } else {
+      EXPECT_EQ(measure(cell, corner, grid, transient, trace, 0, "demo.sp").outputs.size(), 1u);
+    }
+  }
+}
+
 // INTERNAL ENERGY
 TEST(Energy, LoadChargeSubtractedOnlyWhereTheSuppliesCarryIt) {
   // 10 fF rising to 1.8 V: 18 fC; the pin's own charge is 5 fF at 1.8 V, 9 fC

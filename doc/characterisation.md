@@ -21,7 +21,7 @@ Each arc has a `when` that names the side states it covers (for example `B&!CIN 
 - Screening runs every side state at the four corners of the grid. The full grid runs only the states that are slowest in delay and in slew for each `when`, and all of its states where the slowest one changes between the four corners.
 - States in which both inputs of an `entered_by_fall` group of cell.json are low (A and B of the 4T XOR and of the 16T adder) are entered by one falling input, from 01 and from 10. The measured edge follows one step later and the worse entry is kept. The step is the one below, measured at the same grid point before these states run. Both entries run at the four corners of the grid. Where the same entry is the worse at all four, only that one runs on the rest of the grid, and otherwise both do, as with side states. On the three cells this left every table byte-identical and saved 84 of the 16T adder's 714 transients at tt.
 - A transient runs until every output has settled within 2% of VDD. One still moving in the last tenth of its window runs again with twice the window, at most three times.
-- The maximum time step is 10 ps, and 5 ps at the two smallest loads (see Accuracy).
+- The maximum time step is 10 ps, and 5 ps at the two smallest loads (see Accuracy). It holds over the whole run, except over most of the wait of an entered state (see Running ngspice).
 - A reduced-swing output (`reduced_swing` in cell.json) is timed at 50% of VDD for its delay. Its slew is timed at 20% and 80% of its own swing, from the level before the edge to the level one step after the edge starts. The step is the larger of 2 ns and four delays plus five slews of the slowest arc at that grid point. The step and these slews depend on each other, so they are iterated until the step moves by less than 0.5 ps, and a run that ends before the step runs again past it.
 - Leakage is read at the DC operating point of every input state with gmin 1e-15, and `cell_leakage_power` is their mean.
 - Pin capacitance is the charge into the pin over VDD, for each edge, on the first grid point (10 ps, 0.5 fF) in every side state that starts from the DC operating point. On a pass input this includes the charge that goes on to the output.
@@ -39,6 +39,8 @@ Within a deck the transients follow each other without `reset`. Before each `tra
 - A phase is split into decks of at most 64 transients and of nearly equal length. The split depends on the phase's list alone (`--deck-transients` changes the length).
 - Each target starts with its own job slot. Under `make -jN`, lexadd-char takes idle slots from make's jobserver while a deck of the phase waits, and gives each back as soon as no deck needs it, so that the slowest cell and corner does not set the wall time. Each slot is a worker with its own run folder (build/char/CELL/CORNER/workerN/), and each runs one ngspice process of one thread (`set num_threads=1` and OMP_NUM_THREADS=1). Outside make, or under make without a job count, lexadd-char uses one worker.
 - The Liberty does not depend on the split. One job over one and over two workers gives byte-identical Liberty (`test_one_job_over_two_workers_gives_identical_liberty`), and so did decks of 16 and of 64 transients on lexadd__xor2_4t_1 at ss_n40C_1v60 (two lexadd-char runs with `--deck-transients`).
+- A state entered by a falling input waits one step, 9 to 44 ns at tt on the 16T adder, before its measured edge, and the cell only settles for most of it. Its transient stops twice (`stop when time = ...`, then `resume`): once the entry has had as long as the measured window to settle, and ten and a half steps before the measured edge. Between the two stops `nostepsizelimit` is set, so ngspice steps up to a fiftieth of the run; before the first and after the second the step is at most the maximum step, since ngspice reads its step limit again on every resume. lexadd-char fails any run with a step above the maximum step inside the measured window. The half step makes the last step before the edge fall short and be cut to meet it, as in a run at the maximum step throughout. Resumed a whole number of steps before the edge, a slow edge ran at exactly the maximum step to the end of its window, landed 2e-21 s short of the stop and failed with "Timestep too small" (16T adder, A rise, slew 1500 ps, 70 fF, tt). An `op` before each such transient sets the circuit's time back to zero, because `stop` warns of, and sets no break at, a time that the previous transient has passed. `--wait max` runs every wait at the maximum step.
+- The same free steps were tried on the settling of every window, from the point where every output had passed 98% of its swing. Delays and slews came out the same, but the supply charge of a 28T transient fell 1.2 to 1.5% short of a 1 ps run (against 0.02% at the maximum step), since the supply current still changes sign within tens of picoseconds there, and power tables moved by up to 8%. The settling stays at the maximum step.
 - ngspice writes a misspelt `alter` target or a non-increasing PWL time on stderr only, exits 0 and runs the next `tran` on the previous stimulus. So stdout and stderr share the deck's log, stdout is line-buffered (`stdbuf -oL`) so that every line lands after the start marker of its transient, and any line with Error or Warning (or aborted, too small, singular, failed) fails the deck. The message names the cell, the corner, the deck and the transient.
 
 Limits are counts. A job list that would take a cell and corner past `CHAR_CEILING` transients (1000) stops before it simulates. ngspice's own iteration limits (itl1 200, itl4 20) and its minimum time step end a stuck run. A failed ngspice process, a complaint in its log, a missing end mark, a missing output file, a garbled line or a waveform that ends before its window stops lexadd-char with the deck's name. None of these is read as a zero, and a failed deck stops the other workers of its job.
@@ -46,6 +48,8 @@ Limits are counts. A job list that would take a cell and corner past `CHAR_CEILI
 ## Accuracy
 
 On the extracted lexadd__fa_cmos28_1 at tt, slew 150 ps and load 8 fF, every edge and side state at a 10 ps step lies within 0.55 ps of a 1 ps run in delay and 0.74 ps in slew (36 output edges, `lexadd-char --grid-point 2,2 --max-step 1e-11` and `1e-12`, kept as a pytest).
+
+On the extracted lexadd__fa_hybrid16_1 at tt, slew 150 ps and load 8 fF, the 16 output edges of states entered by a falling input, after a 20 ns wait, lie within 0.46% of a run at a 1 ps step throughout in delay (1.15 ps, CIN to SUM rising with A = B = 0) and 0.55% in slew (`lexadd-char --grid-point 2,2 --entry-wait 20e-9`, and the same with `--wait max --max-step 1e-12`, kept as a pytest that allows 1%). A wait at the maximum step gave 0.36% and 0.54% on the same point, and a wait at ngspice's own step from the entry on (an earlier form of this engine, run the same way) gave 1.0% (2.5 ps) and 0.59%: the entry's own edge needs the maximum step, and the settling after it does not.
 
 At the smallest loads the output edges last about 30 ps. There a 10 ps step left the slew 2 to 3 ps long against a 1 ps run, which failed signoff's 2 ps bound (ff_n40C_1v95, slew 40 ps, 0.5 fF). A 5 ps step brought it within 0.53 ps at a cost of about 30% on those transients, so the two smallest loads use it. Crossings are found on a monotone cubic through the samples, which took the remaining error at 10 ps from 3.0 ps to 2.0 ps on the same point.
 
@@ -62,32 +66,33 @@ Every other cell and corner has every arc.
 
 ## Budget
 
-The engine of commit c168741 (models through `.lib`, `alterparam` and `reset` before every transient) and the engine of commit 11a5c2b ran back to back on this machine (8 cores), each as `make -f doc/budget/engines.mk -j8 ENGINE=...` on the same extracted netlists. The figures are the ngspice CPU time that lexadd-char reports.
+The engine of commit c168741 (models through `.lib`, `alterparam` and `reset` before every transient) and the engine of commit 98c29d4 ran side by side on this machine (8 cores), each as `make -f doc/budget/engines.mk -j4 ENGINE=...` on the same extracted netlists, started together. The new engine ran three times over, one run after another (3 min 44 s, 3 min 53 s and 3 min 31 s of wall time), while the old one ran once (12 min 16 s), so the old engine ran alone for about its last minute. The figures are the ngspice CPU time that lexadd-char reports.
 
-| cell | corner | transients, c168741 | CPU (s), c168741 | transients, 11a5c2b | CPU (s), 11a5c2b | ratio |
-|---|---|---|---|---|---|---|
-| lexadd__xor2_4t_1 | tt_025C_1v80 | 250 | 73.9 | 229 | 19.8 | 0.27 |
-| lexadd__xor2_4t_1 | ss_n40C_1v60 | 134 | 66.6 | 134 | 25.1 | 0.38 |
-| lexadd__xor2_4t_1 | ss_125C_1v60 | 310 | 100.9 | 281 | 33.6 | 0.33 |
-| lexadd__xor2_4t_1 | ff_n40C_1v95 | 250 | 72.6 | 208 | 17.7 | 0.24 |
-| lexadd__fa_hybrid16_1 | tt_025C_1v80 | 714 | 332.3 | 630 | 163.0 | 0.49 |
-| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 204 | 91.8 | 204 | 41.4 | 0.45 |
-| lexadd__fa_hybrid16_1 | ss_125C_1v60 | 672 | 320.8 | 588 | 143.2 | 0.45 |
-| lexadd__fa_hybrid16_1 | ff_n40C_1v95 | 649 | 292.9 | 544 | 131.3 | 0.45 |
-| lexadd__fa_cmos28_1 | tt_025C_1v80 | 474 | 202.4 | 474 | 65.9 | 0.33 |
-| lexadd__fa_cmos28_1 | ss_n40C_1v60 | 495 | 232.8 | 495 | 89.2 | 0.38 |
-| lexadd__fa_cmos28_1 | ss_125C_1v60 | 474 | 218.2 | 474 | 79.4 | 0.36 |
-| lexadd__fa_cmos28_1 | ff_n40C_1v95 | 516 | 229.9 | 516 | 69.9 | 0.30 |
-| total | | 5142 | 2235.1 | 4777 | 879.5 | 0.39 |
+We ran them side by side because the machine's speed moved between runs an hour apart: the 28T adder at tt, whose engine did not change between 11a5c2b and 98c29d4, took 64.3 CPU-seconds in one `make lib` and 87.0 in a later run of the same binary, and the old engine took 2235.1 CPU-seconds at first and 2309.7 later (`make -f doc/budget/engines.mk -j8`, one engine after the other).
 
-The whole run took 336 s of wall time with the old engine and 128 s with the new one, which borrowed idle job slots for its long phases. lexadd__fa_cmos28_1 at tt run alone, with no jobserver, took 202.8 CPU-seconds with the old engine and 72.7 with the new one (0.36), one after the other.
+| cell | corner | transients, c168741 | CPU (s), c168741 | transients, 98c29d4 | CPU (s), 98c29d4, three runs | ratio of the first run | ratio of the mean |
+|---|---|---|---|---|---|---|---|
+| lexadd__xor2_4t_1 | tt_025C_1v80 | 250 | 82.4 | 229 | 30.4, 28.3, 26.8 | 0.37 | 0.35 |
+| lexadd__xor2_4t_1 | ss_n40C_1v60 | 134 | 72.1 | 134 | 31.4, 30.6, 26.9 | 0.44 | 0.41 |
+| lexadd__xor2_4t_1 | ss_125C_1v60 | 310 | 110.6 | 281 | 46.7, 45.4, 39.9 | 0.42 | 0.40 |
+| lexadd__xor2_4t_1 | ff_n40C_1v95 | 250 | 85.8 | 208 | 23.5, 25.3, 18.0 | 0.27 | 0.26 |
+| lexadd__fa_hybrid16_1 | tt_025C_1v80 | 714 | 371.4 | 630 | 102.3, 117.8, 116.5 | 0.28 | 0.30 |
+| lexadd__fa_hybrid16_1 | ss_n40C_1v60 | 204 | 94.9 | 204 | 42.9, 46.8, 39.3 | 0.45 | 0.45 |
+| lexadd__fa_hybrid16_1 | ss_125C_1v60 | 672 | 365.0 | 588 | 103.8, 116.3, 112.8 | 0.28 | 0.30 |
+| lexadd__fa_hybrid16_1 | ff_n40C_1v95 | 649 | 349.9 | 544 | 86.0, 107.5, 97.9 | 0.25 | 0.28 |
+| lexadd__fa_cmos28_1 | tt_025C_1v80 | 474 | 271.0 | 474 | 78.1, 85.4, 78.7 | 0.29 | 0.30 |
+| lexadd__fa_cmos28_1 | ss_n40C_1v60 | 495 | 269.5 | 495 | 113.1, 108.4, 95.6 | 0.42 | 0.39 |
+| lexadd__fa_cmos28_1 | ss_125C_1v60 | 474 | 257.3 | 474 | 101.3, 95.6, 86.4 | 0.39 | 0.37 |
+| lexadd__fa_cmos28_1 | ff_n40C_1v95 | 516 | 271.8 | 516 | 86.6, 86.1, 77.2 | 0.32 | 0.31 |
+| total | | 5142 | 2601.7 | 4777 | 846.1, 893.5, 816.0 | 0.325 | 0.327 |
 
-- The 28T adder and the 4T XOR spent most of their old time loading models and resetting, and come down to 0.24 to 0.38.
-- The 16T adder comes down to 0.45 to 0.49 only. Its entered states wait one signoff step before the measured edge, and the step at tt is 9 to 44 ns, set by the cell's own A to SUM rise (a 1 to 3.7 ns delay with a 1 to 5.9 ns slew). That wait is simulated at the 5 or 10 ps maximum step, so it is simulation and not overhead. Screening the two entries saved 84 of its 714 transients at tt.
-- The three cells together are at 0.39, short of the third that the engine repair aimed at. signoff/pending keeps this as plan:budget:characterisation.
-- A larger step at the two largest loads was tried and dropped. At 40 ps for 70 fF the 16T adder's delays and slews moved by up to 3.4% from a 1 ps run (55 ps of delay at slew 10 ps, tt, by `lexadd-char --grid-point 0,4 --max-step`), against 0.3% with the 10 ps step, which would spend most of signoff's 5%.
+- The first run of the new engine, the one that ran alongside the old one from the start, took 0.325 of the old CPU time, and the mean of the three 0.327; the second took 0.343. lexadd__fa_cmos28_1 at tt took 0.29 (78.1 against 271.0 CPU-seconds).
+- The 28T adder and the 4T XOR spent most of their old time loading models and resetting.
+- The 16T adder's entered states wait one signoff step before the measured edge, 9 to 44 ns at tt, set by the cell's own A to SUM rise. That wait now runs at ngspice's own step (see Running ngspice), which took the 16T adder from 0.45 to 0.49 of the old engine's time (engine of 11a5c2b) to 0.25 to 0.45.
+- The corners with failing arcs (ss_n40C_1v60) gain least, since their failing edges run to the end of their longest windows.
+- A larger step at the two largest loads was tried and dropped. At 40 ps for 70 fF the 16T adder's delays and slews moved by up to 3.4% from a 1 ps run (55 ps of delay at slew 10 ps, tt, by `lexadd-char --grid-point 0,4 --max-step`), against 0.3% with the 10 ps step, which would spend most of signoff's 5%. Free steps over the settling of every window were tried too and dropped (see Running ngspice).
 
-At these rates the 16T adder costs 8.0 CPU-minutes over its four corners, the 28T adder 5.1 and the 4T XOR 1.6. Six adders between the two we have, with the comparator slice and the four XOR cells at the 4T XOR's cost, come to 39 to 56 CPU-minutes, against the architecture's 40. On two cores that is 20 to 28 minutes of characterisation.
+At the mean rates of these runs the 16T adder costs 6.1 CPU-minutes over its four corners, the 28T adder 6.1 and the 4T XOR 2.1. Six adders at that cost and the comparator slice and four XOR cells at the 4T XOR's come to about 47 CPU-minutes on this machine as it ran that afternoon, against the architecture's 40, or about 23 minutes of characterisation on two cores.
 
 `.ci/run` on a clean clone of commit 4d2582b, with an empty HOME and `taskset -c 0,1` (two cores), passed in 1183 s and ended SIGNOFF OPEN. The same run on a clean clone of c168741 took 2214 s.
 
