@@ -21,8 +21,9 @@ VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 CHARACTERISED := $(foreach cell,$(CELLS),$(CORNERS:%=$(BUILD)/char/$(cell)/%.lib))
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/lexadd__%.lib)
+READERS := $(CORNERS:%=$(BUILD)/readers/%.tsv)
 
-.PHONY: all packages tools unit rules cells proof views extract lib recharacterise update-views pytest signoff test clean FORCE $(CELLS)
+.PHONY: all packages tools unit rules cells proof views extract lib recharacterise readers update-views pytest signoff test clean FORCE $(CELLS)
 
 # Outputs of pattern rules (.mag files among them) are kept between runs, so
 # that an edit to one cell rebuilds that cell only
@@ -118,6 +119,17 @@ recharacterise: | $(CMAKE_BUILD)/CMakeCache.txt
 	$(MAKE) --no-print-directory -j $(JOBS) $(BUILD)/char/$(CELL)/$(CORNER).lib
 	$(CMAKE_BUILD)/char/lexadd-char --merge --out lib/lexadd__$(CORNER).lib lib/lexadd__$(CORNER).lib $(BUILD)/char/$(CELL)/$(CORNER).lib
 
+# READERS BENCH
+# A DC sweep of every reader of a reduced-swing output at each corner, and every stated swing against it
+readers: $(BUILD)/readers/readers.tsv
+	python3 bench/readers/readers.py check --bounds $<
+
+$(BUILD)/readers/%.tsv: bench/readers/readers.py bench/readers/readers.toml $(BUILD)/extracted/lexadd__fa_hybrid16_1.spice $(LIMITS)
+	LEXADD_BUILD=$(BUILD) python3 bench/readers/readers.py run --corner $* --out $@
+
+$(BUILD)/readers/readers.tsv: $(READERS)
+	python3 bench/readers/readers.py merge --out $@ $^
+
 # VIEWS
 views: cells $(VERILOG) $(LIBERTY)
 
@@ -133,7 +145,7 @@ update-views: views
 	cp $(VERILOG) verilog/
 
 # TESTS
-pytest: cells $(LIBERTY) $(BUILD)/char/summary.tsv | packages
+pytest: cells $(LIBERTY) $(BUILD)/char/summary.tsv $(BUILD)/readers/readers.tsv | packages
 	LEXADD_BUILD=$(BUILD) python3 -m pytest -q --durations=10 tests
 
 # SIGN-OFF
@@ -154,6 +166,7 @@ test:
 	@tools/stage.sh unit $(MAKE) --no-print-directory unit
 	@tools/stage.sh cells $(MAKE) --no-print-directory -j $(JOBS) cells extract
 	@tools/stage.sh characterisation $(MAKE) --no-print-directory -j $(JOBS) lib
+	@tools/stage.sh readers $(MAKE) --no-print-directory -j $(JOBS) readers
 	@tools/stage.sh views $(MAKE) --no-print-directory -j $(JOBS) views
 	@tools/stage.sh proof $(MAKE) --no-print-directory -j $(JOBS) proof
 	@tools/stage.sh pytest $(MAKE) --no-print-directory pytest

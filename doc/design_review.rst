@@ -352,9 +352,9 @@ Third review
 The characterisation engine changed after the first characterisation run, and
 the changed plan went to a reviewer with no part in it, who worked concrete
 cases with short ngspice runs on the project's own decks. The rows below are
-the ones that the engine carries. T2 and F1 (stated swings that their readers
-restore) come with the swing repair, and F4 (weak highs behind pass nfets)
-with the first Release 2 cell that has such a node.
+the ones that the engine carries, and T2 and F1 (stated swings that their
+readers restore), which came with the swing repair. F4 (weak highs behind pass
+nfets) comes with the first Release 2 cell that has such a node.
 
 .. list-table::
    :header-rows: 1
@@ -419,6 +419,37 @@ with the first Release 2 cell that has such a node.
        tests/test_char.py: X at A = B = 0 from the DC point reads 0.2202 V
        after the leakage deck, equal within 1 mV to a fresh process at
        ngspice's default gmin, against 0.0206 V at gmin 1e-15.
+   * - T2
+     - The 4T XOR stated its highest 0 as 1.0 V. At ss_n40C_1v60 its low is
+       0.897 V in signoff's logic run, 0.23 V above the kit inv_1's switching
+       point of 0.668 V, and logic passed there although no kit gate reads a
+       0.
+     - high
+     - A stated level is one that every reader of the output restores within
+       10% of its rail at every corner. X now states ``["0.39 * vdd",
+       "vdd - 0.1"]`` in cell.json and signoff/lexadd.toml, with the kit's
+       inv_1 as its reader; the 0.39 is set by inv_1's bound at
+       ff_n40C_1v95 (0.7654 V, 0.3925 VDD). Logic now fails where X's low
+       lies above it: 0.713 V at tt_025C_1v80 (bound 0.702 V) and 0.897 V at
+       ss_n40C_1v60 (0.624 V), both pending with the measured level.
+     - ``test_every_stated_swing_is_restored_by_its_readers`` in
+       tests/test_readers.py, on the bench that ``make readers`` runs, and
+       the XOR's logic rows of signoff/pending.
+   * - F1
+     - A bound at the switching point is still not read as a 0: with its
+       input at 0.41 VDD, inv_1's output is 59% of VDD at ss_n40C_1v60 and
+       71% at ff_n40C_1v95. In a ripple chain a COUT drives our own CIN
+       inverter, which switches at 0.787 to 0.894 V.
+     - high
+     - bench/readers sweeps each reader at the four corners and reads the
+       highest input that it restores within 10% of its rail, the lowest
+       likewise, its switching point and its unity-gain points: inv_1 from
+       the kit's netlist and the 16T adder's CIN inverter in the extracted
+       cell. The rule takes the restoring bound, never the switching point.
+     - ``test_highest_zero_five_millivolts_past_the_bound_at_one_corner_fails``
+       and the other rule cases in tests/test_readers.py, and
+       ``test_inverter_bounds_against_slow_ramps``, which reads inv_1's
+       bounds at tt from slow input ramps as a second means.
 
 A second reviewer read the engine's code once it was written and ran it on
 the extracted cells. One finding needed a fix.

@@ -313,19 +313,6 @@ def test_every_failed_arc_is_pending():
         assert any(fnmatch.fnmatch(item, key) for key in keys), f"{path} lists failed arcs but {item} is not pending"
 
 
-def test_levels_follow_the_stated_swing():
-    toml = (ROOT / "signoff" / "lexadd.toml").read_text()
-    for cell_json in (ROOT / "cells").glob("*/cell.json"):
-        cell = json.loads(cell_json.read_text())
-        for port in cell["ports"]:
-            if not port.get("reduced_swing"):
-                continue
-            low, high = port["swing"]
-            block = re.search(r'\[\[cell\]\]\nname = "%s"\nlevels = \{(.*?)\}' % cell["cell"], toml)
-            assert block, f"{cell['cell']} has no levels in signoff/lexadd.toml"
-            assert f'{port["name"]} = [{low}, "{high}"]' in block.group(1)
-
-
 def test_area_comes_from_the_lef(tmp_path):
     result, out = characterise(tmp_path)
     assert result.returncode == 0, result.stderr

@@ -64,6 +64,28 @@ On a clean clone of commit 4d2582b (`.ci/run` on two cores), signoff passed 741 
 
 Every other cell and corner has every arc.
 
+## Stated swings
+
+A reduced-swing output states its swing in cell.json (`swing`, a highest 0 and a lowest 1, each a number or an expression of vdd) and names the readers that must restore it (`readers`); signoff/lexadd.toml gives signoff's logic check the same swing as `levels`. A stated level is one that every reader restores: with its input at the highest 0 (or the lowest 1), the reader's output lies within 10% of VDD of its rail, at every corner. signoff takes one expression of vdd for every corner, so the most demanding corner sets it.
+
+`make readers` runs bench/readers: one DC sweep a corner (0.5 mV steps, the kit's models through sky130.lib.spice, gmin 1e-15) of every reader in bench/readers/readers.toml, and build/readers/readers.tsv with, for each reader and corner, the highest input that it restores to its rail for a 0, the lowest likewise for a 1, its switching point (output equal to input) and its two unity-gain points. It then checks every stated swing against its readers and fails on a miss, as does tests/test_readers.py. Run of this commit's `make readers`:
+
+| reader | corner | restores a 0 up to | restores a 1 from | switching point | unity gain, low and high side |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 0.7478 V (0.415 VDD) | 0.8363 V (0.465 VDD) | 0.7972 V | 0.696 V, 0.876 V |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_1v60 | 0.6346 V (0.397 VDD) | 0.6930 V (0.433 VDD) | 0.6677 V | 0.614 V, 0.716 V |
+| sky130_fd_sc_hd__inv_1 | ss_125C_1v60 | 0.7066 V (0.442 VDD) | 0.7755 V (0.485 VDD) | 0.7446 V | 0.659 V, 0.813 V |
+| sky130_fd_sc_hd__inv_1 | ff_n40C_1v95 | 0.7654 V (0.393 VDD) | 0.9025 V (0.463 VDD) | 0.8413 V | 0.706 V, 0.949 V |
+| lexadd__fa_hybrid16_1/CIN | tt_025C_1v80 | 0.7950 V (0.442 VDD) | 0.9330 V (0.518 VDD) | 0.8674 V | 0.732 V, 0.981 V |
+| lexadd__fa_hybrid16_1/CIN | ss_n40C_1v60 | 0.7498 V (0.469 VDD) | 0.8307 V (0.519 VDD) | 0.7872 V | 0.727 V, 0.858 V |
+| lexadd__fa_hybrid16_1/CIN | ss_125C_1v60 | 0.8504 V (0.532 VDD) | 0.9488 V (0.593 VDD) | 0.8939 V | 0.798 V, 0.995 V |
+| lexadd__fa_hybrid16_1/CIN | ff_n40C_1v95 | 0.7336 V (0.376 VDD) | 0.9374 V (0.481 VDD) | 0.8490 V | 0.658 V, 0.988 V |
+
+- inv_1 is the kit's netlist, and its figures agree with the architecture's table to the millivolt. The CIN reader is the 16T adder's CIN inverter (cinb) in the extracted cell, with A = B = 0 so that cinb drives nothing at DC; it reads the COUT before it in a ripple chain. Its switching points match the architecture's 0.787 to 0.894 V, but its restoring bounds (0.376 VDD at ff_n40C_1v95, 0.593 VDD at ss_125C_1v60) are looser than the architecture's 0.34 and 0.62 VDD, and we have not traced the difference. No stated swing names it yet, since the 16T adder states no reduced-swing output.
+- A second means checks tt: inv_1 under slow input ramps (2 us each way), read where its output crosses 90% and 10% of VDD and where it equals the input, lies within 2 mV of the sweep on both ramps (`test_inverter_bounds_against_slow_ramps`). The 0 and 1 bounds lie 88 mV apart there, so a swapped side fails.
+- lexadd__xor2_4t_1's X states `["0.39 * vdd", "vdd - 0.1"]` with inv_1 as its reader. inv_1's tightest bound is 0.3925 VDD at ff_n40C_1v95, so 0.39 VDD clears it by 5 mV there, 11 mV at ss_n40C_1v60, 46 mV at tt and 83 mV at ss_125C_1v60; the lowest 1 clears inv_1's bound by 0.72 V or more. The kit gates that lexadd_block connects to X join the readers with the block (plan:block:swing-readers in signoff/pending).
+- Where X's low lies above 0.39 VDD, signoff's logic fails, and those items are in signoff/pending with the measured level. In signoff's logic run (`signoff run signoff/lexadd.toml --only logic` on this commit's build) X's low with A = B = 0 entered by A falling is 0.713 V at tt_025C_1v80, above 0.702 V though inside inv_1's own tt bound of 0.7478 V, and 0.897 V at ss_n40C_1v60, above every bound; X passes at ss_125C_1v60 and ff_n40C_1v95. The bound is never raised to pass, nor fitted to vdd corner by corner.
+
 ## Budget
 
 The engine of commit c168741 (models through `.lib`, `alterparam` and `reset` before every transient) and the engine of commit 98c29d4 ran side by side on this machine (8 cores), each as `make -f doc/budget/engines.mk -j4 ENGINE=...` on the same extracted netlists, started together. The new engine ran three times over, one run after another (3 min 44 s, 3 min 53 s and 3 min 31 s of wall time), while the old one ran once (12 min 16 s), so the old engine ran alone for about its last minute. The figures are the ngspice CPU time that lexadd-char reports.
