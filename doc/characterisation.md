@@ -116,18 +116,18 @@ We ran them side by side because the machine's speed moved between runs an hour 
 
 At the mean rates of these runs the 16T adder costs 6.1 CPU-minutes over its four corners, the 28T adder 6.1 and the 4T XOR 2.1. Six adders at that cost and the comparator slice and four XOR cells at the 4T XOR's come to about 47 CPU-minutes on this machine as it ran that afternoon, against the architecture's 40, or about 23 minutes of characterisation on two cores.
 
-`.ci/run` on a clean clone of commit 4d2582b, with an empty HOME and `taskset -c 0,1` (two cores), passed in 1183 s and ended SIGNOFF OPEN. The same run on a clean clone of c168741 took 2214 s.
+`.ci/run` on a clean clone of commit 3e76e05, with an empty HOME and `taskset -c 0,1` (two cores), passed in 1181 s and ended SIGNOFF OPEN with the same open items as before (arcs 741 of 753, liberty 77 of 79, logic 37 of 41). The same run on a clean clone of c168741 took 2214 s. Helpers ran on the other six cores of the machine during the 3e76e05 run.
 
-| stage | two cores, c168741 (s) | two cores, 4d2582b (s) |
-|---|---|---|
-| packages, C++ build and unit tests | 132 | 121 |
-| cells, extraction, views and writer proof | 11 | 11 |
-| characterisation | 1443 | 508 |
-| pytest | 205 | 223 |
-| signoff (of which the two faults) | 423 (358) | 319 (246) |
-| total | 2214 | 1183 |
+| stage | two cores, c168741 (s) | two cores, 4d2582b (s) | two cores, 3e76e05 (s) |
+|---|---|---|---|
+| packages, C++ build and unit tests | 132 | 121 | 136 |
+| cells, extraction, views and writer proof | 11 | 11 | 10 |
+| characterisation | 1443 | 508 | 469 |
+| pytest | 205 | 223 | 271 |
+| signoff (of which the two faults) | 423 (358) | 319 (246) | 294 (218) |
+| total | 2214 | 1183 | 1181 |
 
-The characterisation stage ran 4777 transients in 16.0 ngspice CPU-minutes there. pytest's slowest test is the split over workers (44 s), then the 10 ps against 1 ps comparison (28 s).
+The characterisation stage of the 3e76e05 run took 4777 transients in 14.9 ngspice CPU-minutes. pytest's slowest tests there are the 16T adder's entered states against a 1 ps run (53 s), the split over workers (29 s) and the 28T adder's 10 ps against 1 ps comparison (26 s).
 
-With eleven cells and the routed block the same stages would take about 2 minutes to build, 20 to 28 minutes to characterise, 8 minutes for the block (the architecture's budget), about 5 minutes of pytest and 9 to 10 minutes of signoff with four faults, 44 to 53 minutes in all on two cores. That fits the specification's 60 minutes with little to spare, and the characterisation share is the first to watch as the Release 2 cells land.
+With eleven cells and the routed block the same stages would take about 2 minutes to build, about 23 minutes to characterise, 8 minutes for the block (the architecture's budget), about 5 minutes of pytest and 9 to 10 minutes of signoff with four faults, about 48 minutes in all on two cores. That fits the specification's 60 minutes with little to spare, and the characterisation share is the first to watch as the Release 2 cells land.
 
