@@ -22,8 +22,9 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 CHARACTERISED := $(foreach cell,$(CELLS),$(CORNERS:%=$(BUILD)/char/$(cell)/%.lib))
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/lexadd__%.lib)
 READERS := $(CORNERS:%=$(BUILD)/readers/%.tsv)
+SWINGS := $(CORNERS:%=$(BUILD)/swing/%.tsv)
 
-.PHONY: all packages tools unit rules cells proof views extract lib recharacterise readers update-views pytest signoff test clean FORCE $(CELLS)
+.PHONY: all packages tools unit rules cells proof views extract lib recharacterise readers swing chain update-views pytest signoff test clean FORCE $(CELLS)
 
 # Outputs of pattern rules (.mag files among them) are kept between runs, so
 # that an edit to one cell rebuilds that cell only
@@ -130,6 +131,29 @@ $(BUILD)/readers/%.tsv: bench/readers/readers.py bench/readers/readers.toml $(BU
 $(BUILD)/readers/readers.tsv: $(READERS)
 	python3 bench/readers/readers.py merge --out $@ $^
 
+# SWING BENCH
+# The 4T XOR's X as it sits in lexadd_block: highest 0 and lowest 1 at each corner
+swing: $(BUILD)/swing/swing.tsv
+
+$(BUILD)/swing/%.tsv: bench/swing/swing.py bench/readers/readers.py $(BUILD)/extracted/lexadd__xor2_4t_1.spice $(LIMITS)
+	LEXADD_BUILD=$(BUILD) python3 bench/swing/swing.py run --corner $* --out $@
+
+$(BUILD)/swing/swing.tsv: $(SWINGS)
+	python3 bench/swing/swing.py merge --out $@ $^
+
+# CARRY CHAIN
+# The 16T carry through eight extracted cells from a kit flip-flop in ngspice, against OpenSTA's path
+chain: $(BUILD)/chain/chain.tsv
+
+$(BUILD)/chain/spice.tsv: bench/chain/chain.py $(BUILD)/extracted/lexadd__fa_hybrid16_1.spice $(BUILD)/extracted/lexadd__fa_cmos28_1.spice $(LIMITS)
+	LEXADD_BUILD=$(BUILD) python3 bench/chain/chain.py spice --out $@
+
+$(BUILD)/chain/sta.tsv: bench/chain/chain.py bench/chain/chain.tcl bench/chain/chain.v lib/lexadd__$(TYPICAL).lib
+	python3 bench/chain/chain.py sta --out $@
+
+$(BUILD)/chain/chain.tsv: $(BUILD)/chain/spice.tsv $(BUILD)/chain/sta.tsv
+	python3 bench/chain/chain.py summary --out $@ $^
+
 # VIEWS
 views: cells $(VERILOG) $(LIBERTY)
 
@@ -145,7 +169,7 @@ update-views: views
 	cp $(VERILOG) verilog/
 
 # TESTS
-pytest: cells $(LIBERTY) $(BUILD)/char/summary.tsv $(BUILD)/readers/readers.tsv | packages
+pytest: cells $(LIBERTY) $(BUILD)/char/summary.tsv $(BUILD)/readers/readers.tsv $(BUILD)/swing/swing.tsv | packages
 	LEXADD_BUILD=$(BUILD) python3 -m pytest -q --durations=10 tests
 
 # SIGN-OFF
@@ -166,7 +190,7 @@ test:
 	@tools/stage.sh unit $(MAKE) --no-print-directory unit
 	@tools/stage.sh cells $(MAKE) --no-print-directory -j $(JOBS) cells extract
 	@tools/stage.sh characterisation $(MAKE) --no-print-directory -j $(JOBS) lib
-	@tools/stage.sh readers $(MAKE) --no-print-directory -j $(JOBS) readers
+	@tools/stage.sh readers $(MAKE) --no-print-directory -j $(JOBS) readers swing
 	@tools/stage.sh views $(MAKE) --no-print-directory -j $(JOBS) views
 	@tools/stage.sh proof $(MAKE) --no-print-directory -j $(JOBS) proof
 	@tools/stage.sh pytest $(MAKE) --no-print-directory pytest
@@ -176,3 +200,6 @@ clean:
 	rm -rf $(BUILD)
 
 FORCE:
+
+# ROUTED BLOCK
+include block/block.mk

@@ -426,12 +426,14 @@ nfets) comes with the first Release 2 cell that has such a node.
        0.
      - high
      - A stated level is one that every reader of the output restores within
-       10% of its rail at every corner. X now states ``["0.39 * vdd",
+       10% of its rail at every corner. X now states ``["0.38 * vdd",
        "vdd - 0.1"]`` in cell.json and signoff/lexadd.toml, with the kit's
-       inv_1 as its reader; the 0.39 is set by inv_1's bound at
-       ff_n40C_1v95 (0.7654 V, 0.3925 VDD). Logic now fails where X's low
-       lies above it: 0.713 V at tt_025C_1v80 (bound 0.702 V) and 0.897 V at
-       ss_n40C_1v60 (0.624 V), both pending with the measured level.
+       inv_1 and the D input of dfxtp_1, which registers X in lexadd_block,
+       as its readers; the 0.38 is set by dfxtp_1's bound at ff_n40C_1v95
+       (0.7588 V, 0.3891 VDD). Logic now fails where X's low lies above it:
+       0.713 V at tt_025C_1v80 (0.684 V), 0.747 V at ff_n40C_1v95 (0.741 V)
+       and 0.897 V at ss_n40C_1v60 (0.608 V), each pending with the measured
+       level.
      - ``test_every_stated_swing_is_restored_by_its_readers`` in
        tests/test_readers.py, on the bench that ``make readers`` runs, and
        the XOR's logic rows of signoff/pending.

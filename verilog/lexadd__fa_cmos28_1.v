@@ -30,12 +30,12 @@ module lexadd__fa_cmos28_1 (
     assign SUM = A^B^CIN;
 
     specify
-        (A => COUT) = (0.260, 0.389);
+        (A => COUT) = (0.261, 0.390);
         (B => COUT) = (0.257, 0.396);
         (CIN => COUT) = (0.255, 0.366);
-        (A => SUM) = (0.549, 0.427);
-        (B => SUM) = (0.557, 0.458);
-        (CIN => SUM) = (0.509, 0.446);
+        (A => SUM) = (0.551, 0.428);
+        (B => SUM) = (0.557, 0.459);
+        (CIN => SUM) = (0.510, 0.446);
     endspecify
 endmodule
 `endcelldefine

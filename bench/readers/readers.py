@@ -101,13 +101,13 @@ def deck_text(corner, entries, pdk_root, build):
     return "\n".join(lines)
 
 
-def check_log(log_text):
-    """Any complaint of ngspice fails the bench, and so does a run that never reached its end."""
+def check_log(log_text, end_mark="lexadd readers sweep complete"):
+    """Any complaint of ngspice fails the bench, and so does a run that never reached its end mark."""
     for line in log_text.splitlines():
         if re.search(r"error|warning|aborted|too small|singular|failed", line, re.IGNORECASE):
             raise BenchError(f"ngspice reported: {line.strip()}")
-    if "lexadd readers sweep complete" not in log_text:
-        raise BenchError("ngspice did not finish the sweep")
+    if end_mark not in log_text:
+        raise BenchError("ngspice did not reach the end of the deck")
 
 
 # SWEEP

@@ -294,6 +294,17 @@ Cell build_cell(const RuleTable& rules) {
   track({pad_cpc, pad_c2}, c_mcon);
   track({sumb_wire, pad_so}, c_mcon);
 
+  // A's met1 pad, on a widening of its last stub towards the B pad
+  // A router has no other way onto A, whose li runs under the CIN, sumb and coutb tracks. The pad
+  // reaches left for met1.6, since the sumb track leaves no room on the right
+  const Coord a_cut_x = pad_ssb.x1 + li_space;
+  li1(cell, make_box(a_cut_x, c_mcon, pad_ssa.x1, c_mcon + cut));
+  mcon(cell, a_cut_x, c_mcon);
+  const Coord a_pad_height = cut + 2 * m1_narrow;
+  const Coord a_pad_width = (rules.value("met1.6") + a_pad_height - 1) / a_pad_height / 5 * 5 + 5;
+  const Coord a_pad_right = a_cut_x + cut + rules.value("met1.5");
+  met1(cell, make_box(a_pad_right - a_pad_width, c_mcon - m1_narrow, a_pad_right, c_mcon + cut + m1_narrow));
+
   // coutb: met1 above the poly contact row
   const Coord cb_mcon = cb_track + m1_narrow;
   for (const Box& pad : {pad_spx, pad_co}) stub(pad, pad.y0, cb_mcon + cut);

@@ -59,6 +59,19 @@ Region pin_region(const Cell& cell, const std::string& text, const std::string& 
   return pin;
 }
 
+// met1 that an li1 pin reaches through mcon: the pin's own wiring, which a router may land on
+Region met1_through_mcon(const Cell& cell, const Region& li1_pin) {
+  Region cuts;
+  for (const Region& cut : pieces(cell.region("mcon.drawing"))) {
+    if (!is_empty(intersect(cut, li1_pin))) cuts |= cut;
+  }
+  Region reached;
+  for (const Region& piece : pieces(cell.region("met1.drawing"))) {
+    if (!is_empty(intersect(piece, cuts))) reached |= piece;
+  }
+  return reached;
+}
+
 }  // namespace
 
 std::string lef_text(const Cell& cell, const LefOptions& options) {
@@ -85,6 +98,11 @@ std::string lef_text(const Cell& cell, const LefOptions& options) {
     for (const Label& label : cell.labels()) {
       if (label.text != port.text || shapes.count(label.base_layer)) continue;
       shapes[label.base_layer] = pin_region(cell, label.text, label.base_layer);
+    }
+    // A signal pin labelled on li1 also owns the met1 it reaches, or that met1 would block its access
+    if (port.use == PortUse::signal && shapes.count("li1")) {
+      const Region reached = met1_through_mcon(cell, shapes["li1"]);
+      if (!is_empty(reached)) shapes["met1"] = shapes.count("met1") ? Region(shapes["met1"] | reached) : reached;
     }
     out << "  PIN " << port.text << "\n";
     out << "    DIRECTION " << lef_direction(port.direction) << " ;\n";

@@ -38,6 +38,27 @@ TEST(Lef, PinsRailsAndObstructions) {
   EXPECT_EQ(text.find("LAYER met1 ;\n        RECT 0.000 -0.240 0.920 0.240 ;\n  END\n"), std::string::npos);
 }
 
+// An li1 pin owns the met1 it reaches through mcon; other met1 stays an obstruction
+TEST(Lef, PinOwnsTheMet1ItReaches) {
+  const RuleTable rules = test::small_rules();
+  Cell cell = two_pin_cell(rules);
+  cell.add("mcon.drawing", make_box(100, 700, 270, 870));
+  cell.add("met1.drawing", make_box(60, 670, 800, 900));
+  cell.add("met1.drawing", make_box(60, 1100, 800, 1330));
+  const std::string text = lef_text(cell);
+  const std::string pin = text.substr(text.find("  PIN A\n"), text.find("  END A\n") - text.find("  PIN A\n"));
+  EXPECT_NE(pin.find("      LAYER met1 ;\n        RECT 0.060 0.670 0.800 0.900 ;\n"), std::string::npos) << pin;
+  const std::string obstructions = text.substr(text.find("  OBS\n"));
+  EXPECT_EQ(obstructions.find("RECT 0.060 0.670 0.800 0.900"), std::string::npos) << obstructions;
+  EXPECT_NE(obstructions.find("RECT 0.060 1.100 0.800 1.330"), std::string::npos) << obstructions;
+
+  // The same met1 with no mcon under it belongs to no pin
+  Cell apart = two_pin_cell(rules);
+  apart.add("met1.drawing", make_box(60, 670, 800, 900));
+  const std::string plain = lef_text(apart);
+  EXPECT_NE(plain.substr(plain.find("  OBS\n")).find("RECT 0.060 0.670 0.800 0.900"), std::string::npos) << plain;
+}
+
 TEST(Lef, RefusesLabelOffItsLayer) {
   const RuleTable rules = test::small_rules();
   Cell cell = two_pin_cell(rules);

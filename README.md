@@ -8,13 +8,13 @@ Every view is built from source. A C++17 core on Boost.Polygon (geom/) holds the
 
 | cell | function | devices | pfets | sites | area (um2) |
 |---|---|---|---|---|---|
-| lexadd__xor2_4t_1 | X = A xor B, 4T XOR with a reduced-swing low, stated as 0.39 VDD (see below) | 4 | pfet_01v8 | 4 | 5.00 |
+| lexadd__xor2_4t_1 | X = A xor B, 4T XOR with a reduced-swing low, stated as 0.38 VDD (see below) | 4 | pfet_01v8 | 4 | 5.00 |
 | lexadd__fa_hybrid16_1 | full adder, hybrid 16T (4T XOR, two inverters, four transmission gates) | 16 | pfet_01v8 | 15 | 18.77 |
 | lexadd__fa_cmos28_1 | full adder, conventional 28T mirror adder | 28 | pfet_01v8_hvt | 17 | 21.27 |
 
 Sizes and the pfet choice of each cell are in doc/sizing.md.
 
-The 4T XOR's X does not reach ground: it states its swing as a highest 0 of 0.39 VDD and a lowest 1 of VDD - 0.1 V (cell.json and signoff/lexadd.toml). 0.39 VDD is the highest input that the kit's sky130_fd_sc_hd__inv_1 restores within 10% of its rail at all four corners, from the readers bench (`make readers`, doc/characterisation.md, section Stated swings). Drive X into gates that restore such a level; the logic check fails X at the corners where its low is above 0.39 VDD (signoff/pending). The kit's sky130_fd_sc_hd__fa_1 is 16 sites and 20.02 um2.
+The 4T XOR's X does not reach ground: it states its swing as a highest 0 of 0.38 VDD and a lowest 1 of VDD - 0.1 V (cell.json and signoff/lexadd.toml). 0.38 VDD is the highest input that its readers, the kit's sky130_fd_sc_hd__inv_1 and the D input of sky130_fd_sc_hd__dfxtp_1, restore within 10% of their rails at all four corners, from the readers bench (`make readers`, doc/characterisation.md, section Stated swings). Drive X into gates that restore such a level; the logic check fails X at the corners where its low is above 0.38 VDD (signoff/pending). The kit's sky130_fd_sc_hd__fa_1 is 16 sites and 20.02 um2.
 
 Cells sit on the sky130_fd_sc_hd row. A cell with hvt pfets carries the kit's hvtp strip. A cell with standard-Vt pfets carries an hvtp frame instead, a band along its top edge and a column at each side edge, so that it abuts kit cells in every arrangement of rows. Its pfet diffusion then ends 2.35 um up the row and its pfet gates stand at least 0.56 um from the cell edges (doc/design_review.rst, section Row template for standard-Vt cells).
 
@@ -25,7 +25,11 @@ Cells sit on the sky130_fd_sc_hd row. A cell with hvt pfets carries the kit's hv
 | `make` | builds every view (layout, LEF, Liberty, Verilog), runs the writer proof and runs sign-off |
 | `make test` | runs what CI runs: the C++ build and unit tests, every cell, extraction, characterisation, the readers bench, the writer proof, pytest and sign-off |
 
-Other targets are `make cells`, `make proof`, `make views`, `make extract`, `make lib`, `make readers`, `make rules` and `make update-views`, which copies the rebuilt LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/. `make CELL` (for example `make lexadd__fa_hybrid16_1`) rebuilds one cell's layout, writer proof, Verilog, extracted netlist and Liberty at each corner, and a cell is rebuilt only when its own sources, the shared layout code or the rule table change. Outputs go to build/.
+Other targets are `make cells`, `make proof`, `make views`, `make extract`, `make lib`, `make readers`, `make swing`, `make chain`, `make block`, `make rules` and `make update-views`, which copies the rebuilt LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/. `make CELL` (for example `make lexadd__fa_hybrid16_1`) rebuilds one cell's layout, writer proof, Verilog, extracted netlist and Liberty at each corner, and a cell is rebuilt only when its own sources, the shared layout code or the rule table change. Outputs go to build/.
+
+## Routed block
+
+block/ holds lexadd_block, the two 8-bit ripple adders and the 4T XOR row between kit flip-flops, and its configuration for the OpenROAD flow scripts on sky130hd. `make block` runs the flow into build/block/. It stops at global routing for now, because one pin of the 16T adder has no legal access point; doc/block.md gives the cause, the figures up to clock-tree synthesis, the 16T carry chain against OpenSTA (`make chain`) and the margins of the 4T XOR's low at the flip-flops it drives (`make swing`).
 
 ## Liberty
 
@@ -46,11 +50,13 @@ signoff/pending lists every item that is not met yet, with its reason: signoff i
 | signoff | sign-off of every cell and the library (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, and later the routed block) |
 | Magic (with the sky130A tech files under $PDK_ROOT) | the writer proof, which turns each .mag into GDS |
 | KLayout Python module ($PYTHON_EXE) | the writer proof's XOR of the two GDS files |
-| ngspice | characterisation (lexadd-char), the readers bench (bench/readers), the design review's probe decks in doc/review and the sizing benches in doc/sizing |
+| ngspice | characterisation (lexadd-char), the readers, swing and carry chain benches (bench/), the design review's probe decks in doc/review and the sizing benches in doc/sizing |
 | cmake, g++, Boost, GoogleTest, nlohmann-json | the C++ core, generators and unit tests |
+| OpenROAD flow scripts ($FLOW_HOME) with OpenROAD and Yosys | the routed block (`make block`) |
+| OpenSTA (sta) | the carry chain's timing on our Liberty (`make chain`) |
 | python3 with pytest | the Python tests in tests/ |
 
-The kit is sky130A under $PDK_ROOT. signoff, Magic, KLayout and ngspice come with the machine, and the packages step does not install them.
+The kit is sky130A under $PDK_ROOT. signoff, Magic, KLayout, ngspice, OpenSTA and the OpenROAD flow scripts come with the machine, and the packages step does not install them.
 
 ## Packages
 

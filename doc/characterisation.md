@@ -76,15 +76,19 @@ A reduced-swing output states its swing in cell.json (`swing`, a highest 0 and a
 | sky130_fd_sc_hd__inv_1 | ss_n40C_1v60 | 0.6346 V (0.397 VDD) | 0.6930 V (0.433 VDD) | 0.6677 V | 0.614 V, 0.716 V |
 | sky130_fd_sc_hd__inv_1 | ss_125C_1v60 | 0.7066 V (0.442 VDD) | 0.7755 V (0.485 VDD) | 0.7446 V | 0.659 V, 0.813 V |
 | sky130_fd_sc_hd__inv_1 | ff_n40C_1v95 | 0.7654 V (0.393 VDD) | 0.9025 V (0.463 VDD) | 0.8413 V | 0.706 V, 0.949 V |
+| sky130_fd_sc_hd__dfxtp_1/D | tt_025C_1v80 | 0.7388 V (0.410 VDD) | 0.8176 V (0.454 VDD) | 0.7835 V | 0.683 V, 0.854 V |
+| sky130_fd_sc_hd__dfxtp_1/D | ss_n40C_1v60 | 0.6607 V (0.413 VDD) | 0.7057 V (0.441 VDD) | 0.6825 V | 0.643 V, 0.729 V |
+| sky130_fd_sc_hd__dfxtp_1/D | ss_125C_1v60 | 0.6914 V (0.432 VDD) | 0.7549 V (0.472 VDD) | 0.7250 V | 0.645 V, 0.788 V |
+| sky130_fd_sc_hd__dfxtp_1/D | ff_n40C_1v95 | 0.7588 V (0.389 VDD) | 0.8708 V (0.447 VDD) | 0.8235 V | 0.693 V, 0.912 V |
 | lexadd__fa_hybrid16_1/CIN | tt_025C_1v80 | 0.7950 V (0.442 VDD) | 0.9330 V (0.518 VDD) | 0.8674 V | 0.732 V, 0.981 V |
 | lexadd__fa_hybrid16_1/CIN | ss_n40C_1v60 | 0.7498 V (0.469 VDD) | 0.8307 V (0.519 VDD) | 0.7872 V | 0.727 V, 0.858 V |
 | lexadd__fa_hybrid16_1/CIN | ss_125C_1v60 | 0.8504 V (0.532 VDD) | 0.9488 V (0.593 VDD) | 0.8939 V | 0.798 V, 0.995 V |
 | lexadd__fa_hybrid16_1/CIN | ff_n40C_1v95 | 0.7336 V (0.376 VDD) | 0.9374 V (0.481 VDD) | 0.8490 V | 0.658 V, 0.988 V |
 
-- inv_1 is the kit's netlist, and its figures agree with the architecture's table to the millivolt. The CIN reader is the 16T adder's CIN inverter (cinb) in the extracted cell, with A = B = 0 so that cinb drives nothing at DC; it reads the COUT before it in a ripple chain. Its switching points match the architecture's 0.787 to 0.894 V, but its restoring bounds (0.376 VDD at ff_n40C_1v95, 0.593 VDD at ss_125C_1v60) are looser than the architecture's 0.34 and 0.62 VDD, and we have not traced the difference. No stated swing names it yet, since the 16T adder states no reduced-swing output.
+- inv_1 is the kit's netlist, and its figures agree with the architecture's table to the millivolt. dfxtp_1/D is the input inverter of the kit's flip-flop (node a_381_47#, clock low), which registers each X in lexadd_block. The CIN reader is the 16T adder's CIN inverter (cinb) in the extracted cell, with A = B = 0 so that cinb drives nothing at DC; it reads the COUT before it in a ripple chain. Its switching points match the architecture's 0.787 to 0.894 V, but its restoring bounds (0.376 VDD at ff_n40C_1v95, 0.593 VDD at ss_125C_1v60) are looser than the architecture's 0.34 and 0.62 VDD, and we have not traced the difference. No stated swing names it yet, since the 16T adder states no reduced-swing output.
 - A second means checks tt: inv_1 under slow input ramps (2 us each way), read where its output crosses 90% and 10% of VDD and where it equals the input, lies within 2 mV of the sweep on both ramps (`test_inverter_bounds_against_slow_ramps`). The 0 and 1 bounds lie 88 mV apart there, so a swapped side fails.
-- lexadd__xor2_4t_1's X states `["0.39 * vdd", "vdd - 0.1"]` with inv_1 as its reader. inv_1's tightest bound is 0.3925 VDD at ff_n40C_1v95, so 0.39 VDD clears it by 5 mV there, 11 mV at ss_n40C_1v60, 46 mV at tt and 83 mV at ss_125C_1v60; the lowest 1 clears inv_1's bound by 0.72 V or more. The kit gates that lexadd_block connects to X join the readers with the block (plan:block:swing-readers in signoff/pending).
-- Where X's low lies above 0.39 VDD, signoff's logic fails, and those items are in signoff/pending with the measured level. In signoff's logic run (`signoff run signoff/lexadd.toml --only logic` on this commit's build) X's low with A = B = 0 entered by A falling is 0.713 V at tt_025C_1v80, above 0.702 V though inside inv_1's own tt bound of 0.7478 V, and 0.897 V at ss_n40C_1v60, above every bound; X passes at ss_125C_1v60 and ff_n40C_1v95. The bound is never raised to pass, nor fitted to vdd corner by corner.
+- lexadd__xor2_4t_1's X states `["0.38 * vdd", "vdd - 0.1"]` with inv_1 and dfxtp_1/D as its readers. dfxtp_1/D's tightest bound is 0.3891 VDD at ff_n40C_1v95, so 0.38 VDD clears it by 18 mV there; inv_1 alone allowed 0.39 VDD. The lowest 1 clears every bound by 0.72 V or more.
+- Where X's low lies above 0.38 VDD, signoff's logic fails, and those items are in signoff/pending with the measured level. In signoff's logic run (`signoff run signoff/lexadd.toml --only logic`) X's low with A = B = 0 entered by A falling is 0.713 V at tt_025C_1v80 and 0.747 V at ff_n40C_1v95, above the stated level though inside both readers' own bounds at those corners, and 0.897 V at ss_n40C_1v60, above every bound; X passes at ss_125C_1v60. The bound is never raised to pass, nor fitted to vdd corner by corner.
 
 ## Budget
 

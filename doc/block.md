@@ -1,0 +1,81 @@
+# Routed block
+
+lexadd_block (block/lexadd_block.v) puts the Release 1 row cells into a block that the OpenROAD flow scripts place and route on sky130hd. An 8-bit ripple adder of lexadd__fa_hybrid16_1 and one of lexadd__fa_cmos28_1 add the same registered operands, and a row of eight lexadd__xor2_4t_1 takes their XOR. Every port is registered by the kit's sky130_fd_sc_hd__dfxtp_1, so every path is timed from clk, and each XOR output goes straight to the D pin of its register.
+
+| port | direction | width |
+|---|---|---|
+| clk | input | 1 |
+| a, b | input | 8 each |
+| cin | input | 1 |
+| sum_hybrid, sum_cmos | output | 8 each |
+| cout_hybrid, cout_cmos | output | 1 each |
+| x | output | 8 |
+
+## Flow
+
+`make block` runs the flow with block/config.mk: our LEF (lef/), the tt Liberty (lib/lexadd__tt_025C_1v80.lib) and the built GDS added as ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, kit taps (sky130_fd_sc_hd__tapvpwrvgnd_1) and fill, OR_SEED 42 and NUM_CORES from the make job count. Every output goes under build/block/, and 6_final.odb and 6_final.gds are copied there for signoff's [routed].
+
+- The structural netlist is kept as written. Our cells are in DONT_USE_CELLS, since ADDITIONAL_LIBS also reach ABC and the resizer, and synthesis leaves exactly 24 of our cells and 43 flip-flops.
+- block/preserve.tcl marks our cells and their output nets dont_touch after the power grid is connected. Marked before it, a cell is skipped by the global connections (ODB-0383) and its supplies stay open without stopping the flow. The hook fails the flow if any of our cells has a supply pin with no net.
+- The flow's own `make lvs` is not used. signoff judges DRC and LVS of 6_final.
+
+## Status: global routing stops at pin access
+
+The flow runs through clock-tree synthesis and stops at the pin access step of global routing, `[ERROR DRT-0073] No access point for hybrid_0/COUT (lexadd__fa_hybrid16_1)`, so there is no 6_final yet and signoff's routed item stays open (signoff/pending).
+
+- The first run stopped on two pins. lexadd__fa_cmos28_1/A lay on li1 only, under the cell's own CIN, sumb and coutb met1 tracks, with no room for an mcon and its pad. The 28T generator now puts a met1 pad on A's last stub, widened towards the B pad (drc, lvs and abutment pass).
+- lexadd__fa_hybrid16_1/B was reachable only through its own met1 track, which the LEF listed as an obstruction. The LEF writer now lists the met1 that a pin reaches through mcon as part of the pin, and the router lands on those tracks.
+- With both fixes the one pin left is lexadd__fa_hybrid16_1/COUT. Its li1 runs under four met1 tracks of other nets (CIN at 0.38 to 0.61 um and 2.025 to 2.255 um, xor_ab at 1.045 to 1.275 um, B at 1.495 to 1.725 um). The widest gap between them is 0.435 um, and a 0.23 um pad with met1.2 spacing on both sides needs 0.51 um. With the CIN tracks listed as obstructions (the LEF before the writer change) the router did report an access point on COUT. We have not found where it lay, since every gap above COUT's li1 is narrower than a legal pad needs.
+- The 16T adder's met1 plan has to change before the block routes, by moving a track or widening the cell. That work is open under lexadd:routed.
+
+Flow run of this tree (`make block JOBS=6`, stopped at global routing): 64.6 s of wall time, 66.6 s user and 9.7 s system CPU.
+
+| figure | value |
+|---|---|
+| die area | 57.255 um by 57.255 um, 3278 um2 |
+| core area | 2829 um2 |
+| utilisation after synthesis, after placement, after CTS | 43%, 60%, 63% |
+| wire length, placement estimate after CTS | 1473 um |
+| cells after CTS | 24 of ours, 43 dfxtp_1, 43 port buffers, 8 clock-tree cells, 31 taps |
+
+Fill and routing were not reached, so the routed wire length and the final cell counts are not known.
+
+## Timing
+
+OpenSTA at tt_025C_1v80 on the post-CTS database with placement parasitics (block/paths.tcl with PATHS_STAGE=4_cts), from the launching edge at the cin register's clock pin, so each delay holds the register's clock to Q:
+
+| adder | end point | delay (ns) | slack at 10 ns (ns) |
+|---|---|---|---|
+| lexadd__fa_hybrid16_1 | sum_hybrid_flop_7/D | 2.292 | 7.451 |
+| lexadd__fa_hybrid16_1 | cout_hybrid_flop/D | 1.640 | 8.153 |
+| lexadd__fa_cmos28_1 | sum_cmos_flop_7/D | 3.161 | 6.786 |
+| lexadd__fa_cmos28_1 | cout_cmos_flop/D | 3.014 | 6.880 |
+
+The 16T carry passes through a transmission gate at every bit, and each stage drives every stage after it, which its Liberty arcs cannot show. bench/chain (`make chain`) simulates the chain as it sits in the block: eight extracted 16T cells from the cin register's Q, with bit 0 of the 28T adder also on Q, every SUM and the last COUT on a dfxtp_1 D pin, and A and B held at 0x55 and 0xAA so that every bit propagates. OpenSTA times the same netlist with our Liberty and no wire parasitics. Delays run from Q at 50% of VDD (run of this tree, build/chain/chain.tsv):
+
+| carry | output | ngspice (ps) | OpenSTA (ps) | ngspice over OpenSTA |
+|---|---|---|---|---|
+| rise | bit 7 COUT | 2618.5 | 967.4 | 2.71 |
+| rise | bit 7 SUM | 2671.9 | 1066.9 | 2.50 |
+| fall | bit 7 COUT | 1194.4 | 706.6 | 1.69 |
+| fall | bit 7 SUM | 1340.7 | 791.5 | 1.69 |
+
+- A rising carry takes 370 to 420 ps a stage in ngspice from bit 0 to bit 5, against 65 to 146 ps in OpenSTA. Bit 0 charges the whole chain behind it (23.8 fF by charge, against the 7.5 fF of bit 1's CIN pin), and the register's hvt pull-up gives Q a slow tail.
+- A falling carry grows from 69 ps to 218 ps a stage by bit 4, where OpenSTA holds about 98 ps.
+- So our Liberty times an unbuffered 16T ripple carry 2.7 times too fast rising and 1.7 times falling, far outside the arcs' 5%. Kit buffers between stages, and the longest unbuffered chain in the datasheet, stay open under plan:block:pass-chain. At tt the block still meets a 10 ns clock with the measured delays.
+- The bench checks its first stage against the Liberty arc at the stage's measured slew and charge-matched load (tests/test_chain.py), and a run at a 2 ps maximum step, before the 28T load on Q was added, moved every delay by 0.4 ps or less.
+
+## Reduced-swing drive
+
+Each lexadd__xor2_4t_1 output drives the D pin of a dfxtp_1, whose first stage is an inverter (0.42 um hvt pfet, 0.42 um nfet). Its switching point and restoring bound come from the readers bench (bench/readers, doc/characterisation.md, section Stated swings), and X's highest 0 from the swing bench (bench/swing, `make swing`): the extracted XOR driven by two kit buf_1 and loaded by a dfxtp_1 D pin, read 1.8 ns after each entry into A = B = 0.
+
+| corner | X's highest 0 (V) | dfxtp_1 D switching point (V) | margin (mV) | restores a 0 up to (V) | margin (mV) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.729 | 0.7835 | +54 | 0.7388 | +10 |
+| ss_n40C_1v60 | 0.886 | 0.6825 | -204 | 0.6607 | -226 |
+| ss_125C_1v60 | 0.619 | 0.7250 | +106 | 0.6914 | +72 |
+| ff_n40C_1v95 | 0.767 | 0.8235 | +56 | 0.7588 | -9 |
+
+- At ss_n40C_1v60 X's weak low lies above the register's switching point, so the x registers capture a 1 after A = B = 0 is entered by a falling input. The block does not work at that corner.
+- At ff_n40C_1v95 the low lies below the switching point but 9 mV above the level the inverter restores to within 10% of its rail, so the master latch reads a 0 with less than a restored margin.
+- signoff's logic run, with its own drivers and loads, reads X's low at 0.713 V at tt, 0.897 V at ss_n40C_1v60 and 0.747 V at ff_n40C_1v95, within 11 to 20 mV of the swing bench.
