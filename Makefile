@@ -125,7 +125,7 @@ recharacterise: | $(CMAKE_BUILD)/CMakeCache.txt
 readers: $(BUILD)/readers/readers.tsv
 	python3 bench/readers/readers.py check --bounds $<
 
-$(BUILD)/readers/%.tsv: bench/readers/readers.py bench/readers/readers.toml $(BUILD)/extracted/lexadd__fa_hybrid16_1.spice $(LIMITS)
+$(BUILD)/readers/%.tsv: bench/benchlib.py bench/readers/readers.py bench/readers/readers.toml $(BUILD)/extracted/lexadd__fa_hybrid16_1.spice $(LIMITS)
 	LEXADD_BUILD=$(BUILD) python3 bench/readers/readers.py run --corner $* --out $@
 
 $(BUILD)/readers/readers.tsv: $(READERS)
@@ -135,7 +135,7 @@ $(BUILD)/readers/readers.tsv: $(READERS)
 # The 4T XOR's X as it sits in lexadd_block: highest 0 and lowest 1 at each corner
 swing: $(BUILD)/swing/swing.tsv
 
-$(BUILD)/swing/%.tsv: bench/swing/swing.py bench/readers/readers.py $(BUILD)/extracted/lexadd__xor2_4t_1.spice $(LIMITS)
+$(BUILD)/swing/%.tsv: bench/benchlib.py bench/swing/swing.py bench/readers/readers.py $(BUILD)/extracted/lexadd__xor2_4t_1.spice $(LIMITS)
 	LEXADD_BUILD=$(BUILD) python3 bench/swing/swing.py run --corner $* --out $@
 
 $(BUILD)/swing/swing.tsv: $(SWINGS)
@@ -145,7 +145,7 @@ $(BUILD)/swing/swing.tsv: $(SWINGS)
 # The 16T carry through eight extracted cells from a kit flip-flop in ngspice, against OpenSTA's path
 chain: $(BUILD)/chain/chain.tsv
 
-$(BUILD)/chain/spice.tsv: bench/chain/chain.py $(BUILD)/extracted/lexadd__fa_hybrid16_1.spice $(BUILD)/extracted/lexadd__fa_cmos28_1.spice $(LIMITS)
+$(BUILD)/chain/spice.tsv: bench/benchlib.py bench/chain/chain.py $(BUILD)/extracted/lexadd__fa_hybrid16_1.spice $(BUILD)/extracted/lexadd__fa_cmos28_1.spice $(LIMITS)
 	LEXADD_BUILD=$(BUILD) python3 bench/chain/chain.py spice --out $@
 
 $(BUILD)/chain/sta.tsv: bench/chain/chain.py bench/chain/chain.tcl bench/chain/chain.v lib/lexadd__$(TYPICAL).lib

@@ -22,6 +22,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import benchlib  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 LIMITS = ROOT / "signoff" / "lexadd.limits.toml"
@@ -49,11 +53,6 @@ STA_TIMEOUT = 300
 COLUMNS = ["edge", "cin_slew_ps", "bit0_load_ff"] + [f"cout_{bit}_ps" for bit in range(BITS)] + [f"sum_{BITS - 1}_ps"]
 SUMMARY = ["carry", "output", "ngspice_ps", "sta_ps", "ratio"]
 EDGES = ("rise", "fall")
-COMPLAINT = re.compile(r"error|warning|aborted|too small|singular|failed", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    """A missing, garbled or unreadable input, or a tool that failed; never a pass."""
 
 
 def corner(name=CORNER, limits=LIMITS):
@@ -135,12 +134,7 @@ def deck_text(pdk_root, netlist, data, max_step=MAX_STEP, neighbour=None):
 
 
 def check_log(log_text, mark="lexadd chain transient complete"):
-    """Any complaint of the tool fails the bench, and so does a run that never reached its end."""
-    for line in log_text.splitlines():
-        if COMPLAINT.search(line):
-            raise BenchError(f"the log reports: {line.strip()[:200]}")
-    if mark not in log_text:
-        raise BenchError(f"the run never reached '{mark}'")
+    benchlib.check_log(log_text, mark)
 
 
 # WAVEFORMS
@@ -270,32 +264,16 @@ def row_values(result):
 
 
 def write_table(path, results):
-    text = "\t".join(COLUMNS) + "\n"
-    for edge in EDGES:
-        text += "\t".join([edge] + [f"{value:.2f}" for value in row_values(results[edge])]) + "\n"
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
+    benchlib.write_rows(path, COLUMNS, [[edge] + [f"{value:.2f}" for value in row_values(results[edge])] for edge in EDGES])
 
 
 def read_table(path):
     """edge -> column -> value, for both edges; a missing file, a wrong header or a garbled row fails."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from error
-    if not lines or lines[0].split("\t") != COLUMNS:
-        raise BenchError(f"{path}: the header is not {' '.join(COLUMNS)}")
     table = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split("\t")
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields")
+    for number, fields in benchlib.read_rows(path, COLUMNS):
         if fields[0] not in EDGES or fields[0] in table:
             raise BenchError(f"{path}:{number}: edge {fields[0]!r} is unknown or repeated")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}") from error
+        values = benchlib.numbers(path, number, fields[1:])
         if not all(math.isfinite(value) and value > 0 for value in values):
             raise BenchError(f"{path}:{number}: a value is not a positive number")
         table[fields[0]] = dict(zip(COLUMNS[1:], values))
@@ -509,23 +487,8 @@ def run_spice(out, max_step=MAX_STEP):
             raise BenchError(f"{path} is missing; make extract writes it")
     data = corner()
     folder = Path(out).parent / "spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("chain.txt", "chain.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "chain.sp").write_text(deck_text(pdk_root, netlist, data, max_step, neighbour))
-    # As in lexadd-char's run folders: ngspice's model check warns of the kit's negative Eta0 and Pdibl1
-    # in some nfet bins at every load, which would fail every deck
-    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    try:
-        with open(folder / "chain.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=NGSPICE_TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice: {error}") from error
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {folder / 'chain.log'}")
-    check_log((folder / "chain.log").read_text())
+    benchlib.run_ngspice(folder, "chain.sp", deck_text(pdk_root, netlist, data, max_step, neighbour), ["chain.txt"],
+                         "lexadd chain transient complete", NGSPICE_TIMEOUT)
     times, waves = read_waves(folder / "chain.txt", probes())
     results = {edge: measure(times, waves, data["vdd"], *window, edge == "rise") for edge, window in windows().items()}
     write_table(out, results)

@@ -21,12 +21,14 @@ import json
 import math
 import operator
 import os
-import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import benchlib  # noqa: E402
+from benchlib import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 READERS = Path(__file__).resolve().parent / "readers.toml"
@@ -38,10 +40,6 @@ RAIL_SHARE = 0.10
 # Sweep step, volts
 SWEEP_STEP = 0.5e-3
 COLUMNS = ["reader", "corner", "vdd", "restores_0_up_to", "restores_1_from", "switching", "unity_low", "unity_high"]
-
-
-class BenchError(Exception):
-    """A missing, garbled or unreadable input; never a pass."""
 
 
 @dataclass
@@ -102,12 +100,7 @@ def deck_text(corner, entries, pdk_root, build):
 
 
 def check_log(log_text, end_mark="lexadd readers sweep complete"):
-    """Any complaint of ngspice fails the bench, and so does a run that never reached its end mark."""
-    for line in log_text.splitlines():
-        if re.search(r"error|warning|aborted|too small|singular|failed", line, re.IGNORECASE):
-            raise BenchError(f"ngspice reported: {line.strip()}")
-    if end_mark not in log_text:
-        raise BenchError("ngspice did not reach the end of the deck")
+    benchlib.check_log(log_text, end_mark)
 
 
 # SWEEP
@@ -195,37 +188,19 @@ def measure(inputs, output, vdd):
 
 # TABLE
 def write_table(path, rows):
-    text = "\t".join(COLUMNS) + "\n"
-    for reader, corner, bounds in rows:
-        text += "\t".join([reader, corner] + [f"{value:.4f}" for value in
-                                              (bounds.vdd, bounds.restores_0_up_to, bounds.restores_1_from,
-                                               bounds.switching, bounds.unity_low, bounds.unity_high)]) + "\n"
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
+    benchlib.write_rows(path, COLUMNS, [[reader, corner] + [f"{value:.4f}" for value in
+                                                             (bounds.vdd, bounds.restores_0_up_to, bounds.restores_1_from,
+                                                              bounds.switching, bounds.unity_low, bounds.unity_high)]
+                                        for reader, corner, bounds in rows])
 
 
 def read_table(path):
     """(reader, corner) -> Bounds; a missing file, a wrong header or a garbled row fails."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from error
-    if not lines or lines[0].split("\t") != COLUMNS:
-        raise BenchError(f"{path}: the header is not {' '.join(COLUMNS)}")
     table = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split("\t")
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields")
-        try:
-            bounds = Bounds(*[float(field) for field in fields[2:]])
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}") from error
+    for number, fields in benchlib.read_rows(path, COLUMNS):
         if (fields[0], fields[1]) in table:
             raise BenchError(f"{path}:{number}: {fields[0]} at {fields[1]} twice")
-        table[(fields[0], fields[1])] = bounds
-    if not table:
-        raise BenchError(f"{path}: no rows")
+        table[(fields[0], fields[1])] = Bounds(*benchlib.numbers(path, number, fields[2:]))
     return table
 
 
@@ -338,21 +313,8 @@ def run(corner_name, out):
     build = Path(os.environ.get("LEXADD_BUILD", ROOT / "build")).resolve()
     entries = readers()
     folder = Path(out).parent / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("readers.txt", "readers.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "readers.sp").write_text(deck_text(corner, entries, pdk_root, build))
-    # As in lexadd-char's run folders: ngspice's model check warns of the kit's negative Eta0 and Pdibl1
-    # in some nfet bins at every load, which would fail every deck
-    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    with open(folder / "readers.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "readers.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=environment, timeout=600)
-    log_text = (folder / "readers.log").read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {folder / 'readers.log'}")
-    check_log(log_text)
+    benchlib.run_ngspice(folder, "readers.sp", deck_text(corner, entries, pdk_root, build), ["readers.txt"],
+                         "lexadd readers sweep complete", 600)
     inputs, outputs = read_sweep(folder / "readers.txt", len(entries))
     rows = [(entry["name"], corner_name, measure(inputs, output, float(corner["vdd"]))) for entry, output in zip(entries, outputs)]
     write_table(out, rows)

@@ -10,13 +10,15 @@ step each, and X is read at the end of each step: its highest 0 and lowest 1, wi
 
 import argparse
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "readers"))
-from readers import BenchError, check_log, corners  # noqa: E402
+import benchlib  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+from readers import corners  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "lexadd__xor2_4t_1"
@@ -122,31 +124,15 @@ def measure(times, values, vdd):
 
 
 def write_table(path, rows):
-    text = "\t".join(COLUMNS) + "\n"
-    for corner, swing in rows:
-        text += f"{corner}\t{swing.vdd:.4f}\t{swing.highest_0:.4f}\t{swing.highest_0_state}\t{swing.lowest_1:.4f}\t{swing.lowest_1_state}\n"
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
+    benchlib.write_rows(path, COLUMNS, [[corner, f"{swing.vdd:.4f}", f"{swing.highest_0:.4f}", swing.highest_0_state,
+                                         f"{swing.lowest_1:.4f}", swing.lowest_1_state] for corner, swing in rows])
 
 
 def read_table(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from error
-    if not lines or lines[0].split("\t") != COLUMNS:
-        raise BenchError(f"{path}: the header is not {' '.join(COLUMNS)}")
     table = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split("\t")
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields")
-        try:
-            table[fields[0]] = Swing(float(fields[1]), float(fields[2]), fields[3], float(fields[4]), fields[5])
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}") from error
-    if not table:
-        raise BenchError(f"{path}: no rows")
+    for number, fields in benchlib.read_rows(path, COLUMNS):
+        vdd, highest_0, lowest_1 = benchlib.numbers(path, number, [fields[1], fields[2], fields[4]])
+        table[fields[0]] = Swing(vdd, highest_0, fields[3], lowest_1, fields[5])
     return table
 
 
@@ -159,18 +145,8 @@ def run(corner_name, out):
         raise BenchError("PDK_ROOT is not set")
     build = Path(os.environ.get("LEXADD_BUILD", ROOT / "build")).resolve()
     folder = Path(out).parent / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("swing.txt", "swing.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "swing.sp").write_text(deck_text(corner, pdk_root, build))
-    # The kit's nfet bins trip ngspice's model check at every load, as in lexadd-char
-    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
-    with open(folder / "swing.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "swing.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=600)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {folder / 'swing.log'}")
-    check_log((folder / "swing.log").read_text(), "lexadd swing run complete")
+    benchlib.run_ngspice(folder, "swing.sp", deck_text(corner, pdk_root, build), ["swing.txt"], "lexadd swing run complete",
+                         600)
     times, values = read_trace(folder / "swing.txt")
     write_table(out, [(corner_name, measure(times, values, float(corner["vdd"])))])
 
