@@ -174,7 +174,7 @@ pytest: cells $(LIBERTY) $(BUILD)/char/summary.tsv $(BUILD)/readers/readers.tsv 
 
 # SIGN-OFF
 # Only exit status 0 with a last line of SIGNOFF PASS or SIGNOFF OPEN counts.
-signoff: views
+signoff: views block
 	mkdir -p $(BUILD)
 	status=0; signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.txt || status=$$?; \
 	verdict=$$(tail -n 1 $(BUILD)/signoff.txt); \
@@ -193,6 +193,7 @@ test:
 	@tools/stage.sh readers $(MAKE) --no-print-directory -j $(JOBS) readers swing
 	@tools/stage.sh views $(MAKE) --no-print-directory -j $(JOBS) views
 	@tools/stage.sh proof $(MAKE) --no-print-directory -j $(JOBS) proof
+	@tools/stage.sh block $(MAKE) --no-print-directory block
 	@tools/stage.sh pytest $(MAKE) --no-print-directory pytest
 	@tools/stage.sh signoff $(MAKE) --no-print-directory signoff
 

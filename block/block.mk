@@ -12,6 +12,7 @@ block: $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/paths.txt
 
 # The flow starts from an empty folder, because its own rules do not see a change in config.mk
 $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(BLOCK_SOURCES) $(CELLS:%=lef/%.lef) lib/lexadd__$(TYPICAL).lib $(GDS)
+	test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME, the flow folder of the OpenROAD flow scripts, is not set"; exit 1; }
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	/usr/bin/time -f 'block: flow took %e s wall, %U s user and %S s system CPU' $(BLOCK_FLOW)

@@ -18,6 +18,8 @@ export DONT_USE_CELLS += $(LEXADD_CELLS)
 
 # FLOORPLAN
 export CORE_UTILIZATION = 40
+# The power straps' via stacks at the core's edge came 3 met3 spacings too close to the side pins
+export CORE_MARGIN = 4
 export POST_PDN_TCL = $(PROJECT_HOME)/block/preserve.tcl
 
 # ROUTE

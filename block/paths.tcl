@@ -35,6 +35,9 @@ set chains {
 
 # Delays run from the launching clock edge at cin_flop/CLK, so they hold the
 # flip-flop's clock to Q and leave out the clock tree
+# get_property reads arrivals that only a timing report computes; without one, openroad crashed on
+# 6_final in sta::Graph::pinVertices
+report_wns > /dev/null
 set launch [get_property [get_pins cin_flop/CLK] arrival_max_rise]
 puts "Ripple chains at tt_025C_1v80, $stage, parasitics $parasitics"
 puts [format "%-24s %-12s %-22s %10s %10s" cell start end "delay ns" "slack ns"]

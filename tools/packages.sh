@@ -4,7 +4,7 @@
 set -euo pipefail
 
 # PROJECT PACKAGES
-debian=(cmake g++ make libboost-dev libgtest-dev nlohmann-json3-dev util-linux)
+debian=(cmake g++ make libboost-dev libgtest-dev nlohmann-json3-dev time util-linux)
 pypi=(pytest)
 
 if [ $# -gt 0 ]; then

@@ -30,12 +30,12 @@ module lexadd__fa_hybrid16_1 (
     assign SUM = A^B^CIN;
 
     specify
-        (A => COUT) = (0.270, 1.053);
-        (B => COUT) = (0.269, 1.049);
-        (CIN => COUT) = (0.086, 0.092);
-        (A => SUM) = (1.748, 1.032);
-        (B => SUM) = (1.745, 1.028);
-        (CIN => SUM) = (0.273, 0.149);
+        (A => COUT) = (0.271, 1.054);
+        (B => COUT) = (0.270, 1.050);
+        (CIN => COUT) = (0.087, 0.092);
+        (A => SUM) = (1.723, 1.031);
+        (B => SUM) = (1.720, 1.027);
+        (CIN => SUM) = (0.253, 0.151);
     endspecify
 endmodule
 `endcelldefine

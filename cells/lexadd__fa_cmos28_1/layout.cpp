@@ -294,21 +294,29 @@ Cell build_cell(const RuleTable& rules) {
   track({pad_cpc, pad_c2}, c_mcon);
   track({sumb_wire, pad_so}, c_mcon);
 
-  // A's met1 pad, on a widening of its last stub towards the B pad
-  // A router has no other way onto A, whose li runs under the CIN, sumb and coutb tracks. The pad
-  // reaches left for met1.6, since the sumb track leaves no room on the right
-  const Coord a_cut_x = pad_ssb.x1 + li_space;
-  li1(cell, make_box(a_cut_x, c_mcon, pad_ssa.x1, c_mcon + cut));
-  mcon(cell, a_cut_x, c_mcon);
-  const Coord a_pad_height = cut + 2 * m1_narrow;
-  const Coord a_pad_width = (rules.value("met1.6") + a_pad_height - 1) / a_pad_height / 5 * 5 + 5;
-  const Coord a_pad_right = a_cut_x + cut + rules.value("met1.5");
-  met1(cell, make_box(a_pad_right - a_pad_width, c_mcon - m1_narrow, a_pad_right, c_mcon + cut + m1_narrow));
-
   // coutb: met1 above the poly contact row
   const Coord cb_mcon = cb_track + m1_narrow;
   for (const Box& pad : {pad_spx, pad_co}) stub(pad, pad.y0, cb_mcon + cut);
   track({coutb_wire, pad_spx, pad_co}, cb_mcon);
+
+  // A's met1 pad, on a widening of its last stub towards the B pad
+  // A router has no other way onto A, whose li runs under the CIN, sumb and coutb tracks. coutb
+  // narrows to met1.1 over the pad, so that the pad takes the landing of a via to met2
+  const Coord a_cut_x = pad_ssb.x1 + li_space;
+  li1(cell, make_box(a_cut_x, c_mcon, pad_ssa.x1, c_mcon + cut));
+  mcon(cell, a_cut_x, c_mcon);
+  const Coord coutb_top = cb_mcon + cut + m1_narrow;
+  const Coord coutb_narrow_bottom = coutb_top - rules.value("met1.1");
+  const Coord a_pad_bottom = c_mcon - m1_narrow;
+  const Coord a_pad_top = coutb_narrow_bottom - m1_space;
+  const Coord a_pad_least = (rules.value("met1.6") + (a_pad_top - a_pad_bottom) - 1) / (a_pad_top - a_pad_bottom);
+  const Coord a_pad_width = std::max(cut + 2 * rules.value("met1.5"),
+                                     (a_pad_least + lexgeom::grid_nm - 1) / lexgeom::grid_nm * lexgeom::grid_nm);
+  const Coord a_pad_right = a_cut_x + cut + rules.value("met1.5");
+  const Box a_pad = make_box(a_pad_right - a_pad_width, a_pad_bottom, a_pad_right, a_pad_top);
+  met1(cell, a_pad);
+  cell.remove("met1.drawing", lexgeom::region_of(make_box(a_pad.x0 - m1_space, cb_mcon - m1_narrow, a_pad.x1 + m1_space,
+                                                          coutb_narrow_bottom)));
 
   // PORTS
   signal_port(cell, "A", pad_csa.x0, poly_cut, PortDirection::input, 1);

@@ -1,3 +1,5 @@
+#include <algorithm>
+
 #include "layout_main.hpp"
 #include "row.hpp"
 
@@ -269,7 +271,12 @@ Cell build_cell(const RuleTable& rules) {
   met1_track(cell, {xor_right, cout_right}, row_b);
 
   // CIN over the n row, over the p row and up to its gate contact
-  const Box cin_low = met1_track(cell, {cout_left, sum_right}, track_n);
+  // The low track takes CIN from a stub right of the Sum pass gates, so that
+  // its mcon stands off the SUM pad.
+  const Coord cin_stub_right = inverter_left - rules.value("li.3");
+  const Coord cin_cut = cin_stub_right - cut;
+  li1(cell, make_box(sum_right, track_n, cin_stub_right, track_n + cut));
+  const Box cin_low = met1_track(cell, {cout_left, cin_cut}, track_n);
   met1(cell, make_box(cin_low.x0, cin_low.y0, contact_tn4.x1, cin_low.y1));  // on to the riser
   met1_track(cell, {cout_left, cout_right}, track_p);
   mcon(cell, contact_tn4.x0, row_a);
@@ -277,6 +284,35 @@ Cell build_cell(const RuleTable& rules) {
 
   // cinb over the p row
   met1_track(cell, {sum_left, sum_right, inverter_right}, track_p);
+
+  // COUT AND SUM PADS
+  // Both outputs run on li1 under four met1 tracks of other nets, with no gap
+  // that holds an mcon pad. Each gets a pad between the low CIN track and
+  // xor_ab, met1.2 under xor_ab's full height. Both tracks narrow to met1.1
+  // beside the pad, so that a router's via to met2 fits on it, and xor_ab keeps
+  // its full height over the row A contact on the pad's left.
+  const Coord met1_width = rules.value("met1.1");
+  const Coord met1_space = rules.value("met1.2");
+  const Coord cin_narrow_top = cin_low.y0 + met1_width;
+  const Coord xor_narrow_bottom = xor_track.y1 - met1_width;
+  const Coord pad_height = cut + 2 * enclosure;
+  const Coord pad_top = xor_track.y0 - met1_space;
+  const Coord pad_least = (rules.value("met1.6") + pad_height - 1) / pad_height;
+  const Coord pad_width = std::max(cut + 2 * enclosure_wide,
+                                   (pad_least + lexgeom::grid_nm - 1) / lexgeom::grid_nm * lexgeom::grid_nm);
+  const auto output_pad = [&](Coord x0, const Box& left_contact) {
+    mcon(cell, x0, pad_top - enclosure - cut);
+    const Coord left = x0 - enclosure_wide;
+    const Box pad = make_box(left, pad_top - pad_height, left + pad_width, pad_top);
+    met1(cell, pad);
+    const Coord reach = pad.x1 + met1_space;
+    const Box cin_notch = make_box(pad.x0 - met1_space, cin_narrow_top, reach, cin_low.y1);
+    const Box xor_notch = make_box(left_contact.x1 + enclosure_wide, xor_track.y0, reach, xor_narrow_bottom);
+    cell.remove("met1.drawing", lexgeom::region_of(cin_notch));
+    cell.remove("met1.drawing", lexgeom::region_of(xor_notch));
+  };
+  output_pad(cout_pin, contact_tn7);
+  output_pad(sum_pin, contact_tn5);
 
   // PORTS
   signal_port(cell, "A", xor_left, row_a, PortDirection::input, 1);

@@ -23,13 +23,13 @@ Cells sit on the sky130_fd_sc_hd row. A cell with hvt pfets carries the kit's hv
 | command | what it does |
 |---|---|
 | `make` | builds every view (layout, LEF, Liberty, Verilog), runs the writer proof and runs sign-off |
-| `make test` | runs what CI runs: the C++ build and unit tests, every cell, extraction, characterisation, the readers bench, the writer proof, pytest and sign-off |
+| `make test` | runs what CI runs: the C++ build and unit tests, every cell, extraction, characterisation, the readers and swing benches, the writer proof, the routed block, pytest and sign-off |
 
 Other targets are `make cells`, `make proof`, `make views`, `make extract`, `make lib`, `make readers`, `make swing`, `make chain`, `make block`, `make rules` and `make update-views`, which copies the rebuilt LEF, Liberty and Verilog into the committed lef/, lib/ and verilog/. `make CELL` (for example `make lexadd__fa_hybrid16_1`) rebuilds one cell's layout, writer proof, Verilog, extracted netlist and Liberty at each corner, and a cell is rebuilt only when its own sources, the shared layout code or the rule table change. Outputs go to build/.
 
 ## Routed block
 
-block/ holds lexadd_block, the two 8-bit ripple adders and the 4T XOR row between kit flip-flops, and its configuration for the OpenROAD flow scripts on sky130hd. `make block` runs the flow into build/block/. It stops at global routing for now, because one pin of the 16T adder has no legal access point; doc/block.md gives the cause, the figures up to clock-tree synthesis, the 16T carry chain against OpenSTA (`make chain`) and the margins of the 4T XOR's low at the flip-flops it drives (`make swing`).
+block/ holds lexadd_block, the two 8-bit ripple adders and the 4T XOR row between kit flip-flops, and its configuration for the OpenROAD flow scripts on sky130hd. `make block` runs the flow into build/block/ (about 2 minutes), and signoff's routed check judges its DRC and LVS. doc/block.md gives the block's figures, its timing, the 16T carry chain against OpenSTA (`make chain`) and the margins of the 4T XOR's low at the flip-flops it drives (`make swing`).
 
 ## Liberty
 
@@ -64,7 +64,7 @@ The kit is sky130A under $PDK_ROOT. signoff, Magic, KLayout, ngspice, OpenSTA an
 
 | source | packages |
 |---|---|
-| Debian (apt) | cmake, g++, make, libboost-dev, libgtest-dev, nlohmann-json3-dev, util-linux |
+| Debian (apt) | cmake, g++, make, libboost-dev, libgtest-dev, nlohmann-json3-dev, time, util-linux |
 | PyPI (pip, for python3) | pytest |
 
 apt needs root, so on a machine that lacks a Debian package the first `make` must run as root. When every package is present the step installs nothing and needs no root. A package that can't be had stops the step with its name.

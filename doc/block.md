@@ -19,49 +19,50 @@ lexadd_block (block/lexadd_block.v) puts the Release 1 row cells into a block th
 - block/preserve.tcl marks our cells and their output nets dont_touch after the power grid is connected. Marked before it, a cell is skipped by the global connections (ODB-0383) and its supplies stay open without stopping the flow. The hook fails the flow if any of our cells has a supply pin with no net.
 - The flow's own `make lvs` is not used. signoff judges DRC and LVS of 6_final.
 
-## Status: global routing stops at pin access
+## Results
 
-The flow runs through clock-tree synthesis and stops at the pin access step of global routing, `[ERROR DRT-0073] No access point for hybrid_0/COUT (lexadd__fa_hybrid16_1)`, so there is no 6_final yet and signoff's routed item stays open (signoff/pending).
+The block routes with no detailed-routing violation, and signoff's routed check passes it: DRC in the kit's KLayout deck and Magic, and LVS of the routed layout (`signoff run signoff/lexadd.toml --only routed` on this tree). signoff does not check the block's timing, antennas or density.
 
-- The first run stopped on two pins. lexadd__fa_cmos28_1/A lay on li1 only, under the cell's own CIN, sumb and coutb met1 tracks, with no room for an mcon and its pad. The 28T generator now puts a met1 pad on A's last stub, widened towards the B pad (drc, lvs and abutment pass).
-- lexadd__fa_hybrid16_1/B was reachable only through its own met1 track, which the LEF listed as an obstruction. The LEF writer now lists the met1 that a pin reaches through mcon as part of the pin, and the router lands on those tracks.
-- With both fixes the one pin left is lexadd__fa_hybrid16_1/COUT. Its li1 runs under four met1 tracks of other nets (CIN at 0.38 to 0.61 um and 2.025 to 2.255 um, xor_ab at 1.045 to 1.275 um, B at 1.495 to 1.725 um). The widest gap between them is 0.435 um, and a 0.23 um pad with met1.2 spacing on both sides needs 0.51 um. With the CIN tracks listed as obstructions (the LEF before the writer change) the router did report an access point on COUT. We have not found where it lay, since every gap above COUT's li1 is narrower than a legal pad needs.
-- The 16T adder's met1 plan has to change before the block routes, by moving a track or widening the cell. That work is open under lexadd:routed.
-
-Flow run of this tree (`make block JOBS=6`, stopped at global routing): 64.6 s of wall time, 66.6 s user and 9.7 s system CPU.
+Flow run of this tree (`make block JOBS=6`): 116.6 s of wall time, 144.0 s user and 16.2 s system CPU.
 
 | figure | value |
 |---|---|
-| die area | 57.255 um by 57.255 um, 3278 um2 |
-| core area | 2829 um2 |
-| utilisation after synthesis, after placement, after CTS | 43%, 60%, 63% |
-| wire length, placement estimate after CTS | 1473 um |
-| cells after CTS | 24 of ours, 43 dfxtp_1, 43 port buffers, 8 clock-tree cells, 31 taps |
+| die area | 63.255 um by 63.255 um, 4001 um2 |
+| core area | 2829 um2, with a 4 um margin to the die edge |
+| utilisation after routing | 61.5% (1740 um2 of cells before fill) |
+| routed wire length | 1626 um |
+| cells | 24 of ours, 43 dfxtp_1, 43 port buffers, 8 clock-tree cells and 31 taps, then fill |
 
-Fill and routing were not reached, so the routed wire length and the final cell counts are not known.
+Three changes were needed before it routed.
+
+- Pin access on lexadd__fa_cmos28_1/A. A lay on li1 only, under the cell's own CIN, sumb and coutb met1 tracks, with no room for an mcon and its pad. The 28T generator now puts a met1 pad on A's last stub, widened towards the B pad, and narrows the coutb track to met1.1 over it, so that the pad takes the landing of a via to met2.
+- Pin access on lexadd__fa_hybrid16_1. B was reachable only through its own met1 track, which the LEF listed as an obstruction; the LEF writer now lists the met1 that a pin reaches through mcon as part of the pin. COUT and SUM ran on li1 under four met1 tracks of other nets, whose widest gap was 0.435 um. Each now has a met1 pad between the low CIN track and the xor_ab track, and both tracks narrow to met1.1 beside the pads (a 0.615 um gap), so that a via to met2 fits. One CIN mcon moved onto a new li1 stub to keep clear of the SUM pad.
+- Power straps at the die edge. With the flow's 1 um core margin, detailed routing ended with 3 met3 spacing faults between VDD and the side pins; a 4 um margin (CORE_MARGIN) clears them.
+
+The 16T change moved its Liberty most where the xor node is weak: CIN to SUM rising with A equal to B at tt went from 965 ps to 328 ps at one grid point. At tt the largest changes of its other tables were 3.0% in fall delay, 6.3% and 4.7% in rise and fall slew, and 5.9% and 21.6% in rise and fall energy. The 28T changes moved its delays by under 1% and its energy by up to 1.2%.
 
 ## Timing
 
-OpenSTA at tt_025C_1v80 on the post-CTS database with placement parasitics (block/paths.tcl with PATHS_STAGE=4_cts), from the launching edge at the cin register's clock pin, so each delay holds the register's clock to Q:
+OpenSTA at tt_025C_1v80 on 6_final with its extracted parasitics (build/block/paths.txt, from block/paths.tcl), from the launching edge at the cin register's clock pin, so each delay holds the register's clock to Q:
 
 | adder | end point | delay (ns) | slack at 10 ns (ns) |
 |---|---|---|---|
-| lexadd__fa_hybrid16_1 | sum_hybrid_flop_7/D | 2.292 | 7.451 |
-| lexadd__fa_hybrid16_1 | cout_hybrid_flop/D | 1.640 | 8.153 |
-| lexadd__fa_cmos28_1 | sum_cmos_flop_7/D | 3.161 | 6.786 |
+| lexadd__fa_hybrid16_1 | sum_hybrid_flop_7/D | 1.908 | 7.843 |
+| lexadd__fa_hybrid16_1 | cout_hybrid_flop/D | 1.590 | 8.206 |
+| lexadd__fa_cmos28_1 | sum_cmos_flop_7/D | 3.160 | 6.788 |
 | lexadd__fa_cmos28_1 | cout_cmos_flop/D | 3.014 | 6.880 |
 
 The 16T carry passes through a transmission gate at every bit, and each stage drives every stage after it, which its Liberty arcs cannot show. bench/chain (`make chain`) simulates the chain as it sits in the block: eight extracted 16T cells from the cin register's Q, with bit 0 of the 28T adder also on Q, every SUM and the last COUT on a dfxtp_1 D pin, and A and B held at 0x55 and 0xAA so that every bit propagates. OpenSTA times the same netlist with our Liberty and no wire parasitics. Delays run from Q at 50% of VDD (run of this tree, build/chain/chain.tsv):
 
 | carry | output | ngspice (ps) | OpenSTA (ps) | ngspice over OpenSTA |
 |---|---|---|---|---|
-| rise | bit 7 COUT | 2618.5 | 967.4 | 2.71 |
-| rise | bit 7 SUM | 2671.9 | 1066.9 | 2.50 |
-| fall | bit 7 COUT | 1194.4 | 706.6 | 1.69 |
-| fall | bit 7 SUM | 1340.7 | 791.5 | 1.69 |
+| rise | bit 7 COUT | 2683.1 | 985.9 | 2.72 |
+| rise | bit 7 SUM | 2733.8 | 1086.4 | 2.52 |
+| fall | bit 7 COUT | 1209.5 | 711.1 | 1.70 |
+| fall | bit 7 SUM | 1359.0 | 797.2 | 1.70 |
 
-- A rising carry takes 370 to 420 ps a stage in ngspice from bit 0 to bit 5, against 65 to 146 ps in OpenSTA. Bit 0 charges the whole chain behind it (23.8 fF by charge, against the 7.5 fF of bit 1's CIN pin), and the register's hvt pull-up gives Q a slow tail.
-- A falling carry grows from 69 ps to 218 ps a stage by bit 4, where OpenSTA holds about 98 ps.
+- In the first run of the bench (before the 16T pin-access change), a rising carry took 370 to 420 ps a stage in ngspice from bit 0 to bit 5, against 65 to 146 ps in OpenSTA. Bit 0 charges the whole chain behind it (23.8 fF by charge, against the 7.5 fF of bit 1's CIN pin), and the register's hvt pull-up gives Q a slow tail.
+- In that run a falling carry grew from 69 ps to 218 ps a stage by bit 4, where OpenSTA held about 98 ps.
 - So our Liberty times an unbuffered 16T ripple carry 2.7 times too fast rising and 1.7 times falling, far outside the arcs' 5%. Kit buffers between stages, and the longest unbuffered chain in the datasheet, stay open under plan:block:pass-chain. At tt the block still meets a 10 ns clock with the measured delays.
 - The bench checks its first stage against the Liberty arc at the stage's measured slew and charge-matched load (tests/test_chain.py), and a run at a 2 ps maximum step, before the 28T load on Q was added, moved every delay by 0.4 ps or less.
 
