@@ -1,5 +1,6 @@
 """Plumbing that the project's ngspice benches share: their tables, runs and logs."""
 
+import math
 import os
 import re
 import subprocess
@@ -44,6 +45,33 @@ def numbers(path, number, fields):
         return [float(field) for field in fields]
     except ValueError as error:
         raise BenchError(f"{path}:{number}: {error}") from error
+
+
+# WAVEFORMS
+def read_columns(path, width, header=None):
+    """Columns of an ngspice wrdata file written with wr_vecnames: width finite numbers a row, under a
+    header of that width (or exactly the given names). A missing file, a short or garbled row fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    if not lines:
+        raise BenchError(f"{path}: empty")
+    names = lines[0].split()
+    if len(names) != width or (header is not None and names != list(header)):
+        raise BenchError(f"{path}: the columns are {' '.join(names)}, expected {width}"
+                         + (f" named {' '.join(header)}" if header is not None else ""))
+    columns = [[] for _ in range(width)]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != width:
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+        values = numbers(path, number, fields)
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: a value is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    return columns
 
 
 # NGSPICE

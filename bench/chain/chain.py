@@ -140,31 +140,10 @@ def check_log(log_text, mark="lexadd chain transient complete"):
 # WAVEFORMS
 def read_waves(path, names):
     """Columns: time, then one a probe. Returns the times and each probe's values."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from error
-    if not lines:
-        raise BenchError(f"{path}: empty")
-    header = lines[0].split()
-    if header != ["time"] + list(names):
-        raise BenchError(f"{path}: the columns are {' '.join(header)}, not time {' '.join(names)}")
-    times, columns = [], [[] for _ in names]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names) + 1:
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(names) + 1}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: a value is not finite")
-        if times and values[0] <= times[-1]:
-            raise BenchError(f"{path}:{number}: time {values[0]} does not follow {times[-1]}")
-        times.append(values[0])
-        for column, value in zip(columns, values[1:]):
-            column.append(value)
+    times, *columns = benchlib.read_columns(path, len(names) + 1, ["time"] + list(names))
+    for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
+        if after <= before:
+            raise BenchError(f"{path}:{number}: time {after} does not follow {before}")
     if len(times) < 2:
         raise BenchError(f"{path}: {len(times)} samples")
     return times, dict(zip(names, columns))

@@ -18,7 +18,6 @@ reader's bound at any corner, and 2 when an input is missing or garbled.
 import argparse
 import ast
 import json
-import math
 import operator
 import os
 import sys
@@ -106,30 +105,8 @@ def check_log(log_text, end_mark="lexadd readers sweep complete"):
 # SWEEP
 def read_sweep(path, probes):
     """Columns: the swept input, then one output a reader. Returns the input and each output."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from error
-    if not lines:
-        raise BenchError(f"{path}: empty")
-    header = lines[0].split()
-    if len(header) != probes + 1:
-        raise BenchError(f"{path}: {len(header)} columns, expected {probes + 1}")
-    inputs, outputs = [], [[] for _ in range(probes)]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != probes + 1:
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {probes + 1}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: a value is not finite")
-        inputs.append(values[0])
-        for column, value in zip(outputs, values[1:]):
-            column.append(value)
-    return inputs, outputs
+    columns = benchlib.read_columns(path, probes + 1)
+    return columns[0], columns[1:]
 
 
 def crossings(xs, ys, level):

@@ -81,22 +81,9 @@ def deck_text(corner, pdk_root, build):
 
 
 def read_trace(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from error
-    if len(lines) < 3 or lines[0].split() != ["time", "v(x)"]:
-        raise BenchError(f"{path}: not a trace of time and v(x)")
-    times, values = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 2:
-            raise BenchError(f"{path}:{number}: {len(fields)} fields")
-        try:
-            times.append(float(fields[0]))
-            values.append(float(fields[1]))
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}") from error
+    times, values = benchlib.read_columns(path, 2, ["time", "v(x)"])
+    if len(times) < 2:
+        raise BenchError(f"{path}: {len(times)} samples")
     return times, values
 
 
