@@ -148,7 +148,7 @@ chain: $(BUILD)/chain/chain.tsv
 $(BUILD)/chain/spice.tsv: bench/benchlib.py bench/chain/chain.py $(BUILD)/extracted/lexadd__fa_hybrid16_1.spice $(BUILD)/extracted/lexadd__fa_cmos28_1.spice $(LIMITS)
 	LEXADD_BUILD=$(BUILD) python3 bench/chain/chain.py spice --out $@
 
-$(BUILD)/chain/sta.tsv: bench/chain/chain.py bench/chain/chain.tcl bench/chain/chain.v lib/lexadd__$(TYPICAL).lib
+$(BUILD)/chain/sta.tsv: bench/benchlib.py bench/chain/chain.py bench/chain/chain.tcl block/lexadd_block.v lib/lexadd__$(TYPICAL).lib
 	python3 bench/chain/chain.py sta --out $@
 
 $(BUILD)/chain/chain.tsv: $(BUILD)/chain/spice.tsv $(BUILD)/chain/sta.tsv

@@ -272,7 +272,7 @@ def test_sta_logs_missing_a_report_or_complaining_fail():
     without = dict(full)
     del without[("fall", "SUM")]
     for text in (sta_log(without), sta_log(full).replace("lexadd chain done\n", ""),
-                 "Warning: chain.v line 3, module nokit_buf not found.\n" + sta_log(full),
+                 "Warning: lexadd_block.v line 3, module nokit_buf not found.\n" + sta_log(full),
                  sta_log(full).replace("lexadd chain report fall SUM", "lexadd chain report fall COUT")):
         with pytest.raises(chain.BenchError):
             chain.sta_results(text, "cin_reg", BITS)

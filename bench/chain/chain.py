@@ -5,7 +5,7 @@ bit, so each stage drives every stage after it. The bench times the carry from t
 each bit's COUT and to the last SUM, on extracted cells in ngspice and on the Liberty arcs in OpenSTA.
 
     chain.py spice --out build/chain/spice.tsv                  ngspice, eight extracted cells
-    chain.py sta --out build/chain/sta.tsv                      OpenSTA on bench/chain/chain.v
+    chain.py sta --out build/chain/sta.tsv                      OpenSTA on block/lexadd_block.v
     chain.py summary --out build/chain/chain.tsv SPICE STA      both delays and their ratio
 
 Every command exits 2 when an input is missing or garbled, a tool fails or complains, or a crossing is
@@ -28,6 +28,8 @@ from benchlib import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
+# The chain as it stands in the block; OpenSTA reads the block itself
+BLOCK = ROOT / "block" / "lexadd_block.v"
 LIMITS = ROOT / "signoff" / "lexadd.limits.toml"
 
 CORNER = "tt_025C_1v80"
@@ -474,8 +476,8 @@ def run_spice(out, max_step=MAX_STEP):
     return results
 
 
-def run_sta(out, netlist=HERE / "chain.v", top="carry_chain", spef="", cin="cin_reg",
-            bits=tuple(f"bit_{bit}" for bit in range(BITS)), clock="clk", liberty=None):
+def run_sta(out, netlist=BLOCK, top="lexadd_block", spef="", cin="cin_flop",
+            bits=tuple(f"hybrid_{bit}" for bit in range(BITS)), clock="clk", liberty=None):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
@@ -517,12 +519,12 @@ def main(arguments):
     simulated.add_argument("--max-step", type=float, default=MAX_STEP)
     timed = commands.add_parser("sta")
     timed.add_argument("--out", required=True)
-    timed.add_argument("--netlist", default=str(HERE / "chain.v"))
-    timed.add_argument("--top", default="carry_chain")
+    timed.add_argument("--netlist", default=str(BLOCK))
+    timed.add_argument("--top", default="lexadd_block")
     timed.add_argument("--spef", default="")
-    timed.add_argument("--cin", default="cin_reg")
+    timed.add_argument("--cin", default="cin_flop")
     timed.add_argument("--clock", default="clk")
-    timed.add_argument("--bits", default=",".join(f"bit_{bit}" for bit in range(BITS)), help="bit 0 first")
+    timed.add_argument("--bits", default=",".join(f"hybrid_{bit}" for bit in range(BITS)), help="bit 0 first")
     joined = commands.add_parser("summary")
     joined.add_argument("--out", required=True)
     joined.add_argument("spice")

@@ -148,6 +148,11 @@ Box met1_track(Cell& cell, const std::vector<Coord>& cut_x0s, Coord y0) {
   return track;
 }
 
+Coord met1_area_width(const RuleTable& rules, Coord height) {
+  const Coord least = (rules.value("met1.6") + height - 1) / height;
+  return (least + lexgeom::grid_nm - 1) / lexgeom::grid_nm * lexgeom::grid_nm;
+}
+
 void join_gates(Cell& cell, const std::vector<Box>& n_gates, const std::vector<Box>& p_gates) {
   const std::string what = "cell " + cell.name() + ": ";
   if (n_gates.size() != p_gates.size()) {

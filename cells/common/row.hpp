@@ -126,6 +126,9 @@ Box met1_over_cut(Cell& cell, const Box& cut, bool vertical);
 // met1 track through them, returning the track.
 Box met1_track(Cell& cell, const std::vector<Coord>& cut_x0s, Coord y0);
 
+// Least width of a met1 pad of this height that meets met1.6, on the grid
+Coord met1_area_width(const RuleTable& rules, Coord height);
+
 // Signal port on li1; the label box is one contact square at (x0, y0).
 void signal_port(Cell& cell, const std::string& name, Coord x0, Coord y0,
                  lexgeom::PortDirection direction, int order);

@@ -309,9 +309,7 @@ Cell build_cell(const RuleTable& rules) {
   const Coord coutb_narrow_bottom = coutb_top - rules.value("met1.1");
   const Coord a_pad_bottom = c_mcon - m1_narrow;
   const Coord a_pad_top = coutb_narrow_bottom - m1_space;
-  const Coord a_pad_least = (rules.value("met1.6") + (a_pad_top - a_pad_bottom) - 1) / (a_pad_top - a_pad_bottom);
-  const Coord a_pad_width = std::max(cut + 2 * rules.value("met1.5"),
-                                     (a_pad_least + lexgeom::grid_nm - 1) / lexgeom::grid_nm * lexgeom::grid_nm);
+  const Coord a_pad_width = std::max(cut + 2 * rules.value("met1.5"), met1_area_width(rules, a_pad_top - a_pad_bottom));
   const Coord a_pad_right = a_cut_x + cut + rules.value("met1.5");
   const Box a_pad = make_box(a_pad_right - a_pad_width, a_pad_bottom, a_pad_right, a_pad_top);
   met1(cell, a_pad);

@@ -297,9 +297,7 @@ Cell build_cell(const RuleTable& rules) {
   const Coord xor_narrow_bottom = xor_track.y1 - met1_width;
   const Coord pad_height = cut + 2 * enclosure;
   const Coord pad_top = xor_track.y0 - met1_space;
-  const Coord pad_least = (rules.value("met1.6") + pad_height - 1) / pad_height;
-  const Coord pad_width = std::max(cut + 2 * enclosure_wide,
-                                   (pad_least + lexgeom::grid_nm - 1) / lexgeom::grid_nm * lexgeom::grid_nm);
+  const Coord pad_width = std::max(cut + 2 * enclosure_wide, met1_area_width(rules, pad_height));
   const auto output_pad = [&](Coord x0, const Box& left_contact) {
     mcon(cell, x0, pad_top - enclosure - cut);
     const Coord left = x0 - enclosure_wide;

@@ -52,12 +52,12 @@ OpenSTA at tt_025C_1v80 on 6_final with its extracted parasitics (build/block/pa
 | lexadd__fa_cmos28_1 | sum_cmos_flop_7/D | 3.160 | 6.788 |
 | lexadd__fa_cmos28_1 | cout_cmos_flop/D | 3.014 | 6.880 |
 
-The 16T carry passes through a transmission gate at every bit, and each stage drives every stage after it, which its Liberty arcs cannot show. bench/chain (`make chain`) simulates the chain as it sits in the block: eight extracted 16T cells from the cin register's Q, with bit 0 of the 28T adder also on Q, every SUM and the last COUT on a dfxtp_1 D pin, and A and B held at 0x55 and 0xAA so that every bit propagates. OpenSTA times the same netlist with our Liberty and no wire parasitics. Delays run from Q at 50% of VDD (run of this tree, build/chain/chain.tsv):
+The 16T carry passes through a transmission gate at every bit, and each stage drives every stage after it, which its Liberty arcs cannot show. bench/chain (`make chain`) simulates the chain as it sits in the block: eight extracted 16T cells from the cin register's Q, with bit 0 of the 28T adder also on Q, every SUM and the last COUT on a dfxtp_1 D pin, and A and B held at 0x55 and 0xAA so that every bit propagates. OpenSTA times the block's own netlist (block/lexadd_block.v) with our Liberty and no wire parasitics. Delays run from Q at 50% of VDD (run of this tree, build/chain/chain.tsv):
 
 | carry | output | ngspice (ps) | OpenSTA (ps) | ngspice over OpenSTA |
 |---|---|---|---|---|
-| rise | bit 7 COUT | 2683.1 | 985.9 | 2.72 |
-| rise | bit 7 SUM | 2733.8 | 1086.4 | 2.52 |
+| rise | bit 7 COUT | 2683.1 | 997.1 | 2.69 |
+| rise | bit 7 SUM | 2733.8 | 1098.2 | 2.49 |
 | fall | bit 7 COUT | 1209.5 | 711.1 | 1.70 |
 | fall | bit 7 SUM | 1359.0 | 797.2 | 1.70 |
 
