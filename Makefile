@@ -59,7 +59,8 @@ $(CMAKE_BUILD)/%: FORCE | $(CMAKE_BUILD)/CMakeCache.txt
 GEOM_SOURCES := $(wildcard geom/src/*.cpp geom/include/lexgeom/*.hpp)
 LAYOUT_SOURCES := $(GEOM_SOURCES) $(wildcard cells/common/*.cpp cells/common/*.hpp) cells/CMakeLists.txt
 VIEWS_SOURCES := $(GEOM_SOURCES) $(wildcard views/src/*.cpp views/src/*.hpp) views/CMakeLists.txt
-CHAR_SOURCES := $(wildcard char/src/*.cpp char/src/*.hpp) char/CMakeLists.txt views/src/cell_info.cpp views/src/cell_info.hpp
+CHAR_SOURCES := $(wildcard char/src/*.cpp char/src/*.hpp) char/CMakeLists.txt views/src/cell_info.cpp views/src/cell_info.hpp \
+  views/src/function.cpp views/src/function.hpp
 
 # RULE TABLE
 rules: $(CMAKE_BUILD)/rules/lexadd-rules

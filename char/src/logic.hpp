@@ -18,7 +18,8 @@ std::optional<double> parse_number(const std::string& text);
 // Input state: bit i is input i of the cell's input list
 using State = unsigned;
 
-// A Liberty function (! & | ^ * + and parentheses) as a truth table over the given inputs
+// A Liberty function as a truth table over the given inputs, in Liberty's order of operators (lexadd's
+// evaluate_function)
 class Function {
  public:
   Function(const std::string& text, const std::vector<std::string>& inputs);

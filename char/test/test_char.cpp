@@ -256,6 +256,10 @@ TEST(Function, TruthTablesAndGarbledText) {
     EXPECT_EQ(carry(state), ones >= 2);
   }
   EXPECT_TRUE(Function("!(A B)", {"A", "B"})(0));
+  // Liberty takes ^ before &, in both orders of the two operators: A=1 B=0 CIN=0 is state 1, A=0 B=0 CIN=1 state 4
+  EXPECT_FALSE(Function("A ^ B & CIN", inputs)(0b001));
+  EXPECT_TRUE(Function("A ^ B & CIN", inputs)(0b101));
+  EXPECT_FALSE(Function("A & B ^ CIN", inputs)(0b100));
   EXPECT_THROW(Function("A & Q", inputs), CharError);
   EXPECT_THROW(Function("(A & B", inputs), CharError);
   EXPECT_THROW(Function("A ? B", inputs), CharError);

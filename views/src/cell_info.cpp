@@ -9,6 +9,7 @@
 #include <set>
 #include <sstream>
 
+#include "function.hpp"
 #include "liberty.hpp"
 
 namespace lexadd {
@@ -112,28 +113,6 @@ CellInfo read_cell_info(const std::string& path) {
   std::stringstream text;
   text << input.rdbuf();
   return parse_cell_info(text.str(), path);
-}
-
-// Liberty's ! & | ^ and parentheses; names are ports
-std::string verilog_expression(const std::string& function, const std::string& source) {
-  std::string out;
-  for (size_t i = 0; i < function.size(); ++i) {
-    const char c = function[i];
-    if (std::isalnum(static_cast<unsigned char>(c)) || c == '_') {
-      out += c;
-    } else if (c == '!') {
-      out += '~';
-    } else if (c == '&' || c == '|' || c == '^' || c == '(' || c == ')' || c == ' ') {
-      out += c;
-    } else if (c == '*') {
-      out += '&';
-    } else if (c == '+') {
-      out += '|';
-    } else {
-      throw ViewError(source + ": character '" + std::string(1, c) + "' in function " + function);
-    }
-  }
-  return out;
 }
 
 namespace {

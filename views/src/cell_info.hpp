@@ -35,7 +35,6 @@ CellInfo parse_cell_info(const std::string& text, const std::string& source);
 // Signal pins of one direction, in cell.json order
 std::vector<std::string> signal_pins(const CellInfo& cell, const std::string& direction);
 
-std::string verilog_expression(const std::string& function, const std::string& source);
 std::string specify_block(const CellInfo& cell, const LibertyCell& liberty);
 std::string verilog_model(const CellInfo& cell, const std::string& source, const LibertyCell* liberty = nullptr);
 

@@ -14,6 +14,7 @@
 #include <sstream>
 
 #include "cell_info.hpp"
+#include "function.hpp"
 
 namespace lexadd {
 
@@ -136,94 +137,6 @@ std::string listed(const std::vector<std::string>& items) {
   if (items.size() < 2) return joined(items, "");
   return joined(std::vector<std::string>(items.begin(), items.end() - 1), ", ") + " and " + items.back();
 }
-
-// FUNCTION PARSER
-class FunctionParser {
- public:
-  FunctionParser(const std::string& text, const std::map<std::string, bool>& values, const std::string& source)
-      : text_(text), values_(values), source_(source) {}
-
-  bool parse() {
-    const bool value = disjunction();
-    skip_space();
-    if (at_ != text_.size()) throw failure("unexpected '" + text_.substr(at_, 1) + "'");
-    return value;
-  }
-
- private:
-  ViewError failure(const std::string& what) const {
-    return ViewError(source_ + ": function \"" + text_ + "\" does not parse at character " + std::to_string(at_ + 1) + ": " + what);
-  }
-
-  void skip_space() {
-    while (at_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[at_]))) ++at_;
-  }
-
-  bool take(const char* marks) {
-    skip_space();
-    if (at_ < text_.size() && std::strchr(marks, text_[at_])) {
-      ++at_;
-      return true;
-    }
-    return false;
-  }
-
-  bool disjunction() {
-    bool value = conjunction();
-    while (take("|+")) value = conjunction() || value;
-    return value;
-  }
-
-  bool conjunction() {
-    bool value = exclusive();
-    while (take("&*")) value = exclusive() && value;
-    return value;
-  }
-
-  bool exclusive() {
-    bool value = unary();
-    while (take("^")) value = unary() != value;
-    return value;
-  }
-
-  bool unary() {
-    if (take("!")) return !unary();
-    bool value = primary();
-    while (take("'")) value = !value;
-    return value;
-  }
-
-  bool primary() {
-    skip_space();
-    if (at_ == text_.size()) throw failure("operand expected at the end");
-    const char c = text_[at_];
-    if (c == '(') {
-      ++at_;
-      const bool value = disjunction();
-      if (!take(")")) throw failure("')' expected");
-      return value;
-    }
-    if (c == '0' || c == '1') {
-      ++at_;
-      if (at_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[at_])) || text_[at_] == '_')) {
-        throw failure("constant is not 0 or 1");
-      }
-      return c == '1';
-    }
-    if (!std::isalpha(static_cast<unsigned char>(c)) && c != '_') throw failure("operand expected");
-    const size_t start = at_;
-    while (at_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[at_])) || text_[at_] == '_')) ++at_;
-    const std::string name = text_.substr(start, at_ - start);
-    const auto found = values_.find(name);
-    if (found == values_.end()) throw failure(name + " is not an input");
-    return found->second;
-  }
-
-  const std::string& text_;
-  const std::map<std::string, bool>& values_;
-  const std::string& source_;
-  size_t at_ = 0;
-};
 
 // CELL.JSON BEYOND THE PORTS
 struct Node {
@@ -432,10 +345,6 @@ std::string picoseconds(const std::optional<DelayTable>& table) { return table ?
 }  // namespace
 
 // PUBLIC PARSERS
-bool evaluate_function(const std::string& function, const std::map<std::string, bool>& values, const std::string& source) {
-  return FunctionParser(function, values, source).parse();
-}
-
 std::vector<std::vector<bool>> truth_table(const std::vector<std::string>& inputs, const std::vector<std::string>& functions,
                                            const std::string& source) {
   if (inputs.empty() || inputs.size() > most_inputs) {

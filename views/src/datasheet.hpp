@@ -5,14 +5,12 @@
 #include <string>
 #include <vector>
 
+#include "function.hpp"
 #include "liberty.hpp"
 
 namespace lexadd {
 
-// LIBERTY FUNCTIONS
-// Inversion binds first, then ^, then & and *, then | and +, as Liberty defines them
-bool evaluate_function(const std::string& function, const std::map<std::string, bool>& values, const std::string& source);
-
+// TRUTH TABLE
 // Rows 0 to 2^n - 1, the first input the most significant bit: the inputs, then each function's value
 std::vector<std::vector<bool>> truth_table(const std::vector<std::string>& inputs, const std::vector<std::string>& functions,
                                            const std::string& source);

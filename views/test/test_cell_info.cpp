@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include "cell_info.hpp"
+#include "function.hpp"
 
 namespace lexadd {
 namespace {
@@ -66,6 +67,20 @@ TEST(Verilog, ExpressionFromLiberty) {
   EXPECT_EQ(verilog_expression("!(A & B) | (A ^ B)", "f"), "~(A & B) | (A ^ B)");
   EXPECT_EQ(verilog_expression("A*B+C", "f"), "A&B|C");
   EXPECT_THROW(verilog_expression("A ? B : C", "f"), ViewError);
+  EXPECT_THROW(verilog_expression("(A & B", "f"), ViewError);
+}
+
+TEST(Verilog, ExpressionKeepsLibertysOrder) {
+  // Liberty takes ^ before &, Verilog & before ^
+  EXPECT_EQ(verilog_expression("A ^ B & C", "f"), "(A ^ B) & C");
+  EXPECT_EQ(verilog_expression("A & B ^ C", "f"), "A & (B ^ C)");
+  EXPECT_EQ(verilog_expression("A ^ B | C", "f"), "A ^ B | C");
+  EXPECT_EQ(verilog_expression("A^B^CIN", "f"), "A^B^CIN");
+  EXPECT_EQ(verilog_expression("(A&B)|(A&CIN)|(B&CIN)", "f"), "(A&B)|(A&CIN)|(B&CIN)");
+  // Juxtaposition is an AND, and a postfix ' an inversion of its operand
+  EXPECT_EQ(verilog_expression("A B", "f"), "A & B");
+  EXPECT_EQ(verilog_expression("A' ^ B C", "f"), "(~A ^ B) & C");
+  EXPECT_EQ(verilog_expression("(A | B)'", "f"), "~(A | B)");
 }
 
 TEST(Verilog, ModelKeepsSuppliesUnderPowerPins) {

@@ -85,9 +85,13 @@ TEST(Datasheet, FunctionOperators) {
 }
 
 TEST(Datasheet, FunctionPrecedenceFollowsLiberty) {
-  // XOR binds before AND, unlike Verilog
+  // XOR binds before AND, unlike Verilog, with the operators in both orders
   EXPECT_TRUE(value_of("A ^ B & CIN", true, false, true));
   EXPECT_FALSE(value_of("A ^ B & CIN", true, false, false));
+  EXPECT_FALSE(value_of("CIN & A ^ B", true, false, false));
+  EXPECT_FALSE(value_of("A & B ^ CIN", false, false, true));
+  EXPECT_TRUE(value_of("A B", true, true));
+  EXPECT_FALSE(value_of("A B ^ CIN", true, true, true));
   EXPECT_TRUE(value_of("A | B & CIN", true, false, false));
   EXPECT_TRUE(value_of("!A ^ B", false, false));
   EXPECT_FALSE(value_of("!(A ^ B)", true, false));
@@ -95,7 +99,7 @@ TEST(Datasheet, FunctionPrecedenceFollowsLiberty) {
 }
 
 TEST(Datasheet, GarbledFunctionFails) {
-  for (const char* garbled : {"", "A &", "A ? B : CIN", "(A", "A)", "A B", "Q", "2", "10", "!", "A ^^ B"}) {
+  for (const char* garbled : {"", "A &", "A ? B : CIN", "(A", "A)", "A ^", "Q", "2", "10", "!", "A ^^ B"}) {
     EXPECT_THROW(value_of(garbled, true, true), ViewError) << garbled;
   }
   EXPECT_TRUE(has(failure_of([] { value_of("A & Q", true, true); }), "f: function \"A & Q\" does not parse at character 6"));
