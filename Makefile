@@ -26,7 +26,7 @@ SWINGS := $(CORNERS:%=$(BUILD)/swing/%.tsv)
 DATASHEETS := $(CELLS:%=$(BUILD)/datasheets/%.md)
 PICTURES := $(CELLS:%=$(BUILD)/datasheets/%.png)
 
-.PHONY: all packages tools unit rules cells proof views datasheets extract lib recharacterise readers swing chain update-views pytest signoff test clean FORCE $(CELLS)
+.PHONY: all packages tools unit rules cells proof views datasheets extract lib recharacterise readers swing chain history update-views pytest signoff test clean FORCE $(CELLS)
 
 # Outputs of pattern rules (.mag files among them) are kept between runs, so
 # that an edit to one cell rebuilds that cell only
@@ -151,6 +151,23 @@ $(BUILD)/swing/%.tsv: bench/benchlib.py bench/swing/swing.py bench/readers/reade
 $(BUILD)/swing/swing.tsv: $(SWINGS)
 	python3 bench/swing/swing.py merge --out $@ $^
 
+# HISTORY BENCH
+# Every arc out of a state that one input enters (entered_by_fall, entered_by_rise in cell.json), after a long
+# hold and one clock period after each entry, against the committed Liberty; each miss needs a history: row in
+# signoff/pending. HISTORY_JOBS ngspice processes run at once for each corner.
+HISTORIES := $(CORNERS:%=$(BUILD)/history/%.tsv)
+HISTORY_JOBS ?= 1
+
+history: $(BUILD)/history/history.tsv
+	python3 bench/history/history.py check --table $< --pending signoff/pending
+
+$(BUILD)/history/%.tsv: bench/benchlib.py bench/history/history.py bench/history/history.toml bench/readers/readers.py \
+  $(wildcard cells/*/cell.json) $(EXTRACTED) lib/lexadd__%.lib $(LIMITS)
+	LEXADD_BUILD=$(BUILD) python3 bench/history/history.py run --corner $* --out $@ --jobs $(HISTORY_JOBS)
+
+$(BUILD)/history/history.tsv: $(HISTORIES)
+	python3 bench/history/history.py merge --out $@ $^
+
 # CARRY CHAINS
 # Each pass chain of lexadd_block through eight extracted cells from a kit flip-flop in ngspice, against
 # OpenSTA's path; NAME is the adder's instance prefix in the block
@@ -223,6 +240,7 @@ test:
 	@tools/stage.sh cells $(MAKE) --no-print-directory -j $(JOBS) cells extract
 	@tools/stage.sh characterisation $(MAKE) --no-print-directory -j $(JOBS) lib
 	@tools/stage.sh readers $(MAKE) --no-print-directory -j $(JOBS) readers swing
+	@tools/stage.sh history $(MAKE) --no-print-directory -j $(JOBS) history
 	@tools/stage.sh views $(MAKE) --no-print-directory -j $(JOBS) views
 	@tools/stage.sh proof $(MAKE) --no-print-directory -j $(JOBS) proof
 	@tools/stage.sh block $(MAKE) --no-print-directory block

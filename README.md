@@ -25,9 +25,9 @@ Cells sit on the sky130_fd_sc_hd row. A cell with hvt pfets carries the kit's hv
 | command | what it does |
 |---|---|
 | `make` | builds every view (layout, LEF, Liberty, Verilog, datasheets), runs the writer proof and runs sign-off |
-| `make test` | runs what CI runs: the C++ build and unit tests, every cell, extraction, characterisation, the readers and swing benches, the writer proof, the routed block, pytest and sign-off |
+| `make test` | runs what CI runs: the C++ build and unit tests, every cell, extraction, characterisation, the readers, swing and history benches, the writer proof, the routed block, pytest and sign-off |
 
-Other targets are `make cells`, `make proof`, `make views`, `make extract`, `make lib`, `make readers`, `make swing`, `make datasheets`, `make chain`, `make block`, `make rules` and `make update-views`, which copies the rebuilt LEF, Liberty, Verilog and datasheets into the committed lef/, lib/, verilog/ and doc/datasheets/. `make CELL` (for example `make lexadd__fa_hybrid16_1`) rebuilds one cell's layout, writer proof, Verilog, extracted netlist and Liberty at each corner, and a cell is rebuilt only when its own sources, the shared layout code or the rule table change. Outputs go to build/.
+Other targets are `make cells`, `make proof`, `make views`, `make extract`, `make lib`, `make readers`, `make swing`, `make history`, `make datasheets`, `make chain`, `make block`, `make rules` and `make update-views`, which copies the rebuilt LEF, Liberty, Verilog and datasheets into the committed lef/, lib/, verilog/ and doc/datasheets/. `make CELL` (for example `make lexadd__fa_hybrid16_1`) rebuilds one cell's layout, writer proof, Verilog, extracted netlist and Liberty at each corner, and a cell is rebuilt only when its own sources, the shared layout code or the rule table change. Outputs go to build/.
 
 ## Datasheets
 
@@ -36,6 +36,10 @@ doc/datasheets/CELL.md is each cell's one-page datasheet: function and truth tab
 ## Stated swings
 
 A reduced-swing node states its swing in cell.json: the 4T XOR's X (also signoff's `levels`) and the 16T adder's inner node xor_ab, which is labelled in the adder's top cell. bench/swing holds one ngspice deck a node, which walks the inputs through every state and every entry into it and prints the node's highest 0 and lowest 1. signoff runs each deck as a [[bench]] with [[spec]] rows at -40 and 125 C at every corner, against the stated swing; `make swing` runs the same decks at -40 C, each corner's own temperature and 125 C for the datasheets and doc/block.md. The rows that miss are in signoff/pending with their measured levels.
+
+## History bench
+
+bench/history times every arc out of a state that one input enters (cell.json's `entered_by_fall` and `entered_by_rise`: A = B = 0 of the 4T XOR and the 16T adder, A = B = 1 of the 32T adder) after two histories, a long hold from the DC operating point and the measured edge one lexadd_block clock period (10 ns) after each entry, at three grid points of every corner, and compares each delay and full-swing slew with the committed Liberty. `make history` runs it and fails on a table faster than the cell by more than 5% or 2 ps unless signoff/pending lists that miss as a `history:` row, and on a listed row that no longer misses.
 
 ## Routed block
 
@@ -60,7 +64,7 @@ signoff/pending lists every item that is not met yet, with its reason: signoff i
 | signoff | sign-off of every cell and the library (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the swing benches' spec rows and the routed block) |
 | Magic (with the sky130A tech files under $PDK_ROOT) | the writer proof, which turns each .mag into GDS |
 | KLayout Python module ($PYTHON_EXE) | the writer proof's XOR of the two GDS files, and the datasheets' layout pictures |
-| ngspice | characterisation (lexadd-char), the readers, swing and carry chain benches (bench/), the datasheets' second simulation, the design review's probe decks in doc/review and the sizing benches in doc/sizing |
+| ngspice | characterisation (lexadd-char), the readers, swing, history and carry chain benches (bench/), the datasheets' second simulation, the design review's probe decks in doc/review and the sizing benches in doc/sizing |
 | cmake, g++, Boost, GoogleTest, nlohmann-json | the C++ core, generators and unit tests |
 | OpenROAD flow scripts ($FLOW_HOME) with OpenROAD and Yosys | the routed block (`make block`) |
 | OpenSTA (sta) | the carry chain's timing on our Liberty (`make chain`) |
