@@ -583,3 +583,21 @@ the figure as a constant with its source. Not checked by the reviewer: start-up
 of the CPL restorer pairs from the DC point, CPL contention under 1.5 ns input
 ramps, SUM pulses with two-input edges, and the 20T at ss_125C_1v60 and
 ff_n40C_1v95 beyond its chain.
+
+Faults filed against the released views
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Tables out of A = B = 0 held one wait; the cell after a long hold or a 10 ns clock was up to 2.75 times slower.
+     - high
+     - Tables hold the slowest of both.
+     - bench/history

@@ -363,8 +363,8 @@ def xnor_commands(tmp_path, extra):
 
 
 def test_rising_entry_starts_at_the_weak_high(tmp_path):
-    """XN out of A = B = 1 starts 2 ns after one rising input at the pass nfets' weak high, about 0.87 V,
-    and from the DC operating point at 1.60 V."""
+    """XN out of A = B = 1 starts one block period (10 ns) after one rising input at the pass nfets' weak
+    high, about 0.94 V, and from the DC operating point at 1.60 V, which the entered run times too."""
     commands = xnor_commands(tmp_path, lambda name: ["--grid-point", "2,2"])
     rows = {}
     for name, result in zip(commands, run_together(commands.values(), timeout=300)):
@@ -375,14 +375,16 @@ def test_rising_entry_starts_at_the_weak_high(tmp_path):
 
     # A falls with B = 1 (side 2) and B falls with A = 1 (side 1)
     out_of_high = {("A", "2"), ("B", "1")}
-    entered = [row for row in rows["entered"] if row[1] == "fall" and (row[0], row[2]) in out_of_high]
-    assert sorted((row[0], row[3]) for row in entered) == [("A", "0"), ("A", "1"), ("B", "0"), ("B", "1")], entered
+    out = [row for row in rows["entered"] if row[1] == "fall" and (row[0], row[2]) in out_of_high]
+    assert sorted((row[0], row[3]) for row in out) == [("A", "-1"), ("A", "0"), ("A", "1"), ("B", "-1"), ("B", "0"), ("B", "1")], out
+    entered = [row for row in out if row[3] != "-1"]
     for row in entered:
         assert 0.80 < float(row[7]) < 1.0, row
     from_dc = [row for row in rows["dc"] if row[1] == "fall" and (row[0], row[2]) in out_of_high]
     assert len(from_dc) == 2 and all(row[3] == "-1" for row in from_dc), from_dc
     for row in from_dc:
         assert float(row[7]) > 1.55, row
+    assert sorted(row for row in out if row[3] == "-1") == sorted(from_dc)
 
     # The stated swing, 0.1 V and 0.45 VDD, holds here: XN's strong low and its entered weak high
     lows = [float(row[7]) for row in rows["entered"] if row[1] == "rise" and (row[0], row[2]) in out_of_high]
@@ -391,8 +393,11 @@ def test_rising_entry_starts_at_the_weak_high(tmp_path):
 
 
 def test_rising_entry_gives_the_tables_out_of_the_weak_high(tmp_path):
-    """The full ss_125C_1v60 Liberty of the 4T XNOR: XN's fall out of A = B = 1 (the positive-unate falls of
-    A and B) differs at every grid point from the DC-started run, and every other timing table is equal."""
+    """The full ss_125C_1v60 Liberty of the 4T XNOR: XN's falls out of A = B = 1 (the positive-unate falls of
+    A and B) are timed from the DC operating point and one block period after each rising entry, and each
+    table holds the slowest way. The delays hold the DC start, from 1.60 V against the entered weak high near
+    0.94 V, within 0.5% of a run without the entry group (whose windows differ); the slews hold the entries'
+    where those are slower, by over 5% at some grid points; every other timing table is equal."""
     commands = xnor_commands(tmp_path, lambda name: ["--out", str(tmp_path / name / "xnor2_4t.lib")])
     for result in run_together(commands.values(), timeout=900):
         assert result.returncode == 0, result.stderr
@@ -403,6 +408,7 @@ def test_rising_entry_gives_the_tables_out_of_the_weak_high(tmp_path):
     for input_name, other in (("A", "B"), ("B", "A")):
         for entry in ("A", "B"):
             assert f"* {input_name} fall, {other}=1, entered by {entry} rising," in decks, (input_name, entry)
+        assert f"* {input_name} fall, {other}=1, slew" in decks, input_name
     assert "falling" not in decks
     dc_decks = "".join(path.read_text() for path in (tmp_path / "run_dc").glob("worker*/phase*.sp"))
     assert "entered by" not in dc_decks
@@ -414,10 +420,10 @@ def test_rising_entry_gives_the_tables_out_of_the_weak_high(tmp_path):
                 entered, dc = (table(liberty[run], related, sense, name) for run in ("entered", "dc"))
                 assert entered and dc and len(entered) == 5 and all(len(row) == 5 for row in entered), (related, sense, name)
                 pairs = [(e, d) for e_row, d_row in zip(entered, dc) for e, d in zip(e_row, d_row)]
-                if sense == "positive_unate" and name in ("cell_fall", "fall_transition"):
-                    assert all(e != d for e, d in pairs), (related, name, entered, dc)
+                if sense == "positive_unate" and name == "cell_fall":
+                    assert all(e == pytest.approx(d, rel=0.005) for e, d in pairs), (related, entered, dc)
+                elif sense == "positive_unate" and name == "fall_transition":
+                    assert all(e >= d * (1 - 0.005) for e, d in pairs), (related, entered, dc)
+                    assert any(e > 1.05 * d for e, d in pairs), (related, entered, dc)
                 else:
                     assert entered == dc, (related, sense, name)
-                # From a lower start XN reaches mid-supply sooner
-                if sense == "positive_unate" and name == "cell_fall":
-                    assert all(e < d for e, d in pairs), (related, entered, dc)

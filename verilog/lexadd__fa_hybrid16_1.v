@@ -30,12 +30,12 @@ module lexadd__fa_hybrid16_1 (
     assign SUM = A^B^CIN;
 
     specify
-        (A => COUT) = (0.271, 1.054);
+        (A => COUT) = (0.305, 1.054);
         (B => COUT) = (0.270, 1.050);
         (CIN => COUT) = (0.087, 0.092);
         (A => SUM) = (1.723, 1.031);
         (B => SUM) = (1.720, 1.027);
-        (CIN => SUM) = (0.253, 0.151);
+        (CIN => SUM) = (0.325, 0.151);
     endspecify
 endmodule
 `endcelldefine

@@ -6,9 +6,9 @@
 
 A cell whose cell.json names a group in entered_by_fall or entered_by_rise holds the states in which the
 group is at that level (A = B = 0 of the 4T XOR and of the 16T adder, A = B = 1 of the 32T adder). lexadd-char
-builds the tables out of these states from one entry followed one signoff step later by the measured edge.
-This bench times every input edge out of each held state after two other histories, and compares the cell
-with the committed Liberty (lib/lexadd__CORNER.lib) at the grid points of history.toml:
+builds each table out of these states as the slowest of the same two histories. This bench times every input
+edge out of each held state after each history in decks of its own, and compares the cell with the committed
+Liberty (lib/lexadd__CORNER.lib) at the grid points of history.toml:
 
 - dc: the cell starts at the DC operating point of the held state, which it has held for a long time.
 - entered: for each member of the group, the cell starts at the DC operating point of the state in which that

@@ -166,15 +166,42 @@ const Measured& worse(const std::vector<Measured>& ways) {
   return *chosen;
 }
 
-std::vector<int> full_grid_entries(const std::vector<int>& members, const std::vector<int>& worse_at_corners) {
-  if (members.empty()) return members;
-  for (int entry : worse_at_corners) {
-    if (std::find(members.begin(), members.end(), entry) == members.end()) {
-      throw CharError("the worse entry at a corner of the grid, input " + std::to_string(entry) + ", is not in the entry group");
+double entry_wait(double slew) { return block_period - slew / 0.6; }
+
+std::vector<int> ways_into(const std::vector<int>& entries) {
+  std::vector<int> ways{-1};
+  ways.insert(ways.end(), entries.begin(), entries.end());
+  return ways;
+}
+
+Slowest slowest_over_ways(const std::vector<Measured>& ways, int output, Reading reading) {
+  Slowest result;
+  for (const Measured& way : ways) {
+    for (const OutputEdge& edge : way.outputs) {
+      if (edge.output != output) continue;
+      const std::string why = reading == Reading::final ? problem(edge) : edge.failure;
+      if (!why.empty()) {
+        if (result.problem.empty()) result.problem = why;
+        continue;
+      }
+      result.delay = result.found ? std::max(result.delay, edge.delay) : edge.delay;
+      result.slew = result.found ? std::max(result.slew, edge.slew) : edge.slew;
+      result.found = true;
     }
   }
-  const std::set<int> chosen(worse_at_corners.begin(), worse_at_corners.end());
-  return chosen.size() == 1 && members.size() > 1 ? std::vector<int>{*chosen.begin()} : members;
+  if (!result.problem.empty()) result.found = true;
+  return result;
+}
+
+std::vector<int> full_grid_ways(const std::vector<int>& ways, const std::vector<int>& slowest_at_corners) {
+  if (ways.empty()) throw CharError("no way into a state");
+  for (int way : slowest_at_corners) {
+    if (std::find(ways.begin(), ways.end(), way) == ways.end()) {
+      throw CharError("the slowest way at a corner of the grid, " + std::to_string(way) + ", is not a way into the state");
+    }
+  }
+  const std::set<int> chosen(slowest_at_corners.begin(), slowest_at_corners.end());
+  return chosen.size() == 1 && ways.size() > 1 ? std::vector<int>{*chosen.begin()} : ways;
 }
 
 size_t slowest(const std::vector<double>& values) {
@@ -355,6 +382,15 @@ const OutputEdge* find_output(const Measured& measured, int output) {
   return nullptr;
 }
 
+// The deck of the first way that failed for an output
+std::string failed_deck(const std::vector<Measured>& ways, int output) {
+  for (const Measured& way : ways) {
+    const OutputEdge* edge = find_output(way, output);
+    if (edge && !problem(*edge).empty()) return way.deck;
+  }
+  return "";
+}
+
 // Window of a first run at a grid point; a run still moving at its end runs again with twice the window
 double first_window(const Grid& grid, bool reduced, Point point) {
   double window = std::max(3e-9, 1.5e-9 + 1e5 * grid.loads[point.second]);
@@ -391,8 +427,7 @@ class Characterisation {
     result_.corner = corner_;
     result_.grid = grid_;
     list_keys();
-    screen_plain();
-    screen_entered();
+    screen();
     choose_full_grid();
     run_full_grid();
     if (reduced_) reduced_slews_on_step();
@@ -420,6 +455,11 @@ class Characterisation {
   }
 
   std::vector<int> entries(const Key& key) const { return entry_group(cell_, start_state(key.input, key.edge, key.side)); }
+
+  // An entered state's edge after a long hold, and one block period after each entry
+  Transient make_way(const Key& key, Point point, int way, double window) const {
+    return make(key, point, way, window, way < 0 ? 0 : entry_wait(grid_.slews[point.first]));
+  }
 
   void store(std::vector<Measured>&& measured) {
     for (Measured& item : measured) {
@@ -473,23 +513,13 @@ class Characterisation {
     }
   }
 
-  // SCREENING: STATES FROM THE OPERATING POINT
-  void screen_plain() {
+  // SCREENING
+  // Every side state at the four corners of the grid, an entered one by every way into it
+  void screen() {
     std::vector<Transient> batch;
     for (const Key& key : keys_) {
-      if (!entries(key).empty()) continue;
-      for (Point point : corners_) batch.push_back(make(key, point, -1, first_window(grid_, reduced_, point), 0));
-    }
-    store(runner_.run(batch));
-  }
-
-  // SCREENING: ENTERED STATES
-  void screen_entered() {
-    std::map<Point, double> steps = converge(corners_);
-    std::vector<Transient> batch;
-    for (const Key& key : keys_) {
-      for (int member : entries(key)) {
-        for (Point point : corners_) batch.push_back(make(key, point, member, first_window(grid_, reduced_, point), steps[point]));
+      for (int way : ways_into(entries(key))) {
+        for (Point point : corners_) batch.push_back(make_way(key, point, way, first_window(grid_, reduced_, point)));
       }
     }
     store(runner_.run(batch));
@@ -525,10 +555,10 @@ class Characterisation {
     for (Point point : corners_) {
       std::vector<double> delays, slews;
       for (State side : arc.sides) {
-        const OutputEdge* found = find_output(worse(results_.at({Key{arc.input, edge, side}, point})), arc.output);
-        if (!found || !found->failure.empty()) return;
-        delays.push_back(found->delay);
-        slews.push_back(found->slew);
+        const Slowest found = slowest_over_ways(results_.at({Key{arc.input, edge, side}, point}), arc.output, Reading::screening);
+        if (!found.found || !found.problem.empty()) return;
+        delays.push_back(found.delay);
+        slews.push_back(found.slew);
       }
       delay_choice.insert(slowest(delays));
       slew_choice.insert(slowest(slews));
@@ -542,8 +572,8 @@ class Characterisation {
   }
 
   // FULL GRID FOR THE CHOSEN STATES
-  // States from the operating point run first, so that the entered states wait one step measured at
-  // their own grid point
+  // States with no entry run first, and their steps at every grid point size the windows of the entered
+  // states' reduced-swing outputs
   void run_full_grid() {
     store(runner_.run(full_grid_batch(false, {})));
     const std::map<Point, double> steps = converge(all_points_);
@@ -553,8 +583,8 @@ class Characterisation {
   std::vector<Transient> full_grid_batch(bool entered, const std::map<Point, double>& steps) const {
     std::vector<Transient> list;
     for (const Key& key : full_grid_) {
-      const std::vector<int> members = worse_entries(key);
-      if (members.empty() == entered) continue;
+      if (entries(key).empty() == entered) continue;
+      const std::vector<int> ways = entered ? slowest_ways(key) : std::vector<int>{-1};
       std::map<Point, double> settles;
       for (Point point : corners_) {
         double settle = 0;
@@ -569,17 +599,36 @@ class Characterisation {
         const double step = steps.count(point) ? steps.at(point) : interpolate(grid_, corner_steps_, point.first, point.second);
         double window = std::max({1e-9, 2 * interpolate(grid_, settles, point.first, point.second), ramp + 0.5e-9});
         if (reduced_) window = std::max(window, 1.3 * (ramp / 2 + step));
-        if (members.empty()) list.push_back(make(key, point, -1, window, 0));
-        for (int member : members) list.push_back(make(key, point, member, window, step));
+        for (int way : ways) list.push_back(make_way(key, point, way, window));
       }
     }
     return list;
   }
 
-  std::vector<int> worse_entries(const Key& key) const {
-    std::vector<int> worse_at_corners;
-    for (Point point : corners_) worse_at_corners.push_back(worse(results_.at({key, point})).transient.entry);
-    return full_grid_entries(entries(key), worse_at_corners);
+  // The ways whose delay or slew is the largest of some output at some corner of the grid; a way that
+  // failed for an output, in either reading, counts as its slowest, as in worse()
+  std::vector<int> slowest_ways(const Key& key) const {
+    std::vector<int> slowest;
+    for (Point point : corners_) {
+      const std::vector<Measured>& ways = results_.at({key, point});
+      for (size_t o = 0; o < cell_.outputs.size(); ++o) {
+        const Measured* by_delay = nullptr;
+        const Measured* by_slew = nullptr;
+        for (const Measured& way : ways) {
+          const OutputEdge* edge = find_output(way, static_cast<int>(o));
+          if (!edge) continue;
+          if (!edge->failure.empty() || !edge->reread_failure.empty()) {
+            by_delay = by_slew = &way;
+            break;
+          }
+          if (!by_delay || edge->delay > find_output(*by_delay, static_cast<int>(o))->delay) by_delay = &way;
+          if (!by_slew || edge->slew > find_output(*by_slew, static_cast<int>(o))->slew) by_slew = &way;
+        }
+        if (by_delay) slowest.push_back(by_delay->transient.entry);
+        if (by_slew) slowest.push_back(by_slew->transient.entry);
+      }
+    }
+    return full_grid_ways(ways_into(entries(key)), slowest);
   }
 
   // REDUCED-SWING SLEWS ON SIGNOFF'S STEP
@@ -628,18 +677,17 @@ class Characterisation {
             for (State side : arc.sides) {
               const auto found = results_.find({Key{arc.input, input_edge, side}, Point{s, l}});
               if (found == results_.end()) continue;
-              const Measured& way = worse(found->second);
-              const OutputEdge* edge = find_output(way, arc.output);
-              if (!edge) continue;
-              if (!problem(*edge).empty()) {
+              const Slowest edge = slowest_over_ways(found->second, arc.output, Reading::final);
+              if (!edge.found) continue;
+              if (!edge.problem.empty()) {
                 char where[300];
                 std::snprintf(where, sizeof where, " at slew %.0f ps, load %.1f fF (%s)", grid_.slews[s] * 1e12, grid_.loads[l] * 1e15,
-                              way.deck.c_str());
-                failure = problem(*edge) + where;
+                              failed_deck(found->second, arc.output).c_str());
+                failure = edge.problem + where;
                 break;
               }
-              delay[s][l] = any ? std::max(delay[s][l], edge->delay) : edge->delay;
-              slew[s][l] = any ? std::max(slew[s][l], edge->slew) : edge->slew;
+              delay[s][l] = any ? std::max(delay[s][l], edge.delay) : edge.delay;
+              slew[s][l] = any ? std::max(slew[s][l], edge.slew) : edge.slew;
               any = true;
             }
             if (!any && missing.empty()) missing = "no measurement";
@@ -665,14 +713,14 @@ class Characterisation {
   }
 
   // PIN CAPACITANCE: CHARGE OVER SWING ON THE FIRST GRID POINT
+  // In the states with no entry, from the DC operating point
   void pin_capacitance() {
     for (int input = 0; input < inputs_; ++input) {
       double rise = 0, fall = 0;
       int rises = 0, falls = 0;
       for (const auto& [where, ways] : results_) {
-        if (where.first.input != input || where.second != Point{0, 0}) continue;
+        if (where.first.input != input || where.second != Point{0, 0} || !entries(where.first).empty()) continue;
         const Measured& way = ways.front();
-        if (way.transient.entry >= 0) continue;
         if (where.first.edge == Edge::rise) {
           rise += way.input_charge / corner_.vdd;
           ++rises;
@@ -742,7 +790,7 @@ class Characterisation {
 }  // namespace
 
 std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, int slew,
-                                    int load, double entry_wait) {
+                                    int load, double wait) {
   Jobserver jobserver = Jobserver::from_environment();
   const int inputs = static_cast<int>(cell.inputs.size());
   Runner runner(cell, corner, grid, options, jobserver, every_state(inputs));
@@ -758,11 +806,10 @@ std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, 
         transient.slew = slew;
         transient.load = load;
         transient.window = first_window(grid, false, {slew, load});
-        const std::vector<int> group = entry_group(cell, start_state(transient));
-        if (group.empty()) plain.push_back(transient);
-        for (int member : group) {
+        plain.push_back(transient);
+        for (int member : entry_group(cell, start_state(transient))) {
           transient.entry = member;
-          transient.entry_wait = entry_wait;
+          transient.entry_wait = wait;
           entered.push_back(transient);
         }
       }

@@ -91,12 +91,34 @@ void reread_reduced(OutputEdge& edge, const Measured& measured, double step);
 // Why an output edge has no figure, or empty
 std::string problem(const OutputEdge& edge);
 
+// lexadd_block's clock period. An entered state is timed after a long hold (from the DC operating point)
+// and with its measured edge crossing mid-supply this long after the entry's edge does.
+constexpr double block_period = 10e-9;
+
+// Seconds from the end of the entry edge to the start of the measured edge, so that their mid-supply
+// crossings lie block_period apart; both are ramps of the same input slew (20% to 80%)
+double entry_wait(double slew);
+
+// The ways into a start state: -1 for the DC operating point, then each input of its entry group
+std::vector<int> ways_into(const std::vector<int>& entries);
+
 // The worse of the ways into a state: a failure, else the larger delay of any output; ties go to the first
 const Measured& worse(const std::vector<Measured>& ways);
 
-// The entries into a state that run on the full grid, from the worse entry at each corner of the grid:
-// that one where it is the same at every corner, else every member of the group
-std::vector<int> full_grid_entries(const std::vector<int>& members, const std::vector<int>& worse_at_corners);
+// One output over the ways into a state: its largest delay and its largest slew, each over every way that
+// toggles it, or the problem of the first way that failed for it. Before the reduced-swing slews are
+// read on signoff's step (screening), only a failed first reading counts as a problem.
+struct Slowest {
+  bool found = false;
+  std::string problem;
+  double delay = 0, slew = 0;
+};
+enum class Reading { screening, final };
+Slowest slowest_over_ways(const std::vector<Measured>& ways, int output, Reading reading);
+
+// The ways into a state that run on the full grid, from the slowest way of each output at each corner of
+// the grid (in delay and in slew): that one where it is the same for all, else every way
+std::vector<int> full_grid_ways(const std::vector<int>& ways, const std::vector<int>& slowest_at_corners);
 
 // Index of the side state with the largest value, in each of several runs; ties go to the first
 size_t slowest(const std::vector<double>& values);
@@ -107,9 +129,10 @@ CellResult characterise(const CellSpec& cell, const Corner& corner, const Grid& 
 
 namespace lexchar {
 
-// Every edge and side state at one grid point without screening; an entered state waits entry_wait
-// before its measured edge
+// Every edge and side state at one grid point without screening, from the DC operating point; an entered
+// state is also entered by each input of its group, wait seconds (from the end of the entry edge) before
+// its measured edge
 std::vector<Measured> measure_point(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, int slew,
-                                    int load, double entry_wait);
+                                    int load, double wait);
 
 }  // namespace lexchar

@@ -93,10 +93,11 @@ int main(int argc, char** argv) {
     if (values.count("grid-point")) {
       int slew = 0, load = 0;
       if (std::sscanf(values["grid-point"].c_str(), "%d,%d", &slew, &load) != 2) throw lexchar::CharError(usage);
-      const double entry_wait = values.count("entry-wait") ? std::stod(values["entry-wait"]) : 2e-9;
+      // One block period between the entry's and the measured edge's mid-supply crossings, as in the tables
+      const double wait = values.count("entry-wait") ? std::stod(values["entry-wait"]) : lexchar::entry_wait(grid.slews.at(slew));
       std::printf("input\tedge\tside\tentry\toutput\tdelay_ps\tslew_ps\tstart_v\n");
       int failed = 0;
-      for (const lexchar::Measured& measured : lexchar::measure_point(cell, corner, grid, options, slew, load, entry_wait)) {
+      for (const lexchar::Measured& measured : lexchar::measure_point(cell, corner, grid, options, slew, load, wait)) {
         for (const lexchar::OutputEdge& edge : measured.outputs) {
           if (!edge.failure.empty()) {
             std::fprintf(stderr, "lexadd-char: %s: input %s %s, side %u, entry %d, output %s: %s\n", measured.deck.c_str(),

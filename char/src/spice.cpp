@@ -1,10 +1,13 @@
 #include "spice.hpp"
 
+#include <optional>
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
+#include <optional>
 #include <regex>
 #include <sstream>
 
@@ -171,45 +174,63 @@ double max_step(const DeckOptions& options, double load) { return load < 5e-15 ?
 
 namespace {
 
-// Points of an input's PWL source in one transient, seconds and volts
-std::vector<std::pair<double, double>> input_points(const Corner& corner, const Grid& grid, const Transient& transient, int input) {
+// The two stops of an entered state's wait, where it has one: once the entry has had as long as the
+// measured window to settle, and ten and a half steps before the measured edge
+struct Wait {
+  double settled = 0, resumed = 0;
+};
+
+std::optional<Wait> free_wait(const DeckOptions& options, const Transient& transient, const Timing& timing, double step) {
+  const Wait wait{timing.entry_start + timing.ramp + (timing.stop - timing.edge_start), timing.edge_start - 10.5 * step};
+  if (!options.free_wait || transient.entry < 0 || wait.settled >= wait.resumed) return std::nullopt;
+  return wait;
+}
+
+// Points of an input's PWL source in one transient, seconds and volts. With a free wait, the measured
+// input holds its level at the second stop too, which puts a breakpoint there.
+std::vector<std::pair<double, double>> input_points(const Corner& corner, const Grid& grid, const DeckOptions& options,
+                                                    const Transient& transient, int input) {
   const Timing timing = transient_timing(transient, grid);
   const State start = start_state(transient), end = end_state(transient), dc = first_state(transient);
   auto level = [&](State state) { return (state >> input) & 1u ? corner.vdd : 0.0; };
   const double entry_ramp = transient.entry >= 0 ? timing.ramp : 1e-12;
-  return {{0, level(dc)},
-          {timing.entry_start, level(dc)},
-          {timing.entry_start + entry_ramp, level(start)},
-          {timing.edge_start, level(start)},
-          {timing.edge_start + timing.ramp, level(end)}};
+  std::vector<std::pair<double, double>> points{{0, level(dc)}, {timing.entry_start, level(dc)}, {timing.entry_start + entry_ramp, level(start)}};
+  const auto wait = free_wait(options, transient, timing, max_step(options, grid.loads.at(transient.load)));
+  if (wait && input == transient.input) points.push_back({wait->resumed, level(start)});
+  points.push_back({timing.edge_start, level(start)});
+  points.push_back({timing.edge_start + timing.ramp, level(end)});
+  return points;
 }
 
-// An entered state waits one signoff step, 9 to 44 ns, before its measured edge, and most of that time
-// the cell only settles. The transient stops twice: once the entry has had as long as the measured
-// window to settle, and ten and a half steps before the measured edge. Between the two stops,
-// nostepsizelimit is set and ngspice steps up to a fiftieth of the run; elsewhere the step is at most
-// tstep, the maximum step, since ngspice reads the step limit again on every resume (check_window_steps
-// fails a run where it did not).
-// - The last step before the edge then falls half a step short and is cut to meet it, as in a run at the
-//   maximum step throughout, and ngspice starts the edge at a tenth of that step. Resumed at the edge
-//   itself, or a whole number of steps before it, a slow edge ran at exactly the maximum step to the end
-//   of the window, landed 2e-21 s short of the stop, and failed there with "Timestep too small" (16T
-//   adder, A rise, slew 1500 ps, 70 fF, tt).
-// - An op analysis first sets the circuit's time back to zero, since the stop command warns of, and sets
-//   no break at, a time that the previous transient has already passed.
+// An entered state waits one block period less its ramp before its measured edge, and most of that
+// time the cell only settles. Where the wait is longer than the measured window, the transient stops
+// twice, at the first time points past the two stops of free_wait. Between them nostepsizelimit is set and
+// ngspice steps up to a fiftieth of the run; elsewhere the step is at most tstep, the maximum step, since
+// ngspice reads the step limit again on every resume (check_window_steps fails a run where it did not).
+// - Each stop is deleted once it has fired, since a condition on time stays true and would stop the run
+//   again at every later time point. The conditions are "time >": "time =" holds within 3 units in the
+//   last place, and a run at the maximum step came within a breakpoint's tolerance of the first stop but
+//   not within that (4T XOR, ff_n40C_1v95, slew 150 ps, 0.5 fF), so it never stopped there and ran the
+//   measured edge at free steps.
+// - The measured input's breakpoint at the second stop makes ngspice land on it and step on from a small
+//   step, so the last step before the edge falls short and is cut to meet it, as in a run at the maximum
+//   step throughout. Resumed a whole number of steps before the edge, a slow edge ran at exactly the
+//   maximum step to the end of its window, landed 2e-21 s short of the stop and failed there with
+//   "Timestep too small" (16T adder, A rise, slew 1500 ps, 70 fF, tt).
+// - An op analysis first sets the circuit's time back to zero, since the stop command warns of a time
+//   that the previous transient has already passed.
 std::string tran_commands(const DeckOptions& options, const Transient& transient, const Timing& timing, double step) {
   std::ostringstream out;
-  const double settled = timing.entry_start + timing.ramp + (timing.stop - timing.edge_start);
-  const double resumed = timing.edge_start - 10.5 * step;
-  if (!options.free_wait || transient.entry < 0 || settled >= resumed) {
+  const auto wait = free_wait(options, transient, timing, step);
+  if (!wait) {
     out << "tran " << number(step / 10) << " " << number(timing.stop, 10) << " 0 " << number(step) << "\n";
     return out.str();
   }
   out << "op\ndestroy all\n";
-  out << "stop when time = " << number(settled, 10) << "\nstop when time = " << number(resumed, 10) << "\n";
+  out << "stop when time > " << number(wait->settled, 10) << "\n";
   out << "tran " << number(step) << " " << number(timing.stop, 10) << "\n";
-  out << "set nostepsizelimit\nresume\n";
-  out << "unset nostepsizelimit\ndelete all\nresume\n";
+  out << "delete all\nstop when time > " << number(wait->resumed, 10) << "\nset nostepsizelimit\nresume\n";
+  out << "delete all\nunset nostepsizelimit\nresume\n";
   return out.str();
 }
 
@@ -263,7 +284,7 @@ std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& gr
     out << "\n* " << describe(cell, grid, transient) << "\n";
     out << "echo lexadd-char transient " << index << " start\n";
     for (size_t i = 0; i < cell.inputs.size(); ++i) {
-      out << pwl_alter(cell.inputs[i], input_points(corner, grid, transient, static_cast<int>(i)));
+      out << pwl_alter(cell.inputs[i], input_points(corner, grid, options, transient, static_cast<int>(i)));
     }
     for (const std::string& output : cell.outputs) out << "alter c" << lower(output) << " = " << number(grid.loads.at(transient.load)) << "\n";
 

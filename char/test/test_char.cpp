@@ -426,10 +426,15 @@ TEST(Deck, EnteredStateWaitsBetweenTwoStops) {
   // Entry ramp 250 ps from 20 ps, the edge at 20.27 ns and the stop at 22.27 ns; the plain edge at 100 ps
   const std::string text = deck_text(cell, corner, grid, options, {entered, plain}, "demo");
   const std::string first = text.substr(0, text.find("transient 1 start")), second = text.substr(text.find("transient 1 start"));
-  EXPECT_NE(first.find("op\ndestroy all\nstop when time = 2.27e-09\nstop when time = 2.0165e-08\ntran 1e-11 2.227e-08\n"
-                       "set nostepsizelimit\nresume\nunset nostepsizelimit\ndelete all\nresume\n"),
+  EXPECT_NE(first.find("op\ndestroy all\nstop when time > 2.27e-09\ntran 1e-11 2.227e-08\n"
+                       "delete all\nstop when time > 2.0165e-08\nset nostepsizelimit\nresume\n"
+                       "delete all\nunset nostepsizelimit\nresume\n"),
             std::string::npos)
       << first;
+  // The measured input A holds its level at the second stop, a breakpoint there; B, the entry, does not
+  EXPECT_NE(first.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 0 2.0165e-08 0 2.027e-08 0 2.052e-08 1.8 ]\n"), std::string::npos)
+      << first;
+  EXPECT_NE(first.find("alter @vb[pwl] = [ 0 1.8 2e-11 1.8 2.7e-10 0 2.027e-08 0 2.052e-08 0 ]\n"), std::string::npos) << first;
   EXPECT_NE(second.find("tran 1e-12 2.1e-09 0 1e-11\n"), std::string::npos) << second;
   EXPECT_EQ(second.find("stop when"), std::string::npos) << second;
 
@@ -524,14 +529,20 @@ TEST(Entry, RisingEntryPwlAndName) {
   const size_t second = text.find("transient 1 start");
   const std::string first_text = text.substr(0, second), second_text = text.substr(second);
   EXPECT_NE(first_text.find("* A fall, B=1, entered by B rising, slew 150 ps, load 8 fF\n"), std::string::npos) << first_text;
-  EXPECT_NE(first_text.find("alter @va[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 1.6 2.027e-08 1.6 2.052e-08 0 ]\n"), std::string::npos) << first_text;
+  EXPECT_NE(first_text.find("alter @va[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 1.6 2.0165e-08 1.6 2.027e-08 1.6 2.052e-08 0 ]\n"),
+            std::string::npos)
+      << first_text;
   EXPECT_NE(first_text.find("alter @vb[pwl] = [ 0 0 2e-11 0 2.7e-10 1.6 2.027e-08 1.6 2.052e-08 1.6 ]\n"), std::string::npos) << first_text;
   EXPECT_NE(text.find("* A fall, B=1, entered by A rising, slew 150 ps, load 8 fF\n"), std::string::npos) << text;
-  EXPECT_NE(second_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 1.6 2.027e-08 1.6 2.052e-08 0 ]\n"), std::string::npos) << second_text;
+  EXPECT_NE(second_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 1.6 2.0165e-08 1.6 2.027e-08 1.6 2.052e-08 0 ]\n"),
+            std::string::npos)
+      << second_text;
   EXPECT_NE(second_text.find("alter @vb[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 1.6 2.027e-08 1.6 2.052e-08 1.6 ]\n"), std::string::npos)
       << second_text;
   // Both stops and the free wait, as for a falling entry
-  EXPECT_NE(first_text.find("stop when time = 2.27e-09\nstop when time = 2.0165e-08\n"), std::string::npos) << first_text;
+  EXPECT_NE(first_text.find("stop when time > 2.27e-09\ntran 1e-11 2.227e-08\ndelete all\nstop when time > 2.0165e-08\n"),
+            std::string::npos)
+      << first_text;
 
   // The falling entry is unchanged: B falls from A = 0, B = 1 before A rises
   const CellSpec xor_cell = demo_two_input("A^B", {{{0, 1}, Edge::fall}});
@@ -540,7 +551,8 @@ TEST(Entry, RisingEntryPwlAndName) {
   falling.side = 0;
   const std::string xor_text = deck_text(xor_cell, corner, grid, options, {falling}, "demo");
   EXPECT_NE(xor_text.find("* A rise, B=0, entered by B falling, slew 150 ps, load 8 fF\n"), std::string::npos) << xor_text;
-  EXPECT_NE(xor_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 0 2.027e-08 0 2.052e-08 1.6 ]\n"), std::string::npos) << xor_text;
+  EXPECT_NE(xor_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 0 2.0165e-08 0 2.027e-08 0 2.052e-08 1.6 ]\n"), std::string::npos)
+      << xor_text;
   EXPECT_NE(xor_text.find("alter @vb[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 0 2.027e-08 0 2.052e-08 0 ]\n"), std::string::npos) << xor_text;
 }
 
@@ -560,15 +572,71 @@ TEST(Entry, WorseEntryInBothOrders) {
   EXPECT_EQ(worse({entered_way(0, 120e-12, "never falls"), entered_way(1, 180e-12)}).transient.entry, 0);
   EXPECT_THROW(worse({}), CharError);
 
-  // The full grid runs the entry that is worse at all four corners of the grid, else both
-  const std::vector<int> members{0, 1};
-  EXPECT_EQ(full_grid_entries(members, {0, 0, 0, 0}), (std::vector<int>{0}));
-  EXPECT_EQ(full_grid_entries(members, {1, 1, 1, 1}), (std::vector<int>{1}));
-  EXPECT_EQ(full_grid_entries(members, {0, 1, 1, 1}), members);
-  EXPECT_EQ(full_grid_entries(members, {1, 1, 1, 0}), members);
-  EXPECT_TRUE(full_grid_entries({}, {-1, -1, -1, -1}).empty());
-  EXPECT_THROW(full_grid_entries(members, {0, 2, 0, 0}), CharError);
-  EXPECT_THROW(full_grid_entries(members, {0, -1, 0, 0}), CharError);
+  // The full grid runs the way that is slowest at all four corners of the grid, else every way
+  const std::vector<int> ways{-1, 0, 1};
+  EXPECT_EQ(ways_into({0, 1}), ways);
+  EXPECT_EQ(ways_into({}), (std::vector<int>{-1}));
+  EXPECT_EQ(full_grid_ways(ways, {0, 0, 0, 0}), (std::vector<int>{0}));
+  EXPECT_EQ(full_grid_ways(ways, {-1, -1, -1, -1}), (std::vector<int>{-1}));
+  EXPECT_EQ(full_grid_ways(ways, {0, 1, 1, 1}), ways);
+  EXPECT_EQ(full_grid_ways(ways, {1, 1, 1, -1}), ways);
+  EXPECT_EQ(full_grid_ways({-1}, {-1, -1, -1, -1}), (std::vector<int>{-1}));
+  EXPECT_THROW(full_grid_ways(ways, {0, 2, 0, 0}), CharError);
+  EXPECT_THROW(full_grid_ways({0, 1}, {0, -1, 0, 0}), CharError);
+  EXPECT_THROW(full_grid_ways({}, {}), CharError);
+}
+
+// One way with an output of each given delay and slew, or none where the delay is negative
+Measured way_with(int entry, std::vector<std::pair<double, double>> outputs, const std::string& failure = "") {
+  Measured way;
+  way.transient.entry = entry;
+  for (size_t o = 0; o < outputs.size(); ++o) {
+    if (outputs[o].first < 0) continue;
+    way.outputs.push_back(output_edge(Edge::rise, outputs[o].first, outputs[o].second));
+    way.outputs.back().output = static_cast<int>(o);
+    way.outputs.back().failure = failure;
+  }
+  return way;
+}
+
+TEST(Entry, SlowestOverWaysTakesDelayAndSlewApart) {
+  // The DC start is slower in delay, the entry in slew, in both orders
+  for (bool dc_first : {true, false}) {
+    std::vector<Measured> ways{way_with(-1, {{170e-12, 60e-12}}), way_with(0, {{95e-12, 80e-12}})};
+    if (!dc_first) std::swap(ways[0], ways[1]);
+    const Slowest found = slowest_over_ways(ways, 0, Reading::final);
+    EXPECT_TRUE(found.found && found.problem.empty());
+    EXPECT_DOUBLE_EQ(found.delay, 170e-12);
+    EXPECT_DOUBLE_EQ(found.slew, 80e-12);
+  }
+  // Each output on its own: the second output's slowest way is the other one
+  const std::vector<Measured> two{way_with(-1, {{170e-12, 60e-12}, {100e-12, 50e-12}}), way_with(1, {{95e-12, 50e-12}, {300e-12, 90e-12}})};
+  EXPECT_DOUBLE_EQ(slowest_over_ways(two, 1, Reading::final).delay, 300e-12);
+  EXPECT_DOUBLE_EQ(slowest_over_ways(two, 1, Reading::final).slew, 90e-12);
+  // An output that no way toggles, and a way that failed, which wins over any figure
+  EXPECT_FALSE(slowest_over_ways({way_with(-1, {{-1, 0}, {100e-12, 50e-12}})}, 0, Reading::final).found);
+  const Slowest failed =
+      slowest_over_ways({way_with(-1, {{170e-12, 60e-12}}), way_with(0, {{95e-12, 80e-12}}, "never rises")}, 0, Reading::screening);
+  EXPECT_TRUE(failed.found);
+  EXPECT_EQ(failed.problem, "never rises");
+  // A reduced-swing window short of signoff's step is a problem only in the final reading
+  std::vector<Measured> short_window{way_with(0, {{95e-12, 80e-12}})};
+  short_window[0].outputs[0].short_by = 1e-9;
+  EXPECT_TRUE(slowest_over_ways(short_window, 0, Reading::screening).problem.empty());
+  EXPECT_FALSE(slowest_over_ways(short_window, 0, Reading::final).problem.empty());
+}
+
+TEST(Entry, OneBlockPeriodBetweenCrossings) {
+  // The entry edge and the measured edge are ramps of slew / 0.6, so their mid-supply crossings lie one
+  // ramp plus the wait apart
+  for (double slew : {10e-12, 150e-12, 1.5e-9}) EXPECT_NEAR(entry_wait(slew) + slew / 0.6, 10e-9, 1e-18) << slew;
+  Transient transient;
+  transient.entry = 0;
+  transient.slew = 4;
+  const Grid grid{{0.01e-9, 0.04e-9, 0.15e-9, 0.5e-9, 1.5e-9}, {0.5e-15, 2e-15, 8e-15, 25e-15, 70e-15}};
+  transient.entry_wait = entry_wait(grid.slews[4]);
+  const Timing timing = transient_timing(transient, grid);
+  EXPECT_NEAR((timing.edge_start + timing.ramp / 2) - (timing.entry_start + timing.ramp / 2), block_period, 1e-18);
 }
 
 TEST(Entry, ReadFromCellJson) {

@@ -13,21 +13,32 @@ lexadd-char (char/) writes the Liberty of each cell at each corner of signoff/le
 
 The kit uses 7 by 7 tables. We use 5 by 5 so that the library fits the CI budget below. Delays are taken at 50% of VDD on input and output, slews from 20% to 80% of VDD, and the input is a straight ramp whose 20% to 80% time is the table's slew.
 
-Each arc has a `when` that names the side states it covers (for example `B&!CIN | !B&CIN` for A to COUT), and each table holds the slowest of those states at every grid point. Delay and slew are each the largest over the states, because signoff checks them that way.
+Each arc has a `when` that names the side states it covers (for example `B&!CIN | !B&CIN` for A to COUT), and each table holds the slowest of those states at every grid point. Delay and slew are each the largest over the states, because signoff checks them that way. A state entered by one input (below) is timed in more than one way, and the table holds the slowest way too.
 
 ## Method
 
 - One transient applies one input edge in one side state and measures every output that toggles, so a full adder needs 24 transients at a grid point.
 - Screening runs every side state at the four corners of the grid. The full grid runs only the states that are slowest in delay and in slew for each `when`, and all of its states where the slowest one changes between the four corners.
-- States in which every input of an `entered_by_fall` group of cell.json is low (A and B of the 4T XOR and of the 16T adder) are entered by one falling input, from each state in which that input alone is high (01 and 10 for two inputs). The measured edge follows one step later and the worse entry is kept. The step is the one below, measured at the same grid point before these states run. Every entry runs at the four corners of the grid. Where the same entry is the worse at all four, only that one runs on the rest of the grid, and otherwise every entry does, as with side states. On the three cells this left every table byte-identical and saved 84 of the 16T adder's 714 transients at tt.
-- States in which every input of an `entered_by_rise` group is high, such as a weak high behind pass nfets, are entered in the same way by one rising input, from each state in which that input alone is low. The step, the screening, the wait with its two stops and the step check on the measured window are those of the falling entries, and the deck names each entry (`entered by B rising`). A cell may name both keys. A state that two groups hold (two groups of one key, or a falling and a rising group over different inputs) cannot be entered by one input, so lexadd-char stops on reading such a cell.json.
-- On a schematic 4T XNOR (tests/cases/char/xnor2_4t) at ss_125C_1v60, XN at A = B = 1 sits at 1.60 V from the DC operating point and at 0.87 V 2 ns after one rising input. Entered this way, the XN falls out of that state take 0.12 to 0.66 of the DC-started delays and 0.68 to 1.46 of their slews, and every other timing table is unchanged (`test_rising_entry_gives_the_tables_out_of_the_weak_high`). The pin capacitances and XN's internal energy change too, since pin capacitance is taken only in states that start from the DC operating point and the energy table averages the states it ran; the test compares timing tables only.
+- States in which every input of an `entered_by_fall` group of cell.json is low (A and B of the 4T XOR and of the 16T adder) are timed in several ways: from the DC operating point, which stands for a long hold, and entered by one falling input, from each state in which that input alone is high (01 and 10 for two inputs), with the measured edge crossing mid-supply one block period (10 ns, lexadd_block's clock) after the entry's edge. Both edges are ramps of the table's slew, so the wait from the end of the entry to the start of the measured edge is 10 ns less one ramp. Each table holds the largest delay over the ways and, apart, the largest slew. Every way runs at the four corners of the grid. Where one way is the slowest in delay and in slew of every output at all four, only that way runs on the rest of the grid, and otherwise every way does, as with side states.
+- States in which every input of an `entered_by_rise` group is high, such as a weak high behind pass nfets (A = B = 1 of the 32T adder), are timed in the same ways, entered by one rising input from each state in which that input alone is low. The deck names each entry (`entered by B rising`). A cell may name both keys. A state that two groups hold (two groups of one key, or a falling and a rising group over different inputs) cannot be entered by one input, so lexadd-char stops on reading such a cell.json.
+- On a schematic 4T XNOR (tests/cases/char/xnor2_4t) at ss_125C_1v60, XN at A = B = 1 sits at 1.60 V from the DC operating point and at 0.94 V 10 ns after one rising input. There the DC start is the slower way: at slew 150 ps and 8 fF XN falls in 150.4 to 151.1 ps from it against 78.1 to 80.7 ps after an entry, with slews of 103.5 to 111.5 ps against 81.3 to 82.8 ps (`lexadd-char --grid-point 2,2`). In the full Liberty the delays of XN's falls out of A = B = 1 hold the DC start, within 0.5% of a run without the entry group, while their slews hold the entries' where those are slower, up to 1.44 times the DC start's at the slower input slews; every other timing table equals that run's (`test_rising_entry_gives_the_tables_out_of_the_weak_high`). The pin capacitances and XN's internal energy can differ from it, since pin capacitance is taken only in states that no group holds and the energy table averages the ways it ran; the test compares timing tables only.
 - A transient runs until every output has settled within 2% of VDD. One still moving in the last tenth of its window runs again with twice the window, at most three times.
 - The maximum time step is 10 ps, and 5 ps at the two smallest loads (see Accuracy). It holds over the whole run, except over most of the wait of an entered state (see Running ngspice).
 - A reduced-swing output (`reduced_swing` in cell.json) is timed at 50% of VDD for its delay. Its slew is timed at 20% and 80% of its own swing, from the level before the edge to the level one step after the edge starts. The step is the larger of 2 ns and four delays plus five slews of the slowest arc at that grid point. The step and these slews depend on each other, so they are iterated until the step moves by less than 0.5 ps, and a run that ends before the step runs again past it.
 - Leakage is read at the DC operating point of every input state with gmin 1e-15, and `cell_leakage_power` is their mean.
 - Pin capacitance is the charge into the pin over VDD, for each edge, on the first grid point (10 ps, 0.5 fF) in every side state that starts from the DC operating point. On a pass input this includes the charge that goes on to the output.
 - Internal energy is the supplies' energy less leakage, less the load's charge at VDD where the supplies carried it. The inputs' share of the load's charge is their charge less the measured pin's own, so a pass output charged through an input keeps its supply energy whole. A transient's energy is shared equally among the outputs that toggle in it.
+
+### Waits the tables cover
+
+The weak low behind an `entered_by_fall` state (X of the 4T XOR, xor_ab of the 16T adder) sits about a pfet threshold above ground just after the entry and sinks by subthreshold current for microseconds. An edge that lifts the weak low is slowest after a long hold, and an edge that the weak low holds back is slowest soon after the entry. On the extracted 16T adder at tt, slew 150 ps and 8 fF (`lexadd-char --grid-point 2,2 --entry-wait`, the wait being the time between the two edges' mid-supply crossings here, less one ramp):
+
+| edge | 3 ns after the entry | 10 ns | 30 ns | DC operating point |
+|---|---|---|---|---|
+| CIN to SUM rise, A = B = 0 | 717.3 ps | 324.6 ps | 203.7 ps | 126.1 ps |
+| A to SUM rise, B = CIN = 0 | 287.6 to 294.8 ps | 298.0 to 304.9 ps | 305.1 to 311.9 ps | 341.6 ps |
+
+The ranges are the two entries, by A and by B falling. The tables hold the slower of a long hold and one block period, so they cover a clocked block, whose inputs change once a period, wherever the delay moves monotonically between those two ends, as it did at these waits. A table is then slower than the cell at a longer wait, by up to 2.6 times in the CIN to SUM row above. An edge sooner than one block period after the entry, which lexadd_block does not give, can be slower than the table: 717.3 ps against the table's 324.6 ps here.
 
 An arc edge that cannot be measured (a threshold never crossed, an output still moving after the last rerun) is left out of the Liberty, named in build/char/CELL/CORNER.failed and printed by `make lib`. The rest of the corner's Liberty is still written, and tests/test_char.py requires a signoff/pending row for every cell and corner that has such a file.
 
@@ -41,7 +52,7 @@ Within a deck the transients follow each other without `reset`. Before each `tra
 - A phase is split into decks of at most 64 transients and of nearly equal length. The split depends on the phase's list alone (`--deck-transients` changes the length).
 - Each target starts with its own job slot. Under `make -jN`, lexadd-char takes idle slots from make's jobserver while a deck of the phase waits, and gives each back as soon as no deck needs it, so that the slowest cell and corner does not set the wall time. Each slot is a worker with its own run folder (build/char/CELL/CORNER/workerN/), and each runs one ngspice process of one thread (`set num_threads=1` and OMP_NUM_THREADS=1). Outside make, or under make without a job count, lexadd-char uses one worker.
 - The Liberty does not depend on the split. One job over one and over two workers gives byte-identical Liberty (`test_one_job_over_two_workers_gives_identical_liberty`), and so did decks of 16 and of 64 transients on lexadd__xor2_4t_1 at ss_n40C_1v60 (two lexadd-char runs with `--deck-transients`).
-- A state entered by a falling or a rising input waits one step, 9 to 44 ns at tt on the 16T adder, before its measured edge, and the cell only settles for most of it. Its transient stops twice (`stop when time = ...`, then `resume`): once the entry has had as long as the measured window to settle, and ten and a half steps before the measured edge. Between the two stops `nostepsizelimit` is set, so ngspice steps up to a fiftieth of the run; before the first and after the second the step is at most the maximum step, since ngspice reads its step limit again on every resume. lexadd-char fails any run with a step above the maximum step inside the measured window. The half step makes the last step before the edge fall short and be cut to meet it, as in a run at the maximum step throughout. Resumed a whole number of steps before the edge, a slow edge ran at exactly the maximum step to the end of its window, landed 2e-21 s short of the stop and failed with "Timestep too small" (16T adder, A rise, slew 1500 ps, 70 fF, tt). An `op` before each such transient sets the circuit's time back to zero, because `stop` warns of, and sets no break at, a time that the previous transient has passed. `--wait max` runs every wait at the maximum step.
+- A state entered by a falling or a rising input waits one block period less its ramp (7.5 to 9.98 ns) before its measured edge, and the cell only settles for most of it. Where the wait is longer than the measured window, its transient stops twice, at the first time points past two stop times (`stop when time > ...`, then `resume`): once the entry has had as long as the measured window to settle, and ten and a half steps before the measured edge. Between the two stops `nostepsizelimit` is set, so ngspice steps up to a fiftieth of the run; before the first and after the second the step is at most the maximum step, since ngspice reads its step limit again on every resume. Each stop is deleted once it has fired, since a condition on time stays true and would stop the run again at every later point. `stop when time = ...` holds only within three units in the last place: a run at the maximum step came within a breakpoint's tolerance of the first stop time but not within that (4T XOR, ff_n40C_1v95, slew 150 ps, 0.5 fF), never stopped there, and ran its measured edge at free steps, which the step check below caught. The measured input's source holds its level at the second stop time too, a breakpoint on which ngspice lands and from which it steps on from a small step, so the last step before the edge falls short and is cut to meet it, as in a run at the maximum step throughout. Resumed a whole number of steps before the edge, a slow edge ran at exactly the maximum step to the end of its window, landed 2e-21 s short of the stop and failed with "Timestep too small" (16T adder, A rise, slew 1500 ps, 70 fF, tt). lexadd-char fails any run with a step above the maximum step inside the measured window. An `op` before each such transient sets the circuit's time back to zero, because `stop` warns of a time that the previous transient has passed. `--wait max` runs every wait at the maximum step.
 - The same free steps were tried on the settling of every window, from the point where every output had passed 98% of its swing. Delays and slews came out the same, but the supply charge of a 28T transient fell 1.2 to 1.5% short of a 1 ps run (against 0.02% at the maximum step), since the supply current still changes sign within tens of picoseconds there, and power tables moved by up to 8%. The settling stays at the maximum step.
 - ngspice writes a misspelt `alter` target or a non-increasing PWL time on stderr only, exits 0 and runs the next `tran` on the previous stimulus. So stdout and stderr share the deck's log, stdout is line-buffered (`stdbuf -oL`) so that every line lands after the start marker of its transient, and any line with Error or Warning (or aborted, too small, singular, failed) fails the deck. The message names the cell, the corner, the deck and the transient.
 
@@ -54,6 +65,8 @@ On the extracted lexadd__fa_cmos28_1 at tt, slew 150 ps and load 8 fF, every edg
 On the extracted lexadd__fa_hybrid16_1 at tt, slew 150 ps and load 8 fF, the 16 output edges of states entered by a falling input, after a 20 ns wait, lie within 0.46% of a run at a 1 ps step throughout in delay (1.15 ps, CIN to SUM rising with A = B = 0) and 0.55% in slew (`lexadd-char --grid-point 2,2 --entry-wait 20e-9`, and the same with `--wait max --max-step 1e-12`, kept as a pytest that allows 1%). A wait at the maximum step gave 0.36% and 0.54% on the same point, and a wait at ngspice's own step from the entry on (an earlier form of this engine, run the same way) gave 1.0% (2.5 ps) and 0.59%: the entry's own edge needs the maximum step, and the settling after it does not.
 
 At the smallest loads the output edges last about 30 ps. There a 10 ps step left the slew 2 to 3 ps long against a 1 ps run, which failed signoff's 2 ps bound (ff_n40C_1v95, slew 40 ps, 0.5 fF). A 5 ps step brought it within 0.53 ps at a cost of about 30% on those transients, so the two smallest loads use it. Crossings are found on a monotone cubic through the samples, which took the remaining error at 10 ps from 3.0 ps to 2.0 ps on the same point.
+
+The history bench (bench/history, `make history`) times the tables out of entered states in decks of its own: one transient a cell, corner and grid point with an instance for every edge, side state and history, the models through a `.lib` line, and crossings read linearly between samples. On this commit's Liberty no table of its 558 rows (grid points 0,0, 2,2 and 4,4, the XOR and the 16T adder at three corners and the 32T adder at four) is faster than the cell by more than 5% or 2 ps. The closest is the 16T adder's B to COUT rising slew from the DC point at ss_125C_1v60, slew 10 ps and 0.5 fF, 239.5 ps against 251.6 ps (4.8%), and among delays the 4T XOR's B to X rise from the DC point at ff_n40C_1v95, 10 ps and 0.5 fF, 17.02 ps against 17.08 ps.
 
 On a clean clone of commit 4d2582b (`.ci/run` on two cores), signoff passed 741 of the 753 arcs items, 77 of the 79 liberty items and 37 of the 41 logic items, as with the engine before it. The rest are in signoff/pending: 8 falling-slew items of the 4T XOR (at slew 1500 ps, and at ss_125C_1v60 slew 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60, where the table holds the state entered by a falling input, and the missing arcs and failing logic at ss_n40C_1v60 (R3).
 
@@ -128,7 +141,7 @@ We ran them side by side because the machine's speed moved between runs an hour 
 
 - The first run of the new engine, the one that ran alongside the old one from the start, took 0.325 of the old CPU time, and the mean of the three 0.327; the second took 0.343. lexadd__fa_cmos28_1 at tt took 0.29 (78.1 against 271.0 CPU-seconds).
 - The 28T adder and the 4T XOR spent most of their old time loading models and resetting.
-- The 16T adder's entered states wait one signoff step before the measured edge, 9 to 44 ns at tt, set by the cell's own A to SUM rise. That wait now runs at ngspice's own step (see Running ngspice), which took the 16T adder from 0.45 to 0.49 of the old engine's time (engine of 11a5c2b) to 0.25 to 0.45.
+- In these runs the 16T adder's entered states waited one signoff step before the measured edge, 9 to 44 ns at tt, set by the cell's own A to SUM rise. Running that wait at ngspice's own step (see Running ngspice) took the 16T adder from 0.45 to 0.49 of the old engine's time (engine of 11a5c2b) to 0.25 to 0.45.
 - The corners with failing arcs (ss_n40C_1v60) gain least, since their failing edges run to the end of their longest windows.
 - A larger step at the two largest loads was tried and dropped. At 40 ps for 70 fF the 16T adder's delays and slews moved by up to 3.4% from a 1 ps run (55 ps of delay at slew 10 ps, tt, by `lexadd-char --grid-point 0,4 --max-step`), against 0.3% with the 10 ps step, which would spend most of signoff's 5%. Free steps over the settling of every window were tried too and dropped (see Running ngspice).
 
@@ -159,4 +172,17 @@ With eleven cells and the routed block the same stages would take about 2 minute
 | lexadd__fa_tgate20_1, transients / CPU (s) | 558 / 73.0 | 507 / 83.9 | 570 / 76.0 | 579 / 70.3 | 5.1 CPU-minutes |
 | lexadd__fa_cpl32_1, transients / CPU (s) | 561 / 140.3 | 582 / 193.7 | 561 / 178.7 | 624 / 165.8 | 11.3 CPU-minutes |
 
-The five cells took 9340 transients and 29.8 ngspice CPU-minutes. The 32T adder costs twice the 20T's for about the same transient count, because its states with A = B = 1 are entered by a rising input (`entered_by_rise`) and wait one step before the measured edge. No arc of either cell failed at any corner.
+The five cells took 9340 transients and 29.8 ngspice CPU-minutes. The 32T adder costs twice the 20T's for about the same transient count, because its states with A = B = 1 are entered by a rising input (`entered_by_rise`) and waited one signoff step before the measured edge in that run. No arc of either cell failed at any corner.
+
+Timing the entered states from the DC operating point as well as one block period after each entry adds transients to the three cells that have them. `make lib` on six cores of this machine, with a helper's benches on the other two (build/char/summary.tsv):
+
+| cell | transients, four corners | ngspice CPU-minutes |
+|---|---|---|
+| lexadd__xor2_4t_1 | 1124 | 1.5 |
+| lexadd__fa_hybrid16_1 | 2532 | 4.8 |
+| lexadd__fa_cmos28_1 | 1959 | 3.8 |
+| lexadd__fa_tgate20_1 | 2214 | 3.6 |
+| lexadd__fa_cpl32_1 | 3390 | 9.9 |
+| total | 11219 | 23.7 |
+
+The 28T and 20T adders have no entered state, and their Liberty is byte-identical to the run before.

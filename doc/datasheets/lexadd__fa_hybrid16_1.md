@@ -80,33 +80,33 @@ Every figure is read at the middle point of the tables, an input slew of 150.0 p
 
 | arc | when | sense | rise delay | fall delay | rise slew | fall slew |
 |---|---|---|---|---|---|---|
-| A to COUT | `B&!CIN \| !B&CIN` | positive_unate | 270.5 | 1054.0 | 175.3 | 217.6 |
-| B to COUT | `A&!CIN \| !A&CIN` | positive_unate | 270.2 | 1050.4 | 349.4 | 217.6 |
+| A to COUT | `B&!CIN \| !B&CIN` | positive_unate | 304.7 | 1054.0 | 175.3 | 217.6 |
+| B to COUT | `A&!CIN \| !A&CIN` | positive_unate | 270.2 | 1050.4 | 372.4 | 217.6 |
 | CIN to COUT | `A&!B \| !A&B` | positive_unate | 86.8 | 92.1 | 247.5 | 122.3 |
-| A to SUM | `!B&!CIN \| B&CIN` | positive_unate | 308.1 | 1031.0 | 258.6 | 217.1 |
-| A to SUM | `B&!CIN \| !B&CIN` | negative_unate | 1723.5 | 242.9 | 1794.3 | 128.1 |
-| B to SUM | `!A&!CIN \| A&CIN` | positive_unate | 295.9 | 1027.0 | 259.1 | 217.1 |
-| B to SUM | `A&!CIN \| !A&CIN` | negative_unate | 1719.9 | 242.4 | 1794.3 | 130.2 |
-| CIN to SUM | `!A&!B \| A&B` | positive_unate | 253.5 | 109.7 | 1223.0 | 120.9 |
+| A to SUM | `!B&!CIN \| B&CIN` | positive_unate | 341.6 | 1031.0 | 258.6 | 217.1 |
+| A to SUM | `B&!CIN \| !B&CIN` | negative_unate | 1723.5 | 274.9 | 1794.3 | 128.9 |
+| B to SUM | `!A&!CIN \| A&CIN` | positive_unate | 332.0 | 1027.0 | 259.1 | 217.1 |
+| B to SUM | `A&!CIN \| !A&CIN` | negative_unate | 1719.9 | 264.4 | 1794.3 | 131.4 |
+| CIN to SUM | `!A&!B \| A&B` | positive_unate | 324.7 | 110.6 | 1425.9 | 120.9 |
 | CIN to SUM | `A&!B \| !A&B` | negative_unate | 200.1 | 150.7 | 259.8 | 108.1 |
 
 Internal energy is in fJ for one transition of the output.
 
 | arc | rise energy | fall energy |
 |---|---|---|
-| A to COUT | -2.92 | 40.88 |
-| B to COUT | -3.79 | 25.11 |
+| A to COUT | -3.45 | 40.88 |
+| B to COUT | -4.45 | 25.11 |
 | CIN to COUT | -2.99 | 8.69 |
-| A to SUM | 22.12 | 13.36 |
-| B to SUM | 17.03 | 13.96 |
-| CIN to SUM | 17.63 | 6.06 |
+| A to SUM | 22.33 | 13.09 |
+| B to SUM | 18.91 | 13.64 |
+| CIN to SUM | 19.49 | 6.09 |
 
 ### Derived figures
 
 | figure | value | definition |
 |---|---|---|
 | worst delay | 1723.5 ps, A to SUM rise, when B&!CIN \| !B&CIN | largest cell_rise or cell_fall at the middle point over every arc, named by its output edge |
-| energy per addition | 25.86 fJ | sum over the outputs of the mean over their related pins of (rise energy + fall energy) / 2 at the middle point; the load's C·VDD² is not in it |
+| energy per addition | 26.22 fJ | sum over the outputs of the mean over their related pins of (rise energy + fall energy) / 2 at the middle point; the load's C·VDD² is not in it |
 
 A table's internal energy is the supplies' energy less leakage and less the load's charge where the supplies carried it, averaged over the side states that the characteriser ran on its full grid (doc/characterisation.md).
 Pass inputs carry part of the output's charge from their drivers, and that energy is in no figure here, so the supplies' share can be negative.

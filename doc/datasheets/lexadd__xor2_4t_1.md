@@ -60,24 +60,24 @@ Every figure is read at the middle point of the tables, an input slew of 150.0 p
 
 | arc | when | sense | rise delay | fall delay | rise slew | fall slew |
 |---|---|---|---|---|---|---|
-| A to X | `!B` | positive_unate | 97.7 | 429.6 | 159.1 | 333.0 |
+| A to X | `!B` | positive_unate | 169.2 | 429.6 | 185.8 | 333.0 |
 | A to X | `B` | negative_unate | 199.0 | 108.7 | 185.4 | 84.1 |
-| B to X | `!A` | positive_unate | 94.8 | 434.8 | 155.5 | 335.4 |
+| B to X | `!A` | positive_unate | 169.6 | 434.8 | 175.1 | 335.4 |
 | B to X | `A` | negative_unate | 216.7 | 106.0 | 200.3 | 78.3 |
 
 Internal energy is in fJ for one transition of the output.
 
 | arc | rise energy | fall energy |
 |---|---|---|
-| A to X | -2.14 | 1.23 |
-| B to X | -1.24 | 1.23 |
+| A to X | -1.90 | 1.23 |
+| B to X | -1.35 | 1.23 |
 
 ### Derived figures
 
 | figure | value | definition |
 |---|---|---|
 | worst delay | 434.8 ps, B to X fall, when !A | largest cell_rise or cell_fall at the middle point over every arc, named by its output edge |
-| energy per addition | -0.23 fJ | sum over the outputs of the mean over their related pins of (rise energy + fall energy) / 2 at the middle point; the load's C·VDD² is not in it |
+| energy per addition | -0.20 fJ | sum over the outputs of the mean over their related pins of (rise energy + fall energy) / 2 at the middle point; the load's C·VDD² is not in it |
 
 A table's internal energy is the supplies' energy less leakage and less the load's charge where the supplies carried it, averaged over the side states that the characteriser ran on its full grid (doc/characterisation.md).
 Pass inputs carry part of the output's charge from their drivers, and that energy is in no figure here, so the supplies' share can be negative.
