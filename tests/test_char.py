@@ -281,6 +281,43 @@ def test_wait_at_ngspice_step_against_one_picosecond(tmp_path):
         assert slew == pytest.approx(fine_slew, rel=0.01), key
 
 
+def liberty_arc_value(path, cell, pin, related, when, name, slew, load):
+    """One entry of one table of the committed Liberty."""
+    text = Path(path).read_text()
+    body = text[text.index(f'cell ("{cell}")'):]
+    body = body[:body.index('\n  cell (', 1)] if '\n  cell (' in body[1:] else body
+    pin_body = body[body.index(f'pin ("{pin}")'):]
+    for group in re.findall(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
+        if f'related_pin : "{related}"' in group and f'when : "{when}"' in group:
+            values = re.search(name + r' \("lexadd_table"\) \{.*?values \((.*?)\);', group, re.S).group(1)
+            return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values)][slew][load]
+    raise AssertionError(f"no arc {related} to {pin} when {when} of {cell} in {path}")
+
+
+def test_cpl_first_point_against_one_picosecond(tmp_path):
+    """lexadd__fa_cpl32_1 at ff_n40C_1v95, slew 10 ps and 0.5 fF: A to COUT rise (when B&!CIN | !B&CIN) in both
+    side states at a 1 ps step, against the committed table entries. A table faster than the slower side state
+    by more than 5% or 2 ps is a miss, which signoff/pending lists as an accuracy: row while it lasts; a listed
+    row with no miss fails too."""
+    cell, corner, when = "lexadd__fa_cpl32_1", "ff_n40C_1v95", "B&!CIN | !B&CIN"
+    result = subprocess.run(char_command(cell, corner, tmp_path / "run") + ["--max-step", "2e-12", "--grid-point", "0,0"],
+                            capture_output=True, text=True, env=clean_environment(), timeout=900)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split("\t") for line in result.stdout.splitlines()]
+    assert lines[0][:7] == ["input", "edge", "side", "entry", "output", "delay_ps", "slew_ps"]
+    # Side states: B=1 CIN=0 is 2, B=0 CIN=1 is 4
+    rows = [row for row in lines[1:] if row[0] == "A" and row[1] == "rise" and row[4] == "COUT"]
+    assert sorted(row[2] for row in rows) == ["2", "4"], rows
+    liberty = ROOT / "lib" / f"lexadd__{corner}.lib"
+    pending = pending_keys()
+    for kind, column, table in (("delay", 5, "cell_rise"), ("slew", 6, "rise_transition")):
+        cell_ps = max(float(row[column]) for row in rows)
+        table_ps = 1e3 * liberty_arc_value(liberty, cell, "COUT", "A", when, table, 0, 0)
+        missed = table_ps < cell_ps - max(2.0, 0.05 * cell_ps)
+        key = f"accuracy:{cell}/{corner}/{kind}/A-COUT@{when.replace(' ', '')}/rise/0,0"
+        assert missed == (key in pending), (key, cell_ps, table_ps, "a miss needs its row" if missed else "the row is stale")
+
+
 def test_every_deck_ran_at_its_corner_temperature():
     """make lib runs every cell and corner at once; each ngspice process must simulate at its own corner's
     temperature, which a circuit shared between workers would not."""
