@@ -107,7 +107,7 @@ $(BUILD)/lib/lexadd__%.lib: $(foreach cell,$(CELLS),$(BUILD)/char/$(cell)/$$*.li
 	$(CMAKE_BUILD)/char/lexadd-char --merge --out $@ $^
 
 $(BUILD)/char/summary.tsv: $(CHARACTERISED)
-	{ printf 'cell\tcorner\ttransients\tngspice_cpu_s\tfailed_arcs\n'; cat $(CHARACTERISED:.lib=.tsv); } > $@
+	{ printf 'cell\tcorner\ttransients\tngspice_cpu_s\tfailed_arcs\tsmall_load_step_ps\n'; cat $(CHARACTERISED:.lib=.tsv); } > $@
 
 lib: $(LIBERTY) $(BUILD)/char/summary.tsv
 	@awk -F '\t' 'NR > 1 { transients += $$3; cpu += $$4; failed += $$5 } \

@@ -601,3 +601,8 @@ Faults filed against the released views
      - high
      - Tables hold the slowest of both.
      - bench/history
+   * - L2
+     - 32T: A to COUT rise slew at ff_n40C_1v95, 10 ps, 0.5 fF, 6.3% under a 1 ps run at the 5 ps step.
+     - low
+     - A step check halves the small-load step where it matters.
+     - char_test, pytest

@@ -204,6 +204,35 @@ std::vector<int> full_grid_ways(const std::vector<int>& ways, const std::vector<
   return chosen.size() == 1 && ways.size() > 1 ? std::vector<int>{*chosen.begin()} : ways;
 }
 
+std::string step_moves(const std::vector<Measured>& coarse, const std::vector<Measured>& fine, const CellSpec& cell) {
+  if (coarse.size() != fine.size()) throw CharError("the step check's two runs differ in length");
+  double worst = 1;  // share of the tolerance
+  std::string found;
+  for (size_t i = 0; i < coarse.size(); ++i) {
+    for (const OutputEdge& edge : coarse[i].outputs) {
+      const OutputEdge* other = nullptr;
+      for (const OutputEdge& candidate : fine[i].outputs) {
+        if (candidate.output == edge.output) other = &candidate;
+      }
+      if (!other) throw CharError("the step check's two runs toggle different outputs");
+      if (!edge.failure.empty() || !other->failure.empty()) continue;
+      for (const auto& [what, a, b] : {std::tuple{"delay", edge.delay, other->delay}, std::tuple{"slew", edge.slew, other->slew}}) {
+        const double tolerance = 0.5 * std::max(2e-12, 0.05 * std::fabs(b));
+        const double share = std::fabs(a - b) / tolerance;
+        if (share <= worst) continue;
+        worst = share;
+        char text[300];
+        std::snprintf(text, sizeof text, "%s %s %s, %s of %s moves from %.2f to %.2f ps at half the step, over %.2f ps",
+                      cell.inputs.at(coarse[i].transient.input).c_str(), coarse[i].transient.edge == Edge::rise ? "rise" : "fall",
+                      coarse[i].transient.entry >= 0 ? ("entered by " + cell.inputs.at(coarse[i].transient.entry)).c_str() : "from DC",
+                      what, cell.outputs.at(edge.output).c_str(), a * 1e12, b * 1e12, tolerance * 1e12);
+        found = text;
+      }
+    }
+  }
+  return found;
+}
+
 size_t slowest(const std::vector<double>& values) {
   if (values.empty()) throw CharError("no side state to choose from");
   size_t best = 0;
@@ -411,7 +440,8 @@ double interpolate(const Grid& grid, const std::map<Point, double>& corners, int
 class Characterisation {
  public:
   Characterisation(const CellSpec& cell, const Corner& corner, const Grid& grid, const CharOptions& options, Jobserver& jobserver)
-      : cell_(cell), corner_(corner), grid_(grid), runner_(cell, corner, grid, options, jobserver, every_state(cell.inputs.size())) {
+      : cell_(cell), corner_(corner), grid_(grid), options_(options),
+        runner_(cell, corner, grid, options_, jobserver, every_state(cell.inputs.size())) {
     inputs_ = static_cast<int>(cell.inputs.size());
     last_slew_ = static_cast<int>(grid.slews.size()) - 1;
     last_load_ = static_cast<int>(grid.loads.size()) - 1;
@@ -427,6 +457,7 @@ class Characterisation {
     result_.corner = corner_;
     result_.grid = grid_;
     list_keys();
+    check_step();
     screen();
     choose_full_grid();
     run_full_grid();
@@ -435,6 +466,7 @@ class Characterisation {
     pin_capacitance();
     internal_energy_tables();
     for (const auto& [state, current] : runner_.leakage()) result_.leakage.emplace_back(state, current * corner_.vdd);
+    result_.small_load_step = max_step(options_.deck, 0);
     result_.transients = runner_.transients();
     result_.cpu_seconds = runner_.cpu_seconds();
     return result_;
@@ -513,16 +545,44 @@ class Characterisation {
     }
   }
 
+  // SMALL-LOAD STEP
+  // The first grid point, whose output edges are the fastest, at the small-load step and at half of it. While
+  // some delay or slew moves by more than half of signoff's allowance, the step halves, at most three times,
+  // and the run at the step kept is that point's screening.
+  void check_step() {
+    const std::vector<Transient> batch = screening_batch({corners_.front()});
+    double step = max_step(options_.deck, grid_.loads.front());
+    std::vector<Measured> coarse = runner_.run(batch);
+    for (int halving = 1;; ++halving) {
+      options_.deck.small_load_step = step / 2;
+      std::vector<Measured> fine = runner_.run(batch);
+      const std::string moved = step_moves(coarse, fine, cell_);
+      if (moved.empty()) break;
+      if (halving == 3) {
+        throw CharError(cell_.name + " " + corner_.name + ": at a small-load step of " + std::to_string(step * 1e12 / 2) +
+                        " ps, " + moved);
+      }
+      step /= 2;
+      coarse = std::move(fine);
+    }
+    options_.deck.small_load_step = step;
+    store(std::move(coarse));
+  }
+
   // SCREENING
-  // Every side state at the four corners of the grid, an entered one by every way into it
-  void screen() {
+  // Every side state at the other three corners of the grid, an entered one by every way into it
+  std::vector<Transient> screening_batch(const std::vector<Point>& points) const {
     std::vector<Transient> batch;
     for (const Key& key : keys_) {
       for (int way : ways_into(entries(key))) {
-        for (Point point : corners_) batch.push_back(make_way(key, point, way, first_window(grid_, reduced_, point)));
+        for (Point point : points) batch.push_back(make_way(key, point, way, first_window(grid_, reduced_, point)));
       }
     }
-    store(runner_.run(batch));
+    return batch;
+  }
+
+  void screen() {
+    store(runner_.run(screening_batch({corners_.begin() + 1, corners_.end()})));
     corner_steps_ = converge(corners_);
   }
 
@@ -776,6 +836,7 @@ class Characterisation {
   const CellSpec& cell_;
   const Corner& corner_;
   const Grid& grid_;
+  CharOptions options_;  // its small-load step is the step check's
   Runner runner_;
   int inputs_ = 0, last_slew_ = 0, last_load_ = 0;
   bool reduced_ = false;

@@ -26,6 +26,7 @@ struct PowerArc {
 
 struct CellResult {
   CellSpec cell;
+  double small_load_step = 0;  // seconds, the maximum step below 5 fF that the step check kept
   Corner corner;
   Grid grid;
   std::vector<TimingArc> arcs;
@@ -119,6 +120,11 @@ Slowest slowest_over_ways(const std::vector<Measured>& ways, int output, Reading
 // The ways into a state that run on the full grid, from the slowest way of each output at each corner of
 // the grid (in delay and in slew): that one where it is the same for all, else every way
 std::vector<int> full_grid_ways(const std::vector<int>& ways, const std::vector<int>& slowest_at_corners);
+
+// The first grid point's runs at a step and at half of it, in the same order: the largest move of a delay or
+// slew over half of signoff's allowance (5% or 2 ps of the finer figure), described, or empty where none
+// moves that far. Output edges that failed in either run are not compared.
+std::string step_moves(const std::vector<Measured>& coarse, const std::vector<Measured>& fine, const CellSpec& cell);
 
 // Index of the side state with the largest value, in each of several runs; ties go to the first
 size_t slowest(const std::vector<double>& values);

@@ -124,8 +124,8 @@ int main(int argc, char** argv) {
     for (const std::string& failure : result.failures) failed += failure + "\n";
     write_text(stem + ".failed", failed);
     char line[256];
-    std::snprintf(line, sizeof line, "%s\t%s\t%d\t%.1f\t%zu\n", cell.name.c_str(), corner.name.c_str(), result.transients,
-                  result.cpu_seconds, result.failures.size());
+    std::snprintf(line, sizeof line, "%s\t%s\t%d\t%.1f\t%zu\t%g\n", cell.name.c_str(), corner.name.c_str(), result.transients,
+                  result.cpu_seconds, result.failures.size(), result.small_load_step * 1e12);
     write_text(stem + ".tsv", line);
     for (const std::string& failure : result.failures) std::cerr << "failed arc: " << failure << "\n";
   } catch (const std::exception& error) {

@@ -170,7 +170,10 @@ std::string describe(const CellSpec& cell, const Grid& grid, const Transient& tr
 
 // Output edges at the smallest loads last about 30 ps, and a 10 ps step leaves their slew 2 to 3 ps long
 // against a 1 ps run; half the step brings it within 0.5 ps
-double max_step(const DeckOptions& options, double load) { return load < 5e-15 ? options.max_step / 2 : options.max_step; }
+double max_step(const DeckOptions& options, double load) {
+  if (load >= 5e-15) return options.max_step;
+  return options.small_load_step > 0 ? options.small_load_step : options.max_step / 2;
+}
 
 namespace {
 

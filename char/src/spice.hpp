@@ -64,8 +64,9 @@ struct Grid {
 struct DeckOptions {
   std::string pdk_root;
   std::string netlist;
-  // Largest step, halved below 5 fF
+  // Largest step; below 5 fF small_load_step, or half the largest step where that is 0
   double max_step = 10e-12;
+  double small_load_step = 0;
   // An entered state waits for its measured edge at ngspice's own step once its entry has settled;
   // false runs the whole transient at the largest step
   bool free_wait = true;

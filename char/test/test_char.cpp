@@ -639,6 +639,37 @@ TEST(Entry, OneBlockPeriodBetweenCrossings) {
   EXPECT_NEAR((timing.edge_start + timing.ramp / 2) - (timing.entry_start + timing.ramp / 2), block_period, 1e-18);
 }
 
+// One run of one transient with an output edge of the given delay and slew
+std::vector<Measured> step_run(double delay, double slew, const std::string& failure = "") {
+  Measured way;
+  way.transient.input = 0;
+  way.outputs.push_back(output_edge(Edge::rise, delay, slew));
+  way.outputs.back().failure = failure;
+  return {way};
+}
+
+TEST(SmallLoadStep, MovesPastHalfTheAllowance) {
+  CellSpec cell;
+  cell.inputs = {"A"};
+  cell.outputs = {"X"};
+  // 5% regime: half the allowance of 102.4 ps is 2.56 ps, of 102.7 ps 2.5675 ps; either run may be the larger
+  EXPECT_EQ(step_moves(step_run(100e-12, 10e-12), step_run(102.4e-12, 10e-12), cell), "");
+  EXPECT_NE(step_moves(step_run(100e-12, 10e-12), step_run(102.7e-12, 10e-12), cell), "");
+  EXPECT_EQ(step_moves(step_run(102.4e-12, 10e-12), step_run(100e-12, 10e-12), cell), "");
+  EXPECT_NE(step_moves(step_run(102.7e-12, 10e-12), step_run(100e-12, 10e-12), cell), "");
+  // 2 ps regime, on the slew: half the allowance is 1 ps
+  EXPECT_EQ(step_moves(step_run(100e-12, 20e-12), step_run(100e-12, 20.9e-12), cell), "");
+  EXPECT_NE(step_moves(step_run(100e-12, 21.1e-12), step_run(100e-12, 20e-12), cell), "");
+  EXPECT_NE(step_moves(step_run(100e-12, 20e-12), step_run(100e-12, 21.1e-12), cell).find("slew of X moves from 20.00 to 21.10 ps"),
+            std::string::npos);
+  // A failed edge is not compared; runs of another length or other outputs fail
+  EXPECT_EQ(step_moves(step_run(100e-12, 20e-12, "never rises"), step_run(200e-12, 20e-12), cell), "");
+  EXPECT_THROW(step_moves(step_run(100e-12, 20e-12), {}, cell), CharError);
+  std::vector<Measured> other = step_run(100e-12, 20e-12);
+  other[0].outputs[0].output = 1;
+  EXPECT_THROW(step_moves(step_run(100e-12, 20e-12), other, cell), CharError);
+}
+
 TEST(Entry, ReadFromCellJson) {
   const std::string folder = cases + "xnor2_4t/";
   const CellSpec cell = read_cell(folder + "cell.json", folder + "xnor2_4t.spice", folder + "xnor2_4t.lef");

@@ -63,7 +63,9 @@ for line in text.split(".control", 1)[1].splitlines():
     elif words[0] == "alter":
         loads[words[1]] = float(words[3])
     elif words[0] == "tran":
+        # Samples at the largest step: tran STEP STOP 0 MAX, or tran STEP STOP of a free wait
         stop = float(words[2])
+        sample = float(words[4]) if len(words) > 4 else float(words[1])
     elif words[0] == "op":
         stop = 0.0
     elif words[0] == "echo":
@@ -73,7 +75,7 @@ for line in text.split(".control", 1)[1].splitlines():
             out.write(" 1.0e-02  1.0e-12\n")
     elif words[0] == "wrdata":
         measured = re.match(r"v\((\w+)\)", words[2]).group(1).upper()
-        times = [i * 5e-12 for i in range(int(stop / 5e-12) + 1)]
+        times = [i * sample for i in range(int(stop / sample) + 1)]
         if times[-1] < stop:
             times.append(stop)
         edge = sources[measured.lower()]

@@ -23,7 +23,7 @@ Each arc has a `when` that names the side states it covers (for example `B&!CIN 
 - States in which every input of an `entered_by_rise` group is high, such as a weak high behind pass nfets (A = B = 1 of the 32T adder), are timed in the same ways, entered by one rising input from each state in which that input alone is low. The deck names each entry (`entered by B rising`). A cell may name both keys. A state that two groups hold (two groups of one key, or a falling and a rising group over different inputs) cannot be entered by one input, so lexadd-char stops on reading such a cell.json.
 - On a schematic 4T XNOR (tests/cases/char/xnor2_4t) at ss_125C_1v60, XN at A = B = 1 sits at 1.60 V from the DC operating point and at 0.94 V 10 ns after one rising input. There the DC start is the slower way: at slew 150 ps and 8 fF XN falls in 150.4 to 151.1 ps from it against 78.1 to 80.7 ps after an entry, with slews of 103.5 to 111.5 ps against 81.3 to 82.8 ps (`lexadd-char --grid-point 2,2`). In the full Liberty the delays of XN's falls out of A = B = 1 hold the DC start, within 0.5% of a run without the entry group, while their slews hold the entries' where those are slower, up to 1.44 times the DC start's at the slower input slews; every other timing table equals that run's (`test_rising_entry_gives_the_tables_out_of_the_weak_high`). The pin capacitances and XN's internal energy can differ from it, since pin capacitance is taken only in states that no group holds and the energy table averages the ways it ran; the test compares timing tables only.
 - A transient runs until every output has settled within 2% of VDD. One still moving in the last tenth of its window runs again with twice the window, at most three times.
-- The maximum time step is 10 ps, and 5 ps at the two smallest loads (see Accuracy). It holds over the whole run, except over most of the wait of an entered state (see Running ngspice).
+- The maximum time step is 10 ps, and at the two smallest loads 5 ps or less, as a step check on each cell and corner sets it (see Accuracy). It holds over the whole run, except over most of the wait of an entered state (see Running ngspice).
 - A reduced-swing output (`reduced_swing` in cell.json) is timed at 50% of VDD for its delay. Its slew is timed at 20% and 80% of its own swing, from the level before the edge to the level one step after the edge starts. The step is the larger of 2 ns and four delays plus five slews of the slowest arc at that grid point. The step and these slews depend on each other, so they are iterated until the step moves by less than 0.5 ps, and a run that ends before the step runs again past it.
 - Leakage is read at the DC operating point of every input state with gmin 1e-15, and `cell_leakage_power` is their mean.
 - Pin capacitance is the charge into the pin over VDD, for each edge, on the first grid point (10 ps, 0.5 fF) in every side state that starts from the DC operating point. On a pass input this includes the charge that goes on to the output.
@@ -65,6 +65,20 @@ On the extracted lexadd__fa_cmos28_1 at tt, slew 150 ps and load 8 fF, every edg
 On the extracted lexadd__fa_hybrid16_1 at tt, slew 150 ps and load 8 fF, the 16 output edges of states entered by a falling input, after a 20 ns wait, lie within 0.46% of a run at a 1 ps step throughout in delay (1.15 ps, CIN to SUM rising with A = B = 0) and 0.55% in slew (`lexadd-char --grid-point 2,2 --entry-wait 20e-9`, and the same with `--wait max --max-step 1e-12`, kept as a pytest that allows 1%). A wait at the maximum step gave 0.36% and 0.54% on the same point, and a wait at ngspice's own step from the entry on (an earlier form of this engine, run the same way) gave 1.0% (2.5 ps) and 0.59%: the entry's own edge needs the maximum step, and the settling after it does not.
 
 At the smallest loads the output edges last about 30 ps. There a 10 ps step left the slew 2 to 3 ps long against a 1 ps run, which failed signoff's 2 ps bound (ff_n40C_1v95, slew 40 ps, 0.5 fF). A 5 ps step brought it within 0.53 ps at a cost of about 30% on those transients, so the two smallest loads use it. Crossings are found on a monotone cubic through the samples, which took the remaining error at 10 ps from 3.0 ps to 2.0 ps on the same point.
+
+A 5 ps step is not enough for every cell there. The 32T adder's A to COUT rise at ff_n40C_1v95, slew 10 ps and 0.5 fF, gave a slew of 52.48 ps at 5 ps against 55.71 ps at 1 ps, 1.16 times signoff's allowance, while its delay agreed. So lexadd-char checks the small-load step of each cell and corner before screening: it runs the first grid point (10 ps, 0.5 fF), whose edges are the fastest, at that step and at half of it, and while some delay or slew moves by more than half of signoff's allowance (5% or 2 ps) the step halves, at most three times, after which the cell and corner fails. The run at the step kept is that point's screening, and build/char/summary.tsv gives the step. On this commit the 32T adder at ff_n40C_1v95 and the 16T adder at tt_025C_1v80 run their small loads at 2.5 ps, and every other cell and corner at 5 ps with the tables of the run before. `test_cpl_first_point_against_one_picosecond` keeps the 32T's point against a 1 ps run.
+
+The first grid point of every cell and corner at a small-load step of 5 ps and of 2.5 ps against 1 ps (`lexadd-char --grid-point 0,0 --max-step` 1e-11, 5e-12 and 2e-12), as the worst figure's share of signoff's allowance:
+
+| cell | 5 ps, worst share | 2.5 ps, worst share |
+|---|---|---|
+| lexadd__xor2_4t_1 | 0.59 (B to X fall slew, ff_n40C_1v95) | 0.15 |
+| lexadd__fa_hybrid16_1 | 0.72 (CIN to SUM rise delay with A = B = 0 entered, tt_025C_1v80) | 0.19 |
+| lexadd__fa_cmos28_1 | 0.27 (A to SUM fall slew, ff_n40C_1v95) | 0.06 |
+| lexadd__fa_tgate20_1 | 0.60 (A to COUT rise delay, ss_n40C_1v60) | 0.20 |
+| lexadd__fa_cpl32_1 | 1.16 (A to COUT rise slew, ff_n40C_1v95) | 0.50 |
+
+The check halves wherever the move between 5 and 2.5 ps is over half the allowance, which took in the 16T adder at tt (0.72 at 5 ps) besides the 32T adder at ff; the other cells stay within 0.60 of the allowance at 5 ps.
 
 The history bench (bench/history, `make history`) times the tables out of entered states in decks of its own: one transient a cell, corner and grid point with an instance for every edge, side state and history, the models through a `.lib` line, and crossings read linearly between samples. On this commit's Liberty no table of its 558 rows (grid points 0,0, 2,2 and 4,4, the XOR and the 16T adder at three corners and the 32T adder at four) is faster than the cell by more than 5% or 2 ps. The closest is the 16T adder's B to COUT rising slew from the DC point at ss_125C_1v60, slew 10 ps and 0.5 fF, 239.5 ps against 251.6 ps (4.8%), and among delays the 4T XOR's B to X rise from the DC point at ff_n40C_1v95, 10 ps and 0.5 fF, 17.02 ps against 17.08 ps.
 
@@ -174,15 +188,15 @@ With eleven cells and the routed block the same stages would take about 2 minute
 
 The five cells took 9340 transients and 29.8 ngspice CPU-minutes. The 32T adder costs twice the 20T's for about the same transient count, because its states with A = B = 1 are entered by a rising input (`entered_by_rise`) and waited one signoff step before the measured edge in that run. No arc of either cell failed at any corner.
 
-Timing the entered states from the DC operating point as well as one block period after each entry adds transients to the three cells that have them. `make lib` on six cores of this machine, with a helper's benches on the other two (build/char/summary.tsv):
+Timing the entered states from the DC operating point as well as one block period after each entry adds transients to the three cells that have them, and the small-load step check (see Accuracy) adds a run or two of the first grid point to every cell and corner. Two `make lib` runs on six cores of this machine (build/char/summary.tsv): the first with the entered states' ways and a helper's benches on the other two cores, the second with the step check too and a CI run on the other two cores, which took about twice the first run's ngspice CPU time for the same transients of the 28T adder, so its CPU column is not comparable.
 
-| cell | transients, four corners | ngspice CPU-minutes |
-|---|---|---|
-| lexadd__xor2_4t_1 | 1124 | 1.5 |
-| lexadd__fa_hybrid16_1 | 2532 | 4.8 |
-| lexadd__fa_cmos28_1 | 1959 | 3.8 |
-| lexadd__fa_tgate20_1 | 2214 | 3.6 |
-| lexadd__fa_cpl32_1 | 3390 | 9.9 |
-| total | 11219 | 23.7 |
+| cell | transients, entered states' ways | CPU-minutes | transients, with the step check | CPU-minutes |
+|---|---|---|---|---|
+| lexadd__xor2_4t_1 | 1124 | 1.5 | 1172 | 2.8 |
+| lexadd__fa_hybrid16_1 | 2532 | 4.8 | 2712 | 9.2 |
+| lexadd__fa_cmos28_1 | 1959 | 3.8 | 2055 | 6.9 |
+| lexadd__fa_tgate20_1 | 2214 | 3.6 | 2310 | 6.2 |
+| lexadd__fa_cpl32_1 | 3390 | 9.9 | 3570 | 19.2 |
+| total | 11219 | 23.7 | 11819 | 44.3 |
 
-The 28T and 20T adders have no entered state, and their Liberty is byte-identical to the run before.
+The 28T and 20T adders have no entered state, and their Liberty is byte-identical to the run before both changes.

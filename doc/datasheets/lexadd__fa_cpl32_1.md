@@ -75,8 +75,8 @@ The devices are listed in the order of the subcircuit, each under the last comme
 | pin | direction | function | pass input | C at tt_025C_1v80 (fF) | C at ss_n40C_1v60 (fF) | C at ss_125C_1v60 (fF) | C at ff_n40C_1v95 (fF) | swing |
 |---|---|---|---|---|---|---|---|---|
 | A | input | - | yes | 11.54 | 10.68 | 11.28 | 11.83 | - |
-| B | input | - | no | 4.21 | 3.98 | 4.09 | 4.34 | - |
-| CIN | input | - | yes | 10.69 | 9.97 | 10.46 | 10.96 | - |
+| B | input | - | no | 4.21 | 3.98 | 4.09 | 4.32 | - |
+| CIN | input | - | yes | 10.69 | 9.97 | 10.46 | 10.98 | - |
 | COUT | output | `(A&B)\|(A&CIN)\|(B&CIN)` | no | - | - | - | - | - |
 | SUM | output | `A^B^CIN` | no | - | - | - | - | - |
 

@@ -60,8 +60,8 @@ The devices are listed in the order of the subcircuit, each under the last comme
 | pin | direction | function | pass input | C at tt_025C_1v80 (fF) | C at ss_n40C_1v60 (fF) | C at ss_125C_1v60 (fF) | C at ff_n40C_1v95 (fF) | swing |
 |---|---|---|---|---|---|---|---|---|
 | A | input | - | yes | 2.64 | 2.37 | 2.67 | 2.65 | - |
-| B | input | - | yes | 6.38 | 4.93 | 5.98 | 6.91 | - |
-| CIN | input | - | yes | 7.57 | 7.41 | 7.76 | 7.42 | - |
+| B | input | - | yes | 6.39 | 4.93 | 5.98 | 6.91 | - |
+| CIN | input | - | yes | 7.58 | 7.41 | 7.76 | 7.42 | - |
 | COUT | output | `(A&B)\|(A&CIN)\|(B&CIN)` | no | - | - | - | - | - |
 | SUM | output | `A^B^CIN` | no | - | - | - | - | - |
 
@@ -95,18 +95,18 @@ Internal energy is in fJ for one transition of the output.
 | arc | rise energy | fall energy |
 |---|---|---|
 | A to COUT | -3.45 | 40.88 |
-| B to COUT | -4.45 | 25.11 |
-| CIN to COUT | -2.99 | 8.69 |
-| A to SUM | 22.33 | 13.09 |
+| B to COUT | -4.45 | 25.12 |
+| CIN to COUT | -3.00 | 8.69 |
+| A to SUM | 22.34 | 13.10 |
 | B to SUM | 18.91 | 13.64 |
-| CIN to SUM | 19.49 | 6.09 |
+| CIN to SUM | 19.49 | 6.08 |
 
 ### Derived figures
 
 | figure | value | definition |
 |---|---|---|
 | worst delay | 1723.5 ps, A to SUM rise, when B&!CIN \| !B&CIN | largest cell_rise or cell_fall at the middle point over every arc, named by its output edge |
-| energy per addition | 26.22 fJ | sum over the outputs of the mean over their related pins of (rise energy + fall energy) / 2 at the middle point; the load's C·VDD² is not in it |
+| energy per addition | 26.23 fJ | sum over the outputs of the mean over their related pins of (rise energy + fall energy) / 2 at the middle point; the load's C·VDD² is not in it |
 
 A table's internal energy is the supplies' energy less leakage and less the load's charge where the supplies carried it, averaged over the side states that the characteriser ran on its full grid (doc/characterisation.md).
 Pass inputs carry part of the output's charge from their drivers, and that energy is in no figure here, so the supplies' share can be negative.
