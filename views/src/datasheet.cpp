@@ -152,6 +152,7 @@ struct Node {
 struct CellSheet {
   CellInfo info;
   std::string topology, reference, pfet, pfet_reason, kit_nearest;
+  std::string range_note, leakage_note;  // optional sentences under the working range table
   std::vector<Node> inner_nodes;
   std::vector<Node> swing_nodes;  // reduced-swing outputs, then reduced-swing inner nodes
 };
@@ -161,6 +162,12 @@ std::string json_string(const nlohmann::json& object, const char* key, const std
     throw ViewError(where + ": missing or empty \"" + key + "\"");
   }
   return object[key].get<std::string>();
+}
+
+// An optional key: empty when absent, else a string that is not empty
+std::string json_note(const nlohmann::json& object, const char* key, const std::string& where) {
+  if (!object.contains(key)) return "";
+  return json_string(object, key, where);
 }
 
 bool json_flag(const nlohmann::json& object, const char* key, const std::string& where) {
@@ -201,6 +208,8 @@ CellSheet read_cell_sheet(const InputFile& file) {
   sheet.pfet = json_string(document, "pfet", source);
   sheet.pfet_reason = json_string(document, "pfet_reason", source);
   sheet.kit_nearest = json_string(document, "kit_nearest", source);
+  sheet.range_note = json_note(document, "working_range_note", source);
+  sheet.leakage_note = json_note(document, "leakage_note", source);
 
   const std::vector<std::string> inputs = signal_pins(sheet.info, "input");
   std::map<std::string, bool> probe;
@@ -782,6 +791,8 @@ std::string datasheet_page(const DatasheetInputs& inputs) {
                 std::to_string(present.size()), significant(*library.cell.leakage),
                 missing.empty() ? "every arc" : cell_text("every arc but " + joined(missing, "; "))});
   }
+  if (!sheet.range_note.empty()) out << "\n" << sheet.range_note << "\n";
+  if (!sheet.leakage_note.empty()) out << "\n" << sheet.leakage_note << "\n";
 
   // TABLES
   std::vector<std::string> slews, loads;

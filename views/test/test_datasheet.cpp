@@ -335,6 +335,23 @@ TEST(Datasheet, MissingArcsInEitherCornerOrder) {
                         "| tt_025C_1v80 | 1.80 | 25 | 12 | 0.0123 | every arc |"));
 }
 
+TEST(Datasheet, NotesFollowTheWorkingRange) {
+  DatasheetInputs inputs = demo();
+  EXPECT_FALSE(has(datasheet_page(inputs), "Fails at tt -40 C."));
+  inputs.cell_json.text = replaced(inputs.cell_json.text, "\"cell\": \"lexadd__demo_1\",",
+                                   "\"cell\": \"lexadd__demo_1\", \"working_range_note\": \"Fails at tt -40 C.\", "
+                                   "\"leakage_note\": \"Draws more after an entry.\",");
+  const std::string page = datasheet_page(inputs);
+  EXPECT_TRUE(has(page, " |\n\nFails at tt -40 C.\n\nDraws more after an entry.\n\n## Tables"));
+  // A note that is empty or no string fails
+  for (const char* bad : {"\"working_range_note\": \"\",", "\"leakage_note\": 3,"}) {
+    DatasheetInputs garbled = demo();
+    garbled.cell_json.text = replaced(garbled.cell_json.text, "\"cell\": \"lexadd__demo_1\",",
+                                      std::string("\"cell\": \"lexadd__demo_1\", ") + bad);
+    EXPECT_TRUE(has(failure(garbled), "note\"")) << bad;
+  }
+}
+
 // DEMO PAGE FAILURES
 TEST(Datasheet, MissingInputFileFails) {
   EXPECT_TRUE(has(failure_of([] { read_input(source_dir + "/tests/cases/views/no_such.lib"); }), "cannot open"));

@@ -77,7 +77,8 @@ The 16T and 20T carries pass through a transmission gate at every bit, and each 
 - With the Release 1 block alone (Q loaded by the 16T and 28T only), the 16T chain took 2683.1 ps rising and 1209.5 ps falling to bit 7's COUT against OpenSTA's 997.1 and 711.1 ps (2.69 and 1.70).
 - In the first run of the bench (before the 16T pin-access change), a rising carry took 370 to 420 ps a stage in ngspice from bit 0 to bit 5, against 65 to 146 ps in OpenSTA. Bit 0 charges the whole chain behind it (23.8 fF by charge, against the 7.5 fF of bit 1's CIN pin), and the register's hvt pull-up gives Q a slow tail.
 - In that run a falling carry grew from 69 ps to 218 ps a stage by bit 4, where OpenSTA held about 98 ps.
-- So our Liberty times an unbuffered 16T ripple carry 2.5 times too fast rising and 1.8 times falling, and the 20T's 2.3 and 1.7 times, far outside the arcs' 5%. Kit buffers between stages, and the longest unbuffered chain in the datasheet, stay open under plan:block:pass-chain. At tt the block still meets a 10 ns clock with the measured delays.
+- So our Liberty times an unbuffered 16T ripple carry 2.5 times too fast rising and 1.8 times falling, and the 20T's 2.3 and 1.7 times, far outside the arcs' 5%.
+- The 32T's CIN is a pass input too (cell.json), and each stage of its chain loads the one before it as the 16T and 20T stages do, so its carry chain is expected to be slower on transistors than OpenSTA's figure on our Liberty. bench/chain has not timed it, and the 32T's 2.819 and 2.866 ns in the table above are OpenSTA's alone. Kit buffers between stages, and the longest unbuffered chain in the datasheet, stay open under plan:block:pass-chain. At tt the block still meets a 10 ns clock with the measured delays.
 - The bench checks its first stage against the Liberty arc at the stage's measured slew and charge-matched load (tests/test_chain.py), and a run at a 2 ps maximum step, before the 28T load on Q was added, moved every delay by 0.4 ps or less.
 
 ## Reduced-swing drive
@@ -91,7 +92,7 @@ Each lexadd__xor2_4t_1 output drives the D pin of a dfxtp_1, whose first stage i
 | ss_125C_1v60 | 0.631 | 0.7250 | +94 | 0.6914 | +61 |
 | ff_n40C_1v95 | 0.782 | 0.8235 | +42 | 0.7588 | -23 |
 
-- At ss_n40C_1v60 X's weak low lies above the register's switching point, so the x registers capture a 1 after A = B = 0 is entered by a falling input. The block does not work at that corner.
+- At ss_n40C_1v60 X's weak low lies above the register's switching point, so the x registers capture a 1 after A = B = 0 is entered by a falling input. The block does not work at that corner, nor at tt -40 C, outside the four corners of this table: there X's low reaches 0.464 VDD (make swing), above every bound to which the register's input restores a 0 at these corners, and the 16T adder computes wrong sums in its schematic sweep (doc/sizing.md, section Working range), so neither the x registers nor the 16T sums are expected to be right.
 - At tt_025C_1v80 and ff_n40C_1v95 the low lies below the switching point but 4 and 23 mV above the level the inverter restores to within 10% of its rail, so the master latch reads a 0 with less than a restored margin.
 - With the kit's SPICE netlists of buf_1 and dfxtp_1 in place of the extracted ones (the bench of commit 8b9f129), X's highest 0 was 11 to 15 mV lower: 0.729, 0.886, 0.619 and 0.767 V.
 - signoff's logic run, with its own drivers and loads, reads X's low at 0.713 V at tt, 0.897 V at ss_n40C_1v60 and 0.747 V at ff_n40C_1v95, 1 to 35 mV below the swing bench.

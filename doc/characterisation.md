@@ -31,7 +31,7 @@ Each arc has a `when` that names the side states it covers (for example `B&!CIN 
 
 ### Waits the tables cover
 
-The weak low behind an `entered_by_fall` state (X of the 4T XOR, xor_ab of the 16T adder) sits about a pfet threshold above ground just after the entry and sinks by subthreshold current for microseconds. An edge that lifts the weak low is slowest after a long hold, and an edge that the weak low holds back is slowest soon after the entry. On the extracted 16T adder at tt, slew 150 ps and 8 fF (`lexadd-char --grid-point 2,2 --entry-wait`, the wait being the time between the two edges' mid-supply crossings here, less one ramp):
+The weak low behind an `entered_by_fall` state (X of the 4T XOR, xor_ab of the 16T adder) sits about a pfet threshold above ground just after the entry and sinks by subthreshold current, still short of its DC level 30 ns after the entry (table below). An edge that lifts the weak low is slowest after a long hold, and an edge that the weak low holds back is slowest soon after the entry. On the extracted 16T adder at tt, slew 150 ps and 8 fF (`lexadd-char --grid-point 2,2 --entry-wait`, the wait being the time between the two edges' mid-supply crossings here, less one ramp):
 
 | edge | 3 ns after the entry | 10 ns | 30 ns | DC operating point |
 |---|---|---|---|---|

@@ -93,6 +93,10 @@ Delay tables count cell_rise and cell_fall of every arc. An arc is missing when 
 | ss_125C_1v60 | 1.60 | 125 | 8 | 0.0196 | every arc |
 | ff_n40C_1v95 | 1.95 | -40 | 8 | 0.00299 | every arc |
 
+At tt -40 C X's low after A = B = 0 is entered by a falling input reaches 0.464 VDD (make swing), above every bound to which inv_1 or dfxtp_1's D restores a 0 at the corners of the readers bench (at most 0.442 VDD; the bench does not run tt -40 C), so neither reader reads X as a clean 0 there, as at ss_n40C_1v60.
+
+The leakage is the mean over the input states at the DC operating point. After A = B = 0 is entered by a falling input, a gate reading X, such as a kit inverter, conducts while X sinks from its weak low, and draws far more than this until then, which takes longer than the 30 ns that our runs follow (doc/characterisation.md, section Waits the tables cover): an inverter reading X drew 3.2 uA against 13 pA at tt (doc/design_review.rst, section Second review, case 2).
+
 ## Tables
 
 The tables of tt_025C_1v80 are 5 slews by 5 loads.
