@@ -128,8 +128,8 @@ def test_measured_edge_crosses_one_period_after_the_entry(point):
     job = xor_job(point)
     chosen = settings()
     cell = job.cell
-    deck = history.deck_text(cell, job.ports, CORNER, "nokit.spice", "/nokit", job.cases, chosen.loads[point[1]],
-                             job.times, chosen, "run.txt")
+    deck = history.deck_text(cell, job.ports, CORNER, "nokit.spice", os.environ["PDK_ROOT"], job.cases,
+                             chosen.loads[point[1]], job.times, chosen, "run.txt")
     slew = chosen.slews[point[0]]
     for index, case in enumerate(job.cases):
         measured = pwl_points(deck, f"v{history.node(case.input, index)}")
@@ -147,6 +147,25 @@ def test_measured_edge_crosses_one_period_after_the_entry(point):
                 points = pwl_points(deck, f"v{history.node(name, index)}")
                 assert len(level_crossings(points, VDD / 2)) == (name == case.input)
                 assert points[0][1] == VDD * case.start()[name]
+
+
+def test_model_section_written_out(tmp_path):
+    """The tt section of the kit's library as whole-path cards, a called section in place, and a garbled card,
+    a missing section or a missing library failing."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    cards = history.model_cards(library, "tt")
+    includes = [card.split()[1] for card in cards if card.startswith(".include")]
+    assert includes and all(Path(path).is_absolute() and Path(path).exists() for path in includes)
+    assert any(path.endswith("parameters_fet_tt.spice") for path in includes)
+    assert ".param mismatch_factor=1" in cards
+    own = tmp_path / "models.lib"
+    own.write_text(f".lib outer\n.param a=1\n.lib {library} tt\n.endl outer\n.lib broken\n.option x=1\n.endl broken\n")
+    assert history.model_cards(own, "outer")[1:] == cards
+    for section, says in (("broken", "not a card"), ("nokit", "no section")):
+        with pytest.raises(history.BenchError, match=says):
+            history.model_cards(own, section)
+    with pytest.raises(history.BenchError):
+        history.model_cards(tmp_path / "nokit.lib", "tt")
 
 
 # LIBERTY

@@ -25,9 +25,9 @@ A table slower than the cell is expected, since it holds the slowest of several 
 
 Each deck holds one cell at one corner and grid point: an instance for every edge, side state and history,
 each with its own sources and loads, and one transient in which every measured edge starts at the same
-time. The kit's models come through a .lib line of the corner's process, with method=gear and the default
-gmin as lexadd-char runs them; inputs are straight ramps of the table's slew (20% to 80%), and every output
-carries the table's load. The maximum time step is 5 ps at loads under 5 fF and 10 ps otherwise, as in
+time. The kit's models are the cards of the corner's process section of sky130.lib.spice, with method=gear
+and the default gmin as lexadd-char runs them; inputs are straight ramps of the table's slew (20% to 80%), and
+every output carries the table's load. The maximum time step is 5 ps at loads under 5 fF and 10 ps otherwise, as in
 lexadd-char. Every toggling output must cross 50% of VDD and end within 10% of VDD of its new rail, or the
 run fails naming the case, and so does a missing file or arc, an unreadable line or an ngspice complaint.
 
@@ -67,7 +67,8 @@ NGSPICE_TIMEOUT = 7200
 
 # Start of the entry's ramp; the measured edge's starts one period later
 ENTRY_START = 100e-12
-# Window after the measured edge: the ramp, four delays and five slews of the slowest table, and at least this
+# Window after the measured edge: the ramp, two delays and three slews of the slowest table, and at least this;
+# an output that has not ended within 10% of its rail by then fails the run
 SHORTEST_WINDOW = 2e-9
 # Output end band, share of VDD
 RAIL_SHARE = 0.10
@@ -504,7 +505,7 @@ def timing(settings, point, arcs):
     ramp = slew / 0.6
     delay = max(arc.delay for arc in arcs)
     slowest = max([arc.slew for arc in arcs if arc.slew is not None] + [ramp])
-    window = max(SHORTEST_WINDOW, ramp + 4 * max(delay, 0.0) + 5 * slowest)
+    window = max(SHORTEST_WINDOW, ramp + 2 * max(delay, 0.0) + 3 * slowest)
     # Both ramps have the same length, so the starts lie one period apart as the 50% crossings do
     edge_start = ENTRY_START + settings.period
     step = 5e-12 if load < 5e-15 else 10e-12
@@ -533,10 +534,47 @@ def probes(cell, job_cases):
     return names
 
 
+def model_cards(library, section, depth=0):
+    """The cards of one section of the kit's model library with whole paths, a section that it calls written out
+    in place: ngspice reads the models so in about 17 s of CPU where a .lib line of the same deck took 29 s."""
+    library = Path(library)
+    if depth > 4:
+        raise BenchError(f"{library}: sections call each other too deeply at {section}")
+    try:
+        lines = library.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{library}: {error}") from error
+    cards, inside, found = [], False, False
+    for number, line in enumerate(lines, start=1):
+        if not inside:
+            match = re.match(r"^\.lib\s+(\S+)\s*$", line, re.IGNORECASE)
+            inside = bool(match) and match[1] == section
+            found = found or inside
+            continue
+        if re.match(r"^\.endl\b", line, re.IGNORECASE):
+            break
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.match(r"^\.(\w+)\s+(.*?)\s*$", line)
+        words = match[2].split() if match else []
+        if match and match[1] == "param":
+            cards.append(line)
+        elif match and match[1] == "include" and words:
+            cards.append(f".include {(library.parent / words[0].strip(chr(34) + chr(39))).resolve()}")
+        elif match and match[1] == "lib" and len(words) == 2:
+            cards += model_cards(library.parent / words[0].strip(chr(34) + chr(39)), words[1], depth + 1)
+        else:
+            raise BenchError(f"{library}:{number}: {line.strip()[:60]!r} is not a card of a model section")
+    if not found:
+        raise BenchError(f"{library}: no section {section}")
+    return cards
+
+
 def deck_text(cell, ports, corner, netlist, pdk_root, job_cases, load, times, settings, output_name):
     vdd = float(corner["vdd"])
+    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = [f"* lexadd history bench {cell.name} {corner['name']}",
-             f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {corner['process']}",
+             *model_cards(library, corner["process"]),
              f".temp {corner['temp']}",
              f".include {netlist}", ""]
     for supply, power in cell.supplies.items():
