@@ -23,14 +23,14 @@ lexadd_block (block/lexadd_block.v) puts the library's row cells into a block th
 
 The block routes with no detailed-routing violation, and signoff's routed check passes it: DRC in the kit's KLayout deck and Magic, and LVS of the routed layout (`signoff run signoff/lexadd.toml --only routed` on this tree). signoff does not check the block's timing, antennas or density.
 
-Flow run of this tree with the 20T and 32T adders (`make block JOBS=6` on six cores shared with other runs): 178.3 s of wall time, 374.1 s user and 15.6 s system CPU (build/block/logs, 6_report).
+Flow run of this tree in `.ci/run` on a clean clone of commit 79979d2 (two cores; the block stage, with the timing report, took 135 s of wall time; build/block/logs, 6_report).
 
 | figure | value |
 |---|---|
 | die area | 6479 um2 (about 80.5 um by 80.5 um) |
 | core area | 5107 um2, with a 4 um margin to the die edge |
-| utilisation after routing | 58.2% (2972 um2 of cells before fill) |
-| routed wire length | 3311 um |
+| utilisation after routing | 57.9% (2959 um2 of cells before fill) |
+| routed wire length | 3272 um |
 | cells | 40 of ours, 61 dfxtp_1, port buffers, clock-tree cells and taps, then fill |
 
 The 20T and 32T adders routed at their first run, with no change to their layouts: their generators give A, CIN, COUT and SUM met1 pads the size of a via's met1 (design review, section Release 2 adders before layout). Before they joined, with the Release 1 cells alone, the block was 63.255 um by 63.255 um (4001 um2) at 61.5% utilisation and 1626 um of wire.
@@ -45,18 +45,18 @@ The 16T change moved its Liberty most where the xor node is weak: CIN to SUM ris
 
 ## Timing
 
-OpenSTA at tt_025C_1v80 on 6_final with its extracted parasitics (build/block/paths.txt, from block/paths.tcl), from the launching edge at the cin register's clock pin, so each delay holds the register's clock to Q:
+OpenSTA at tt_025C_1v80 on 6_final with its extracted parasitics (build/block/paths.txt, from block/paths.tcl, in the same run), from the launching edge at the cin register's clock pin, so each delay holds the register's clock to Q. The 16T's sum path is 0.47 ns longer than with the Liberty before its tables out of A = B = 0 held a long hold and one block period after the entry:
 
 | adder | end point | delay (ns) | slack at 10 ns (ns) |
 |---|---|---|---|
-| lexadd__fa_hybrid16_1 | sum_hybrid_flop_7/D | 2.195 | 7.532 |
-| lexadd__fa_hybrid16_1 | cout_hybrid_flop/D | 1.835 | 7.945 |
-| lexadd__fa_cmos28_1 | sum_cmos_flop_7/D | 3.282 | 6.664 |
-| lexadd__fa_cmos28_1 | cout_cmos_flop/D | 3.136 | 6.752 |
-| lexadd__fa_tgate20_1 | sum_tgate_flop_7/D | 2.074 | 7.675 |
-| lexadd__fa_tgate20_1 | cout_tgate_flop/D | 2.081 | 7.669 |
-| lexadd__fa_cpl32_1 | sum_cpl_flop_7/D | 2.819 | 7.048 |
-| lexadd__fa_cpl32_1 | cout_cpl_flop/D | 2.866 | 7.074 |
+| lexadd__fa_hybrid16_1 | sum_hybrid_flop_7/D | 2.660 | 7.060 |
+| lexadd__fa_hybrid16_1 | cout_hybrid_flop/D | 1.883 | 7.892 |
+| lexadd__fa_cmos28_1 | sum_cmos_flop_7/D | 3.289 | 6.655 |
+| lexadd__fa_cmos28_1 | cout_cmos_flop/D | 3.144 | 6.743 |
+| lexadd__fa_tgate20_1 | sum_tgate_flop_7/D | 2.017 | 7.739 |
+| lexadd__fa_tgate20_1 | cout_tgate_flop/D | 2.028 | 7.728 |
+| lexadd__fa_cpl32_1 | sum_cpl_flop_7/D | 2.835 | 7.032 |
+| lexadd__fa_cpl32_1 | cout_cpl_flop/D | 2.892 | 7.043 |
 
 With the Release 1 adders alone the 16T took 1.908 and 1.590 ns and the 28T 3.160 and 3.014 ns: the cin register now drives bit 0 of four adders.
 
@@ -64,21 +64,21 @@ The 16T and 20T carries pass through a transmission gate at every bit, and each 
 
 | chain | carry | output | ngspice (ps) | OpenSTA (ps) | ngspice over OpenSTA |
 |---|---|---|---|---|---|
-| 16T | rise | bit 7 COUT | 2660.6 | 1055.3 | 2.52 |
-| 16T | rise | bit 7 SUM | 2710.7 | 1158.3 | 2.34 |
-| 16T | fall | bit 7 COUT | 1294.0 | 736.5 | 1.76 |
-| 16T | fall | bit 7 SUM | 1443.8 | 822.5 | 1.76 |
+| 16T | rise | bit 7 COUT | 2660.6 | 1070.1 | 2.49 |
+| 16T | rise | bit 7 SUM | 2710.7 | 1174.1 | 2.31 |
+| 16T | fall | bit 7 COUT | 1294.0 | 737.4 | 1.75 |
+| 16T | fall | bit 7 SUM | 1443.8 | 823.4 | 1.75 |
 | 20T | rise | bit 7 COUT | 2570.8 | 1119.3 | 2.30 |
 | 20T | rise | bit 7 SUM | 2004.2 | 1148.4 | 1.75 |
-| 20T | fall | bit 7 COUT | 1041.0 | 623.7 | 1.67 |
-| 20T | fall | bit 7 SUM | 1323.1 | 755.1 | 1.75 |
+| 20T | fall | bit 7 COUT | 1041.0 | 623.6 | 1.67 |
+| 20T | fall | bit 7 SUM | 1323.0 | 755.1 | 1.75 |
 
-- Bit by bit, ngspice over OpenSTA to each COUT is 3.47 falling to 2.52 rising and 1.52 to 1.76 falling on the 16T, and 3.40 to 2.30 rising and 1.33 to 1.67 falling on the 20T. Not even bit 0 lies within the arcs' 5%, so with the register as the driver the longest unbuffered chain that our Liberty times within 5% is no stage at all: Q itself, loaded by four bit-0 cells and the chains behind the pass inputs (27.9 fF by charge on the 16T's rising carry, 24.3 fF on the 20T's), has a slew of 507 and 474 ps.
+- Bit by bit, ngspice over OpenSTA to each COUT is 3.47 falling to 2.49 rising and 1.52 to 1.75 falling on the 16T, and 3.40 to 2.30 rising and 1.33 to 1.67 falling on the 20T. Not even bit 0 lies within the arcs' 5%, so with the register as the driver the longest unbuffered chain that our Liberty times within 5% is no stage at all: Q itself, loaded by four bit-0 cells and the chains behind the pass inputs (27.9 fF by charge on the 16T's rising carry, 24.3 fF on the 20T's), has a slew of 507 and 474 ps.
 - With the Release 1 block alone (Q loaded by the 16T and 28T only), the 16T chain took 2683.1 ps rising and 1209.5 ps falling to bit 7's COUT against OpenSTA's 997.1 and 711.1 ps (2.69 and 1.70).
 - In the first run of the bench (before the 16T pin-access change), a rising carry took 370 to 420 ps a stage in ngspice from bit 0 to bit 5, against 65 to 146 ps in OpenSTA. Bit 0 charges the whole chain behind it (23.8 fF by charge, against the 7.5 fF of bit 1's CIN pin), and the register's hvt pull-up gives Q a slow tail.
 - In that run a falling carry grew from 69 ps to 218 ps a stage by bit 4, where OpenSTA held about 98 ps.
 - So our Liberty times an unbuffered 16T ripple carry 2.5 times too fast rising and 1.8 times falling, and the 20T's 2.3 and 1.7 times, far outside the arcs' 5%.
-- The 32T's CIN is a pass input too (cell.json), and each stage of its chain loads the one before it as the 16T and 20T stages do, so its carry chain is expected to be slower on transistors than OpenSTA's figure on our Liberty. bench/chain has not timed it, and the 32T's 2.819 and 2.866 ns in the table above are OpenSTA's alone. Kit buffers between stages, and the longest unbuffered chain in the datasheet, stay open under plan:block:pass-chain. At tt the block still meets a 10 ns clock with the measured delays.
+- The 32T's CIN is a pass input too (cell.json), and each stage of its chain loads the one before it as the 16T and 20T stages do, so its carry chain is expected to be slower on transistors than OpenSTA's figure on our Liberty. bench/chain has not timed it, and the 32T's 2.835 and 2.892 ns in the table above are OpenSTA's alone. Kit buffers between stages, and the longest unbuffered chain in the datasheet, stay open under plan:block:pass-chain. At tt the block still meets a 10 ns clock with the measured delays.
 - The bench checks its first stage against the Liberty arc at the stage's measured slew and charge-matched load (tests/test_chain.py), and a run at a 2 ps maximum step, before the 28T load on Q was added, moved every delay by 0.4 ps or less.
 
 ## Reduced-swing drive
