@@ -50,6 +50,9 @@ def test_liberty_expressions_by_the_order_of_operators():
     assert history.evaluate("A B' C", levels) == 1
     assert history.evaluate("(A | B) & !C", levels) == 0
     assert history.evaluate("B&!C | !B&C", levels) == 1
+    # ^ binds before &, in both orders of the two operators
+    assert history.evaluate("A ^ B & C", {"A": 1, "B": 0, "C": 0}) == 0
+    assert history.evaluate("A & B ^ C", {"A": 0, "B": 0, "C": 1}) == 0
     for garbled in ("A &", "(A | B", "A | D", "A ) B"):
         with pytest.raises(history.BenchError):
             history.evaluate(garbled, levels)
