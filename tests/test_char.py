@@ -6,6 +6,7 @@ import shutil
 import signal
 import subprocess
 import time
+import sys
 import tomllib
 from pathlib import Path
 
@@ -16,6 +17,10 @@ BUILD = Path(os.environ.get("LEXADD_BUILD", ROOT / "build")).resolve()
 CHAR = BUILD / "cmake" / "char" / "lexadd-char"
 CASES = ROOT / "tests" / "cases" / "char"
 DEMO = CASES / "demo_ao21"
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "bench" / "chain"))
+import chain  # noqa: E402  (its Liberty table reader)
+
 MODELS = CASES / "models"  # a model library in the kit's layout; the stub reads no models
 
 
@@ -281,19 +286,6 @@ def test_wait_at_ngspice_step_against_one_picosecond(tmp_path):
         assert slew == pytest.approx(fine_slew, rel=0.01), key
 
 
-def liberty_arc_value(path, cell, pin, related, when, name, slew, load):
-    """One entry of one table of the committed Liberty."""
-    text = Path(path).read_text()
-    body = text[text.index(f'cell ("{cell}")'):]
-    body = body[:body.index('\n  cell (', 1)] if '\n  cell (' in body[1:] else body
-    pin_body = body[body.index(f'pin ("{pin}")'):]
-    for group in re.findall(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
-        if f'related_pin : "{related}"' in group and f'when : "{when}"' in group:
-            values = re.search(name + r' \("lexadd_table"\) \{.*?values \((.*?)\);', group, re.S).group(1)
-            return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values)][slew][load]
-    raise AssertionError(f"no arc {related} to {pin} when {when} of {cell} in {path}")
-
-
 def test_cpl_first_point_against_one_picosecond(tmp_path):
     """lexadd__fa_cpl32_1 at ff_n40C_1v95, slew 10 ps and 0.5 fF: A to COUT rise (when B&!CIN | !B&CIN) in both
     side states at a 1 ps step, against the committed table entries. A table faster than the slower side state
@@ -312,7 +304,7 @@ def test_cpl_first_point_against_one_picosecond(tmp_path):
     pending = pending_keys()
     for kind, column, table in (("delay", 5, "cell_rise"), ("slew", 6, "rise_transition")):
         cell_ps = max(float(row[column]) for row in rows)
-        table_ps = 1e3 * liberty_arc_value(liberty, cell, "COUT", "A", when, table, 0, 0)
+        table_ps = 1e3 * chain.liberty_table(liberty, cell, "COUT", "A", when, table)[2][0][0]
         missed = table_ps < cell_ps - max(2.0, 0.05 * cell_ps)
         key = f"accuracy:{cell}/{corner}/{kind}/A-COUT@{when.replace(' ', '')}/rise/0,0"
         assert missed == (key in pending), (key, cell_ps, table_ps, "a miss needs its row" if missed else "the row is stale")
