@@ -1,5 +1,5 @@
 """The history bench (bench/history): tables out of states entered by one input, against the cell after a long
-hold and one clock period after each entry."""
+hold, one clock period after each entry and the longer holds of history.toml."""
 
 import os
 import re
@@ -27,10 +27,10 @@ def settings():
     return history.read_settings()
 
 
-def xor_job(point=(2, 2), liberty=SMALL_LIBERTY):
+def xor_job(point=(2, 2), liberty=SMALL_LIBERTY, hold=None):
     cell = history.read_cell(XOR)
     ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
-    return history.plan(cell, ports, Path("nokit.spice"), history.read_liberty(liberty), settings(), point)
+    return history.plan(cell, ports, Path("nokit.spice"), history.read_liberty(liberty), settings(), point, hold)
 
 
 # VERDICT
@@ -59,44 +59,46 @@ def test_liberty_expressions_by_the_order_of_operators():
 
 
 # CASES
-def described(cell, found, period):
-    return [(case.describe(period), [(output, history.EDGES[rising]) for output, rising in history.toggled(cell, case)])
+def described(cell, found):
+    return [(case.describe(), [(output, history.EDGES[rising]) for output, rising in history.toggled(cell, case)])
             for case in found]
 
 
 def test_edges_out_of_the_xor_held_state_by_hand():
     cell = history.read_cell(XOR)
-    found = history.cases(cell)
-    period = settings().period
+    found = history.cases(cell, [settings().period])
     expected = []
     for edge, side in (("A rising", "B=0"), ("B rising", "A=0")):
         for entry in ("dc", "A falling 10 ns", "B falling 10 ns"):
             expected.append((f"{edge}, {side}, {entry}", [("X", "rise")]))
-    assert described(cell, found, period) == expected
+    assert described(cell, found) == expected
     for entry in ("dc", "A falling 10 ns", "B falling 10 ns"):
-        assert sum(case.history(period) == entry for case in found) == 2
+        assert sum(case.history() == entry for case in found) == 2
+    # A deck of one hold: the entries alone
+    held = history.cases(cell, [3e-6], dc=False)
+    assert [case.history() for case in held] == ["A falling 3 us", "B falling 3 us"] * 2
+    assert [case.history_key() for case in held[:2]] == ["A-fall-3us", "B-fall-3us"]
 
 
 def test_edges_out_of_the_hybrid_held_state_by_hand():
     cell = history.read_cell(HYBRID)
-    found = history.cases(cell)
-    period = settings().period
+    found = history.cases(cell, [settings().period])
     # A = B = 0: A or B rising with CIN 0 and 1, CIN rising and falling; SUM always, COUT when it toggles
     by_edge = [("A rising, B=0 CIN=0", [("SUM", "rise")]), ("A rising, B=0 CIN=1", [("COUT", "rise"), ("SUM", "fall")]),
                ("B rising, A=0 CIN=0", [("SUM", "rise")]), ("B rising, A=0 CIN=1", [("COUT", "rise"), ("SUM", "fall")]),
                ("CIN rising, A=0 B=0", [("SUM", "rise")]), ("CIN falling, A=0 B=0", [("SUM", "fall")])]
     expected = [(f"{edge}, {entry}", outputs) for edge, outputs in by_edge
                 for entry in ("dc", "A falling 10 ns", "B falling 10 ns")]
-    assert described(cell, found, period) == expected
+    assert described(cell, found) == expected
     for entry in ("dc", "A falling 10 ns", "B falling 10 ns"):
-        assert sum(len(history.toggled(cell, case)) for case in found if case.history(period) == entry) == 8
+        assert sum(len(history.toggled(cell, case)) for case in found if case.history() == entry) == 8
 
 
 def test_hybrid_arcs_take_the_when_of_their_side_state():
     cell = history.read_cell(HYBRID)
     library = history.read_liberty(TYPICAL_LIBERTY)
     whens = {}
-    for case in history.cases(cell):
+    for case in history.cases(cell, [settings().period]):
         for output, rising in history.toggled(cell, case):
             arc, when = history.find_arc(library, cell, output, case, rising)
             whens[(case.input, history.EDGES[case.rising], case.side_text(), output)] = (when, arc.attributes["timing_sense"])
@@ -150,6 +152,65 @@ def test_measured_edge_crosses_one_period_after_the_entry(point):
                 points = pwl_points(deck, f"v{history.node(name, index)}")
                 assert len(level_crossings(points, VDD / 2)) == (name == case.input)
                 assert points[0][1] == VDD * case.start()[name]
+
+
+def control_lines(deck):
+    return deck[deck.index(".control"):].splitlines()
+
+
+def test_deck_of_one_hold_waits_between_two_stops():
+    """The measured edge crosses 50% of VDD 3 us after the entry; the run stops once the entry has had the window to
+    settle and ten and a half steps before the edge, with ngspice's own step between."""
+    chosen = settings()
+    job = xor_job((0, 0), hold=3e-6)
+    assert job.name() == f"{XOR}_0_0_3us" and {case.entry for case in job.cases} == {"A", "B"}
+    deck = history.deck_text(job.cell, job.ports, CORNER, "nokit.spice", os.environ["PDK_ROOT"], job.cases,
+                             chosen.loads[0], job.times, chosen, "run.txt")
+    times = job.times
+    window = times.stop - times.edge_start
+    assert times.settled == pytest.approx(times.entry_start + times.ramp + window, abs=1e-18)
+    assert times.resumed == pytest.approx(times.edge_start - 10.5 * 5e-12, abs=1e-18)
+    for index, case in enumerate(job.cases):
+        measured = pwl_points(deck, f"v{history.node(case.input, index)}")
+        entered = level_crossings(pwl_points(deck, f"v{history.node(case.entry, index)}"), VDD / 2)
+        assert level_crossings(measured, VDD / 2)[-1] - entered[0] == pytest.approx(3e-6, abs=1e-15)
+        assert len(measured) == 5
+    lines = control_lines(deck)
+    first, second = lines.index(f"stop when time > {times.settled:.12g}"), lines.index(f"stop when time > {times.resumed:.12g}")
+    assert lines[first + 1] == f"tran 5e-12 {times.stop:.12g}"
+    assert lines[first + 1:second + 3] == [lines[first + 1], "delete all", lines[second], "set nostepsizelimit", "resume"]
+    assert lines[second + 3:second + 6] == ["delete all", "unset nostepsizelimit", "resume"]
+    assert "set numdgt=15" in lines
+    # The deck of the dc history and one period runs at the maximum step throughout
+    period = xor_job((0, 0))
+    plain = history.deck_text(period.cell, period.ports, CORNER, "nokit.spice", os.environ["PDK_ROOT"], period.cases,
+                              chosen.loads[0], period.times, chosen, "run.txt")
+    assert not any(line.startswith("stop") for line in control_lines(plain))
+    assert f"tran 5e-13 {period.times.stop:.12g} 0 5e-12" in control_lines(plain)
+
+
+def test_hold_too_short_for_its_wait_fails():
+    """The shortest hold with a free wait is the entry's ramp, the window and ten and a half steps."""
+    chosen = settings()
+    job = xor_job((0, 0), hold=3e-6)
+    arcs = [arc for arc, _ in job.arcs.values()]
+    window = job.times.stop - job.times.edge_start
+    shortest = job.times.ramp + window + 10.5 * job.times.step
+    assert history.timing(chosen, (0, 0), arcs, shortest * 1.001).resumed is not None
+    with pytest.raises(history.BenchError, match="too short"):
+        history.timing(chosen, (0, 0), arcs, shortest * 0.999)
+
+
+def test_steps_in_the_measured_window():
+    times = history.Timing(ramp=16e-12, entry_start=100e-12, edge_start=1e-2, stop=1e-2 + 2e-9, step=5e-12)
+    before = [0.0, 5e-3, 1e-2]
+    steps = [1e-2 + i * 5e-12 for i in range(1, 401)]
+    history.check_window_steps(before + steps, times)
+    # 15 digits a centisecond in: 1e-17 s either way
+    history.check_window_steps(before + [time + (1e-17 if i % 2 else -1e-17) for i, time in enumerate(steps)], times)
+    late = before + steps[:10] + [steps[10] + 0.01e-12] + [time + 0.01e-12 for time in steps[11:]]
+    with pytest.raises(history.BenchError, match="a step of 5.010 ps"):
+        history.check_window_steps(late, times)
 
 
 def test_model_section_written_out(tmp_path):
@@ -377,8 +438,40 @@ def test_settings_name_cells_with_a_group_and_points_on_the_grid():
     chosen = settings()
     assert chosen.period == pytest.approx(10e-9)
     assert [tuple(point) for point in data["points"]] == [(0, 0), (2, 2), (4, 4)]
+    assert chosen.holds == pytest.approx([30e-9, 300e-9, 3e-6, 30e-6, 300e-6, 3e-3])
+    assert chosen.hold_points == [(0, 0)]
     for name in chosen.cells:
         assert history.read_cell(name).groups
+
+
+def settings_with(tmp_path, **values):
+    """history.toml with some keys replaced by TOML text."""
+    text = history.SETTINGS.read_text()
+    for key, value in values.items():
+        text = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, flags=re.MULTILINE)
+    path = tmp_path / "history.toml"
+    path.write_text(text)
+    return path
+
+
+def test_holds_rise_from_the_period_and_come_with_points(tmp_path):
+    assert history.read_settings(settings_with(tmp_path, holds_ns="[10.001, 30]")).holds == pytest.approx([10.001e-9, 30e-9])
+    for holds, points in (("[10, 30]", "[[0, 0]]"),      # one period is not a longer hold
+                          ("[30, 30]", "[[0, 0]]"),      # not rising
+                          ("[300, 30]", "[[0, 0]]"),
+                          ("[30]", "[]"),                # holds without points
+                          ("[]", "[[0, 0]]"),            # points without holds
+                          ("[30]", "[[0, 5]]"),          # off the grid
+                          ('["30 ns"]', "[[0, 0]]")):    # garbled
+        with pytest.raises(history.BenchError):
+            history.read_settings(settings_with(tmp_path, holds_ns=holds, hold_points=points))
+    assert history.read_settings(settings_with(tmp_path, holds_ns="[]", hold_points="[]")).holds == []
+
+
+@pytest.mark.parametrize("seconds, name", [(10e-9, "10ns"), (999e-9, "999ns"), (1e-6, "1us"), (300e-6, "300us"),
+                                           (3e-3, "3ms"), (0.5e-9, "500ps")])
+def test_durations_in_the_largest_unit(seconds, name):
+    assert history.duration(seconds) == name
 
 
 def test_unknown_corner_fails(monkeypatch):
@@ -395,7 +488,8 @@ def test_xor_at_the_smallest_grid_point(tmp_path, monkeypatch):
     if not (BUILD / "extracted" / f"{XOR}.spice").exists():
         pytest.fail("build/extracted is missing; make extract writes it")
     monkeypatch.setenv("LEXADD_BUILD", str(BUILD))
-    chosen = tomllib.loads(history.SETTINGS.read_text()) | {"cells": [XOR], "points": [[0, 0]]}
+    chosen = tomllib.loads(history.SETTINGS.read_text()) | {"cells": [XOR], "points": [[0, 0]], "holds_ns": [],
+                                                            "hold_points": []}
     del chosen["untimed"]
     path = tmp_path / "history.toml"
     path.write_text("\n".join(f"{key} = {value!r}".replace("'", '"') for key, value in chosen.items()) + "\n")
@@ -407,3 +501,22 @@ def test_xor_at_the_smallest_grid_point(tmp_path, monkeypatch):
         for row in rows:
             if row.input == edge and row.history != "dc":
                 assert 0 < row.cell_delay_ps < dc.cell_delay_ps, row
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the tables hold the DC start and one period only, and the 16T "
+                                       "adder's B to COUT rise slew is slowest some microseconds after the entry")
+def test_hybrid_three_microseconds_after_the_entry_at_ss_125C(tmp_path, monkeypatch):
+    """The 16T adder at ss_125C_1v60, slew 10 ps and 0.5 fF, 3 us after A or B fell into A = B = 0, against the
+    committed Liberty: no table is faster than the cell by more than 5% or 2 ps."""
+    if not (BUILD / "extracted" / f"{HYBRID}.spice").exists():
+        pytest.fail("build/extracted is missing; make extract writes it")
+    chosen = settings()
+    cell = history.read_cell(HYBRID)
+    netlist = BUILD / "extracted" / f"{HYBRID}.spice"
+    library = history.read_liberty(ROOT / "lib" / "lexadd__ss_125C_1v60.lib")
+    job = history.plan(cell, history.subcircuit_ports(netlist, cell), netlist, library, chosen, (0, 0), 3e-6)
+    corner = history.corners()["ss_125C_1v60"] | {"name": "ss_125C_1v60"}
+    rows = history.simulate(job, corner, chosen, tmp_path, os.environ["PDK_ROOT"])
+    assert len(rows) == 16
+    slowest = max((row for row in rows if row.output == "COUT" and row.input == "B"), key=lambda row: row.cell_slew_ps)
+    assert [key for row in rows for key in row.missed()] == [], (slowest.cell_slew_ps, slowest.table_slew_ps)

@@ -1,4 +1,4 @@
-"""History bench: the Liberty tables out of states entered by one input, against the cell after two histories.
+"""History bench: the Liberty tables out of states entered by one input, against the cell after several histories.
 
     history.py run --corner NAME --out build/history/NAME.tsv [--jobs N]   every cell and grid point of history.toml
     history.py merge --out build/history/history.tsv PART.tsv...           one table for every corner
@@ -6,7 +6,7 @@
 
 A cell whose cell.json names a group in entered_by_fall or entered_by_rise holds the states in which the
 group is at that level (A = B = 0 of the 4T XOR and of the 16T adder, A = B = 1 of the 32T adder). lexadd-char
-builds each table out of these states as the slowest of the same two histories. This bench times every input
+builds each table out of these states as the slowest of several histories. This bench times every input
 edge out of each held state after each history in decks of its own, and compares the cell with the committed
 Liberty (lib/lexadd__CORNER.lib) at the grid points of history.toml:
 
@@ -14,6 +14,9 @@ Liberty (lib/lexadd__CORNER.lib) at the grid points of history.toml:
 - entered: for each member of the group, the cell starts at the DC operating point of the state in which that
   member alone is at the other level; the member's edge enters the held state, and the measured edge crosses
   50% of VDD exactly one period (lexadd_block's clock, 10 ns) after the entry does.
+- held: the same entries, with the measured edge each hold of history.toml's `holds_ns` after the entry, at the
+  grid points of `hold_points`. The weak node behind an entered state sinks by subthreshold current for
+  microseconds, and an edge can be slowest at a hold between one period and the DC operating point.
 
 The edges out of a held state are each member's edge leaving the held level, with every level of the other
 inputs, and each other input's edge in both directions with the group held. Each output that the function
@@ -23,21 +26,25 @@ reduced-swing output (reduced_swing in cell.json) is not compared. A table faste
 the larger of 2 ps and 5% of the cell is a miss, and every miss needs a `history:` row in signoff/pending.
 A table slower than the cell is expected, since it holds the slowest of several states and histories.
 
-Each deck holds one cell at one corner and grid point: an instance for every edge, side state and history,
-each with its own sources and loads, and one transient in which every measured edge starts at the same
-time. The kit's models are the cards of the corner's process section of sky130.lib.spice, with method=gear
-and the default gmin as lexadd-char runs them; inputs are straight ramps of the table's slew (20% to 80%), and
-every output carries the table's load. The maximum time step is 5 ps at loads under 5 fF and 10 ps otherwise, as in
-lexadd-char. Every toggling output must cross 50% of VDD and end within 10% of VDD of its new rail, or the
-run fails naming the case, and so does a missing file or arc, an unreadable line or an ngspice complaint.
+Each deck holds one cell at one corner and grid point, and the dc and entered histories or one hold: an
+instance for every edge, side state and history, each with its own sources and loads, and one transient in
+which every measured edge starts at the same time. A deck of one hold runs at the maximum step while the
+entry settles (the measured window's length) and from ten and a half steps before the measured edge on, and
+at ngspice's own step between, stopping twice (`stop when time >`, then `resume`) as lexadd-char does; a step
+longer than the maximum after the measured edge starts fails the run. The kit's models are the cards of the
+corner's process section of sky130.lib.spice, with method=gear and the default gmin as lexadd-char runs them;
+inputs are straight ramps of the table's slew (20% to 80%), and every output carries the table's load. The
+maximum time step is 5 ps at loads under 5 fF and 10 ps otherwise, as in lexadd-char. Every toggling output
+must cross 50% of VDD and end within 10% of VDD of its new rail, or the run fails naming the case, and so does
+a missing file or arc, an unreadable line or an ngspice complaint.
 
 A cell and corner listed under [untimed] in history.toml, whose Liberty has no arcs out of the held state, is
 not run: the check counts it as a miss of its own (history:CELL/CORNER/untimed) that signoff/pending must list,
 and the run fails once that Liberty has every compared arc.
 
 The bench does not time edges into the held states, states held by no group, grid points between those of
-history.toml, or the upper side of the tables (a table far slower than the cell); signoff's arcs check
-covers those.
+history.toml, holds at other grid points or between those of holds_ns, or the upper side of the tables (a table
+far slower than the cell). signoff's arcs check times every grid point, after its own histories only.
 """
 
 import argparse
@@ -90,6 +97,8 @@ class Settings:
     loads: list  # farads
     period: float
     untimed: dict  # cell -> corners whose Liberty has no arcs out of the held state
+    holds: list = ()        # seconds, each longer than the period
+    hold_points: list = ()  # grid points at which the holds run
 
 
 def read_settings(path=SETTINGS):
@@ -101,17 +110,31 @@ def read_settings(path=SETTINGS):
         loads = [float(value) * 1e-12 for value in data["loads_pf"]]
         period = float(data["period_ns"]) * 1e-9
         untimed = {str(cell): [str(corner) for corner in names] for cell, names in data.get("untimed", {}).items()}
+        holds = [float(value) * 1e-9 for value in data.get("holds_ns", [])]
+        hold_points = [(int(slew), int(load)) for slew, load in data.get("hold_points", [])]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
         raise BenchError(f"{path}: {error}") from error
-    for slew, load in points:
+    for slew, load in points + hold_points:
         if not (0 <= slew < len(slews) and 0 <= load < len(loads)):
             raise BenchError(f"{path}: the point ({slew}, {load}) lies outside the grid")
     if not cells or not points or period <= 0:
         raise BenchError(f"{path}: no cells, no points or no period")
+    if any(not after > before for before, after in zip([period] + holds, holds)):
+        raise BenchError(f"{path}: the holds {', '.join(duration(hold) for hold in holds)} do not rise from the period")
+    if bool(holds) != bool(hold_points):
+        raise BenchError(f"{path}: holds_ns and hold_points come together")
     for cell in untimed:
         if cell not in cells:
             raise BenchError(f"{path}: the untimed cell {cell} is not among the cells")
-    return Settings(cells, points, slews, loads, period, untimed)
+    return Settings(cells, points, slews, loads, period, untimed, holds, hold_points)
+
+
+def duration(seconds, separator=""):
+    """10ns, 300ns, 1us, 30us, 1ms: in the largest unit in which the time is at least 1."""
+    for unit, scale in (("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+        if seconds >= scale * (1 - 1e-9):
+            return f"{seconds / scale:.6g}{separator}{unit}"
+    return f"{seconds * 1e12:.6g}{separator}ps"
 
 
 def untimed_key(cell, corner):
@@ -250,6 +273,7 @@ class Case:
     side: tuple     # (name, level) of every other input, in cell.json order
     entry: str      # the member whose edge entered the held state; empty for the DC history
     held: int       # level of the group
+    hold: float = 0.0  # seconds from the entry's 50% crossing to the measured edge's; 0 for the DC history
 
     def start(self):
         return {**dict(self.side), self.input: 0 if self.rising else 1}
@@ -267,18 +291,18 @@ class Case:
     def side_text(self):
         return " ".join(f"{name}={level}" for name, level in self.side)
 
-    def history(self, period):
+    def history(self):
         if not self.entry:
             return "dc"
-        return f"{self.entry} {'falling' if self.held == 0 else 'rising'} {period * 1e9:g} ns"
+        return f"{self.entry} {'falling' if self.held == 0 else 'rising'} {duration(self.hold, ' ')}"
 
-    def history_key(self, period):
+    def history_key(self):
         if not self.entry:
             return "dc"
-        return f"{self.entry}-{'fall' if self.held == 0 else 'rise'}-{period * 1e9:g}ns"
+        return f"{self.entry}-{'fall' if self.held == 0 else 'rise'}-{duration(self.hold)}"
 
-    def describe(self, period):
-        return f"{self.input} {'rising' if self.rising else 'falling'}, {self.side_text()}, {self.history(period)}"
+    def describe(self):
+        return f"{self.input} {'rising' if self.rising else 'falling'}, {self.side_text()}, {self.history()}"
 
 
 def toggled(cell, case):
@@ -291,8 +315,9 @@ def toggled(cell, case):
     return found
 
 
-def cases(cell):
-    """Every input edge out of each held state, after each history, that toggles an output."""
+def cases(cell, holds, dc=True):
+    """Every input edge out of each held state, from the DC operating point where dc is set and entered by each
+    member each hold (seconds) before the edge, that toggles an output."""
     found = []
     for members, held in cell.groups:
         others = [name for name in cell.inputs if name not in members]
@@ -307,8 +332,9 @@ def cases(cell):
                     edges.append((other, rising, {**dict.fromkeys(members, held), **dict(zip(rest, levels))}))
         for name, rising, state in edges:
             side = tuple((other, state[other]) for other in cell.inputs if other != name)
-            for entry in ("",) + members:
-                case = Case(name, rising, side, entry, held)
+            histories = ([("", 0.0)] if dc else []) + [(entry, hold) for hold in holds for entry in members]
+            for entry, hold in histories:
+                case = Case(name, rising, side, entry, held, hold)
                 if toggled(cell, case):
                     found.append(case)
     return found
@@ -497,19 +523,28 @@ class Timing:
     edge_start: float
     stop: float
     step: float
+    settled: float = None  # a hold's free wait: from this time
+    resumed: float = None  # to this one, ten and a half steps before the measured edge
 
 
-def timing(settings, point, arcs):
-    """arcs: every compared Arc of the deck."""
+def timing(settings, point, arcs, hold=None):
+    """arcs: every compared Arc of the deck; hold: seconds from the entry to the measured edge, or None for the
+    deck of the dc and entered histories, which runs at the maximum step throughout."""
     slew, load = settings.slews[point[0]], settings.loads[point[1]]
     ramp = slew / 0.6
     delay = max(arc.delay for arc in arcs)
     slowest = max([arc.slew for arc in arcs if arc.slew is not None] + [ramp])
     window = max(SHORTEST_WINDOW, ramp + 2 * max(delay, 0.0) + 3 * slowest)
     # Both ramps have the same length, so the starts lie one period apart as the 50% crossings do
-    edge_start = ENTRY_START + settings.period
+    edge_start = ENTRY_START + (settings.period if hold is None else hold)
     step = 5e-12 if load < 5e-15 else 10e-12
-    return Timing(ramp, ENTRY_START, edge_start, edge_start + window, step)
+    if hold is None:
+        return Timing(ramp, ENTRY_START, edge_start, edge_start + window, step)
+    settled, resumed = ENTRY_START + ramp + window, edge_start - 10.5 * step
+    if not settled < resumed:
+        raise BenchError(f"the hold of {duration(hold, ' ')} is too short for a free wait at slew "
+                         f"{slew * 1e12:g} ps and load {load * 1e15:g} fF")
+    return Timing(ramp, ENTRY_START, edge_start, edge_start + window, step, settled, resumed)
 
 
 def input_points(case, name, vdd, times):
@@ -580,7 +615,7 @@ def deck_text(cell, ports, corner, netlist, pdk_root, job_cases, load, times, se
     for supply, power in cell.supplies.items():
         lines.append(f"v{supply.lower()} {supply.lower()} 0 {vdd if power else 0}")
     for index, case in enumerate(job_cases):
-        lines += ["", f"* {case.describe(settings.period)}"]
+        lines += ["", f"* {case.describe()}"]
         nets = [port.lower() if port in cell.supplies else node(port, index) for port in ports]
         lines.append(f"x{index} {' '.join(nets)} {cell.name}")
         for name in cell.inputs:
@@ -590,9 +625,19 @@ def deck_text(cell, ports, corner, netlist, pdk_root, job_cases, load, times, se
             lines.append(f"c{node(output, index)} {node(output, index)} 0 {load:.6g}")
     # Iteration limits end a stuck run, as in lexadd-char
     lines += ["", ".option method=gear itl1=200 itl4=20",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {times.step / 10:.6g} {times.stop:.12g} 0 {times.step:.6g}",
-              f"wrdata {output_name} " + " ".join(probes(cell, job_cases)),
+              # wrdata's default 8 digits could not tell 5 ps steps apart 100 us into a run
+              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+    if times.resumed is None:
+        lines.append(f"tran {times.step / 10:.6g} {times.stop:.12g} 0 {times.step:.6g}")
+    else:
+        # Without a fourth value the step is at most the first, and at most a fiftieth of the run where
+        # nostepsizelimit is set; ngspice reads the limit again on every resume. A stop on time stays true,
+        # so each is deleted once it has fired. ngspice lands on the second stop's time. A source breakpoint
+        # at that time as well, as lexadd-char sets, failed a 30 us hold with "Timestep too small" there.
+        lines += [f"stop when time > {times.settled:.12g}", f"tran {times.step:.6g} {times.stop:.12g}",
+                  "delete all", f"stop when time > {times.resumed:.12g}", "set nostepsizelimit", "resume",
+                  "delete all", "unset nostepsizelimit", "resume"]
+    lines += [f"wrdata {output_name} " + " ".join(probes(cell, job_cases)),
               f"echo {END_MARK}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -692,7 +737,7 @@ class Row:
 
 def item_key(cell, corner, kind, case, output, when, rising_output, point, settings):
     return (f"history:{cell}/{corner}/{kind}/{case.input}-{output}@{when.replace(' ', '')}/{EDGES[rising_output]}/"
-            f"{point[0]},{point[1]}/{case.history_key(settings.period)}")
+            f"{point[0]},{point[1]}/{case.history_key()}")
 
 
 # JOBS
@@ -705,14 +750,17 @@ class Job:
     cases: list
     arcs: dict      # (case index, output) -> (Arc, rising output)
     times: Timing
+    hold: float = None  # seconds, for a deck of one hold
 
     def name(self):
-        return f"{self.cell.name}_{self.point[0]}_{self.point[1]}"
+        held = "" if self.hold is None else f"_{duration(self.hold)}"
+        return f"{self.cell.name}_{self.point[0]}_{self.point[1]}{held}"
 
 
-def plan(cell, ports, netlist, library, settings, point):
-    """The deck's cases and the table of every output edge; every missing arc or table is named at once."""
-    job_cases = cases(cell)
+def plan(cell, ports, netlist, library, settings, point, hold=None):
+    """The deck's cases and the table of every output edge; every missing arc or table is named at once. hold:
+    the entries that hold seconds before the edge alone, or None for the dc history and one period."""
+    job_cases = cases(cell, [settings.period]) if hold is None else cases(cell, [hold], dc=False)
     arcs, problems = {}, {}
     for index, case in enumerate(job_cases):
         for output, rising_output in toggled(cell, case):
@@ -728,8 +776,8 @@ def plan(cell, ports, netlist, library, settings, point):
                 problems.setdefault(str(error), {}).setdefault(f"{edge}, {output} {EDGES[rising_output]}", None)
     if problems:
         raise BenchError("\n".join(f"{error} ({'; '.join(edges)})" for error, edges in problems.items()))
-    times = timing(settings, point, [arc for arc, _ in arcs.values()])
-    return Job(cell, ports, netlist, point, job_cases, arcs, times)
+    times = timing(settings, point, [arc for arc, _ in arcs.values()], hold)
+    return Job(cell, ports, netlist, point, job_cases, arcs, times, hold)
 
 
 def measure(job, corner, settings, times, waves):
@@ -744,7 +792,7 @@ def measure(job, corner, settings, times, waves):
             if len(entered) != 1:
                 raise BenchError(f"{case.input} crosses 50% of VDD {len(entered)} times at its edge")
         except BenchError as error:
-            problems.append(f"{case.describe(settings.period)}: {error}")
+            problems.append(f"{case.describe()}: {error}")
             continue
         for output, rising_output in toggled(job.cell, case):
             arc, _ = job.arcs[(index, output)]
@@ -753,12 +801,12 @@ def measure(job, corner, settings, times, waves):
                                                       job.times.edge_start, rising_output, output in job.cell.reduced,
                                                       output)
             except BenchError as error:
-                problems.append(f"{case.describe(settings.period)}: {error}")
+                problems.append(f"{case.describe()}: {error}")
                 continue
             keys = [item_key(job.cell.name, corner["name"], kind, case, output, arc.when, rising_output, job.point,
                              settings) for kind in ("delay", "slew")]
             rows.append(Row(job.cell.name, corner["name"], round(slew * 1e12, 2), round(load * 1e15, 3), case.input,
-                            EDGES[case.rising], case.side_text(), case.history(settings.period), output,
+                            EDGES[case.rising], case.side_text(), case.history(), output,
                             EDGES[rising_output], rounded(crossed - entered[0]), rounded(arc.delay),
                             None if output_slew is None else rounded(output_slew),
                             None if arc.slew is None else rounded(arc.slew),
@@ -778,7 +826,18 @@ def simulate(job, corner, settings, folder, pdk_root):
     times, waves = read_waves(Path(folder) / output, names)
     if times[-1] < job.times.stop * (1 - 1e-9):
         raise BenchError(f"{job.name()}: the run ends at {times[-1] * 1e9:.3f} ns, before {job.times.stop * 1e9:.3f} ns")
+    check_window_steps(times, job.times)
     return measure(job, corner, settings, times, waves)
+
+
+def check_window_steps(times, window):
+    """Fails on a step longer than the maximum step after the measured edge starts; ngspice's own step between
+    the stops of a hold must not reach the edge. The limit takes up times written to 15 digits."""
+    for before, after in zip(times, times[1:]):
+        if after > window.edge_start and after - before > window.step * (1 + 1e-9) + 1e-14 * after:
+            raise BenchError(f"a step of {(after - before) * 1e12:.3f} ps ends at {after * 1e9:.6f} ns, after the "
+                             f"measured edge starts at {window.edge_start * 1e9:.6f} ns; the maximum step is "
+                             f"{window.step * 1e12:g} ps")
 
 
 def run(corner_name, out, jobs=1, cells=None, settings_path=SETTINGS, lib_folder=ROOT / "lib"):
@@ -816,9 +875,11 @@ def run(corner_name, out, jobs=1, cells=None, settings_path=SETTINGS, lib_folder
                 raise BenchError(f"{name} has every arc out of its held state at {corner_name}; take it off "
                                  f"[untimed] in {settings_path} and its row off signoff/pending")
             continue
-        for point in settings.points:
+        decks = [(point, None) for point in settings.points]
+        decks += [(point, hold) for point in settings.hold_points for hold in settings.holds]
+        for point, hold in decks:
             try:
-                planned.append(plan(cell, ports, netlist, library, settings, point))
+                planned.append(plan(cell, ports, netlist, library, settings, point, hold))
             except BenchError as error:
                 for line in str(error).splitlines():
                     problems.setdefault(line, []).append(f"{point[0]},{point[1]}")

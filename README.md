@@ -39,7 +39,7 @@ A reduced-swing node states its swing in cell.json: the 4T XOR's X (also signoff
 
 ## History bench
 
-bench/history times every arc out of a state that one input enters (cell.json's `entered_by_fall` and `entered_by_rise`: A = B = 0 of the 4T XOR and the 16T adder, A = B = 1 of the 32T adder) after two histories, a long hold from the DC operating point and the measured edge one lexadd_block clock period (10 ns) after each entry, at three grid points of every corner, and compares each delay and full-swing slew with the committed Liberty. `make history` runs it and fails on a table faster than the cell by more than 5% or 2 ps unless signoff/pending lists that miss as a `history:` row, and on a listed row that no longer misses.
+bench/history times every arc out of a state that one input enters (cell.json's `entered_by_fall` and `entered_by_rise`: A = B = 0 of the 4T XOR and the 16T adder, A = B = 1 of the 32T adder) after several histories, and compares each delay and full-swing slew with the committed Liberty: a long hold from the DC operating point and the measured edge one lexadd_block clock period (10 ns) after each entry at three grid points of every corner, and at the first grid point also holds a decade apart from 30 ns to 3 ms after each entry. `make history` runs it and fails on a table faster than the cell by more than 5% or 2 ps unless signoff/pending lists that miss as a `history:` row, and on a listed row that no longer misses.
 
 ## Routed block
 

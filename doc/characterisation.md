@@ -80,7 +80,7 @@ The first grid point of every cell and corner at a small-load step of 5 ps and o
 
 The check halves wherever the move between 5 and 2.5 ps is over half the allowance, which took in the 16T adder at tt (0.72 at 5 ps) besides the 32T adder at ff; the other cells stay within 0.60 of the allowance at 5 ps.
 
-The history bench (bench/history, `make history`) times the tables out of entered states in decks of its own: one transient a cell, corner and grid point with an instance for every edge, side state and history, the models through a `.lib` line, and crossings read linearly between samples. On this commit's Liberty no table of its 558 rows (grid points 0,0, 2,2 and 4,4, the XOR and the 16T adder at three corners and the 32T adder at four) is faster than the cell by more than 5% or 2 ps. The closest is the 16T adder's B to COUT rising slew from the DC point at ss_125C_1v60, slew 10 ps and 0.5 fF, 239.5 ps against 251.6 ps (4.8%), and among delays the 4T XOR's B to X rise from the DC point at ff_n40C_1v95, 10 ps and 0.5 fF, 17.02 ps against 17.08 ps.
+The history bench (bench/history, `make history`) times the tables out of entered states in decks of its own: a transient for each cell, corner and grid point with an instance for every edge, side state and history, and at the first grid point one more for each hold of history.toml (a decade apart from 30 ns to 3 ms after each entry, between lexadd-char's own waits), the models card by card, and crossings read linearly between samples. Run of this commit's `make history` on the committed Liberty: of its 1302 rows (grid points 0,0, 2,2 and 4,4, the XOR and the 16T adder at three corners and the 32T adder at four), 6 miss by more than 5% or 2 ps, all the 16T adder's B to COUT rising slew at ss_125C_1v60, slew 10 ps and 0.5 fF, whose table holds 239.5 ps while the cell takes 260.3, 265.0 and 261.5 ps 300 ns, 3 us and 30 us after either entry (signoff/pending). Among delays the closest is the 4T XOR's A to X rise at tt_025C_1v80, 10 ps and 0.5 fF, 30 us after B fell, 23.61 ps against a table of 22.24 ps, inside the 2 ps bound.
 
 On a clean clone of commit 4d2582b (`.ci/run` on two cores), signoff passed 741 of the 753 arcs items, 77 of the 79 liberty items and 37 of the 41 logic items, as with the engine before it. The rest are in signoff/pending: 8 falling-slew items of the 4T XOR (at slew 1500 ps, and at ss_125C_1v60 slew 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60, where the table holds the state entered by a falling input, and the missing arcs and failing logic at ss_n40C_1v60 (R3).
 
