@@ -13,7 +13,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(LIMITS))
 TYPICAL := tt_025C_1v80
 
 # Transients a cell may run at one corner; a job list over this stops before simulating
-CHAR_CEILING ?= 1000
+CHAR_CEILING ?= 1200
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PROOFS := $(CELLS:%=$(BUILD)/proof/%.txt)

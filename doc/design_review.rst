@@ -606,3 +606,8 @@ Faults filed against the released views
      - low
      - A step check halves the small-load step where it matters.
      - char_test, pytest
+   * - L3
+     - 16T: B to COUT rise slew out of A = B = 0, ss_125C_1v60, 10 ps, 0.5 fF: the table 10% under the cell after holds of 300 ns to 30 us.
+     - low
+     - Tables also hold entries 100 ns, 3 us and 100 us back.
+     - bench/history, pytest

@@ -503,8 +503,6 @@ def test_xor_at_the_smallest_grid_point(tmp_path, monkeypatch):
                 assert 0 < row.cell_delay_ps < dc.cell_delay_ps, row
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the tables hold the DC start and one period only, and the 16T "
-                                       "adder's B to COUT rise slew is slowest some microseconds after the entry")
 def test_hybrid_three_microseconds_after_the_entry_at_ss_125C(tmp_path, monkeypatch):
     """The 16T adder at ss_125C_1v60, slew 10 ps and 0.5 fF, 3 us after A or B fell into A = B = 0, against the
     committed Liberty: no table is faster than the cell by more than 5% or 2 ps."""

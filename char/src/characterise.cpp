@@ -18,7 +18,7 @@ void check_window_steps(const Waveform& wave, double from, double step) {
   if (wave.time.size() < 2) throw CharError("the waveform has fewer than two points");
   for (size_t i = 0; i + 1 < wave.time.size(); ++i) {
     const double length = wave.time[i + 1] - wave.time[i];
-    // wrdata writes times to nine digits, a part in 1e8 of a 50 ns run
+    // wrdata writes times to nine digits, a part in 1e8 of a 50 ns run, and to fifteen after a longer hold
     if (wave.time[i + 1] > from + 1e-15 && length > step * 1.001) {
       char text[200];
       std::snprintf(text, sizeof text, "ngspice stepped %.2f ps to %.4f ns, inside the window from %.4f ns, above the maximum step of %.2f ps",
@@ -166,11 +166,26 @@ const Measured& worse(const std::vector<Measured>& ways) {
   return *chosen;
 }
 
-double entry_wait(double slew) { return block_period - slew / 0.6; }
+bool Way::operator==(const Way& other) const { return !(*this < other) && !(other < *this); }
 
-std::vector<int> ways_into(const std::vector<int>& entries) {
-  std::vector<int> ways{-1};
-  ways.insert(ways.end(), entries.begin(), entries.end());
+bool Way::operator<(const Way& other) const {
+  if (entry != other.entry) return entry < other.entry;
+  return std::llround(hold * 1e12) < std::llround(other.hold * 1e12);
+}
+
+double entry_wait(double slew, double hold) { return hold - slew / 0.6; }
+
+Way way_of(const Transient& transient, double slew) {
+  if (transient.entry < 0) return Way{};
+  return Way{transient.entry, transient.entry_wait + slew / 0.6};
+}
+
+std::vector<Way> ways_into(const std::vector<int>& entries) {
+  std::vector<Way> ways{Way{}};
+  for (int entry : entries) ways.push_back(Way{entry, block_period});
+  for (double hold : long_holds) {
+    for (int entry : entries) ways.push_back(Way{entry, hold});
+  }
   return ways;
 }
 
@@ -193,15 +208,66 @@ Slowest slowest_over_ways(const std::vector<Measured>& ways, int output, Reading
   return result;
 }
 
-std::vector<int> full_grid_ways(const std::vector<int>& ways, const std::vector<int>& slowest_at_corners) {
-  if (ways.empty()) throw CharError("no way into a state");
-  for (int way : slowest_at_corners) {
-    if (std::find(ways.begin(), ways.end(), way) == ways.end()) {
-      throw CharError("the slowest way at a corner of the grid, " + std::to_string(way) + ", is not a way into the state");
+namespace {
+
+const OutputEdge* find_output(const Measured& measured, int output) {
+  for (const OutputEdge& edge : measured.outputs) {
+    if (edge.output == output) return &edge;
+  }
+  return nullptr;
+}
+
+}  // namespace
+
+bool longer_hold(const Way& way) { return way.entry >= 0 && way.hold > block_period * 1.001; }
+
+double hold_margin(double figure) { return std::max(0.5e-12, 0.0125 * std::fabs(figure)); }
+
+std::optional<Way> needed_way(const std::vector<Measured>& ways, int output, bool slew, double input_slew) {
+  // The slowest of each kind, a way that failed for the output counting as its slowest
+  const Measured* slowest[2] = {nullptr, nullptr};  // the DC start and one period, a longer hold
+  bool failed[2] = {false, false};
+  auto figure = [&](const Measured& way) {
+    const OutputEdge* edge = find_output(way, output);
+    return slew ? edge->slew : edge->delay;
+  };
+  for (const Measured& way : ways) {
+    const OutputEdge* edge = find_output(way, output);
+    if (!edge) continue;
+    const int kind = longer_hold(way_of(way.transient, input_slew)) ? 1 : 0;
+    if (failed[kind]) continue;
+    if (!edge->failure.empty() || !edge->reread_failure.empty()) {
+      slowest[kind] = &way;
+      failed[kind] = true;
+    } else if (!slowest[kind] || figure(way) > figure(*slowest[kind])) {
+      slowest[kind] = &way;
     }
   }
-  const std::set<int> chosen(slowest_at_corners.begin(), slowest_at_corners.end());
-  return chosen.size() == 1 && ways.size() > 1 ? std::vector<int>{*chosen.begin()} : ways;
+  const Measured* chosen = slowest[0];
+  if (!chosen || (slowest[1] && !failed[0] && (failed[1] || figure(*slowest[1]) > figure(*chosen) + hold_margin(figure(*chosen))))) {
+    chosen = slowest[1];
+  }
+  if (!chosen) return std::nullopt;
+  return way_of(chosen->transient, input_slew);
+}
+
+std::vector<Way> full_grid_ways(const std::vector<Way>& ways, const std::vector<Way>& slowest_at_corners) {
+  if (ways.empty()) throw CharError("no way into a state");
+  for (const Way& way : slowest_at_corners) {
+    if (std::find(ways.begin(), ways.end(), way) == ways.end()) {
+      char text[160];
+      std::snprintf(text, sizeof text, "the slowest way at a corner of the grid, input %d %g s before, is not a way into the state",
+                    way.entry, way.hold);
+      throw CharError(text);
+    }
+  }
+  const std::set<Way> chosen(slowest_at_corners.begin(), slowest_at_corners.end());
+  if (chosen.size() == 1 && ways.size() > 1) return {*chosen.begin()};
+  std::vector<Way> kept;
+  for (const Way& way : ways) {
+    if (!longer_hold(way) || chosen.count(way)) kept.push_back(way);
+  }
+  return kept;
 }
 
 std::string step_moves(const std::vector<Measured>& coarse, const std::vector<Measured>& fine, const CellSpec& cell) {
@@ -404,13 +470,6 @@ bool toggles(const CellSpec& cell, int output, const Key& key) {
   return cell.functions[output](start) != cell.functions[output](start ^ (1u << key.input));
 }
 
-const OutputEdge* find_output(const Measured& measured, int output) {
-  for (const OutputEdge& edge : measured.outputs) {
-    if (edge.output == output) return &edge;
-  }
-  return nullptr;
-}
-
 // The deck of the first way that failed for an output
 std::string failed_deck(const std::vector<Measured>& ways, int output) {
   for (const Measured& way : ways) {
@@ -488,9 +547,9 @@ class Characterisation {
 
   std::vector<int> entries(const Key& key) const { return entry_group(cell_, start_state(key.input, key.edge, key.side)); }
 
-  // An entered state's edge after a long hold, and one block period after each entry
-  Transient make_way(const Key& key, Point point, int way, double window) const {
-    return make(key, point, way, window, way < 0 ? 0 : entry_wait(grid_.slews[point.first]));
+  // An entered state's edge from the DC operating point, or a hold after one entry
+  Transient make_way(const Key& key, Point point, const Way& way, double window) const {
+    return make(key, point, way.entry, window, way.entry < 0 ? 0 : entry_wait(grid_.slews[point.first], way.hold));
   }
 
   void store(std::vector<Measured>&& measured) {
@@ -550,7 +609,7 @@ class Characterisation {
   // some delay or slew moves by more than half of signoff's allowance, the step halves, at most three times,
   // and the run at the step kept is that point's screening.
   void check_step() {
-    const std::vector<Transient> batch = screening_batch({corners_.front()});
+    const std::vector<Transient> batch = screening_batch({corners_.front()}, false);
     double step = max_step(options_.deck, grid_.loads.front());
     std::vector<Measured> coarse = runner_.run(batch);
     for (int halving = 1;; ++halving) {
@@ -570,11 +629,13 @@ class Characterisation {
   }
 
   // SCREENING
-  // Every side state at the other three corners of the grid, an entered one by every way into it
-  std::vector<Transient> screening_batch(const std::vector<Point>& points) const {
+  // Every side state at the other three corners of the grid, an entered one by every way into it, and the
+  // longer holds at the first corner too, which the step check leaves out
+  std::vector<Transient> screening_batch(const std::vector<Point>& points, bool longer) const {
     std::vector<Transient> batch;
     for (const Key& key : keys_) {
-      for (int way : ways_into(entries(key))) {
+      for (const Way& way : ways_into(entries(key))) {
+        if (longer_hold(way) && !longer) continue;
         for (Point point : points) batch.push_back(make_way(key, point, way, first_window(grid_, reduced_, point)));
       }
     }
@@ -582,7 +643,28 @@ class Characterisation {
   }
 
   void screen() {
-    store(runner_.run(screening_batch({corners_.begin() + 1, corners_.end()})));
+    std::vector<Transient> batch = screening_batch({corners_.begin() + 1, corners_.end()}, true);
+    for (const Transient& transient : screening_batch({corners_.front()}, true)) {
+      if (held_past_period(transient, grid_)) batch.push_back(transient);
+    }
+    store(runner_.run(batch));
+    converge(corners_);
+    // A longer hold that no output needs at any corner of the grid leaves the tables, so that they hold the
+    // DC start and one period alone, as before the longer holds, and the steps are read again without it
+    for (const Key& key : keys_) {
+      if (entries(key).empty()) continue;
+      kept_ways_[key] = slowest_ways(key);
+      for (Point point : corners_) {
+        std::vector<Measured>& ways = results_.at({key, point});
+        ways.erase(std::remove_if(ways.begin(), ways.end(),
+                                  [&](const Measured& way) {
+                                    const Way of = way_of(way.transient, grid_.slews[point.first]);
+                                    const std::vector<Way>& kept = kept_ways_.at(key);
+                                    return longer_hold(of) && std::find(kept.begin(), kept.end(), of) == kept.end();
+                                  }),
+                   ways.end());
+      }
+    }
     corner_steps_ = converge(corners_);
   }
 
@@ -644,7 +726,7 @@ class Characterisation {
     std::vector<Transient> list;
     for (const Key& key : full_grid_) {
       if (entries(key).empty() == entered) continue;
-      const std::vector<int> ways = entered ? slowest_ways(key) : std::vector<int>{-1};
+      const std::vector<Way> ways = entered ? kept_ways_.at(key) : std::vector<Way>{Way{}};
       std::map<Point, double> settles;
       for (Point point : corners_) {
         double settle = 0;
@@ -659,33 +741,22 @@ class Characterisation {
         const double step = steps.count(point) ? steps.at(point) : interpolate(grid_, corner_steps_, point.first, point.second);
         double window = std::max({1e-9, 2 * interpolate(grid_, settles, point.first, point.second), ramp + 0.5e-9});
         if (reduced_) window = std::max(window, 1.3 * (ramp / 2 + step));
-        for (int way : ways) list.push_back(make_way(key, point, way, window));
+        for (const Way& way : ways) list.push_back(make_way(key, point, way, window));
       }
     }
     return list;
   }
 
-  // The ways whose delay or slew is the largest of some output at some corner of the grid; a way that
-  // failed for an output, in either reading, counts as its slowest, as in worse()
-  std::vector<int> slowest_ways(const Key& key) const {
-    std::vector<int> slowest;
+  // The ways that the tables need of some output at some corner of the grid, in delay or in slew
+  std::vector<Way> slowest_ways(const Key& key) const {
+    std::vector<Way> slowest;
     for (Point point : corners_) {
       const std::vector<Measured>& ways = results_.at({key, point});
       for (size_t o = 0; o < cell_.outputs.size(); ++o) {
-        const Measured* by_delay = nullptr;
-        const Measured* by_slew = nullptr;
-        for (const Measured& way : ways) {
-          const OutputEdge* edge = find_output(way, static_cast<int>(o));
-          if (!edge) continue;
-          if (!edge->failure.empty() || !edge->reread_failure.empty()) {
-            by_delay = by_slew = &way;
-            break;
-          }
-          if (!by_delay || edge->delay > find_output(*by_delay, static_cast<int>(o))->delay) by_delay = &way;
-          if (!by_slew || edge->slew > find_output(*by_slew, static_cast<int>(o))->slew) by_slew = &way;
+        for (bool slew : {false, true}) {
+          const std::optional<Way> way = needed_way(ways, static_cast<int>(o), slew, grid_.slews[point.first]);
+          if (way) slowest.push_back(*way);
         }
-        if (by_delay) slowest.push_back(by_delay->transient.entry);
-        if (by_slew) slowest.push_back(by_slew->transient.entry);
       }
     }
     return full_grid_ways(ways_into(entries(key)), slowest);
@@ -796,6 +867,16 @@ class Characterisation {
   }
 
   // INTERNAL ENERGY
+  // The ways whose worse gives the energy: the DC start and one period, as before the longer holds, which
+  // move the timing tables only; every way where the full grid ran a longer hold alone
+  static std::vector<Measured> energy_ways(const std::vector<Measured>& ways, double slew) {
+    std::vector<Measured> kept;
+    for (const Measured& way : ways) {
+      if (!longer_hold(way_of(way.transient, slew))) kept.push_back(way);
+    }
+    return kept.empty() ? ways : kept;
+  }
+
   void internal_energy_tables() {
     for (size_t o = 0; o < cell_.outputs.size(); ++o) {
       for (int input = 0; input < inputs_; ++input) {
@@ -813,7 +894,7 @@ class Characterisation {
                 if (key.input != input) continue;
                 const auto found = results_.find({key, Point{s, l}});
                 if (found == results_.end()) continue;
-                const Measured& way = worse(found->second);
+                const Measured way = worse(energy_ways(found->second, grid_.slews[s]));
                 const OutputEdge* edge = find_output(way, power.output);
                 if (!edge || edge->edge != output_edge || !problem(*edge).empty()) continue;
                 const double capacitance =
@@ -845,6 +926,7 @@ class Characterisation {
   std::map<std::pair<Key, Point>, std::vector<Measured>> results_;
   std::map<Point, double> corner_steps_;
   std::set<Key> full_grid_;
+  std::map<Key, std::vector<Way>> kept_ways_;  // ways of each entered state that the tables need
   CellResult result_;
 };
 

@@ -92,16 +92,42 @@ void reread_reduced(OutputEdge& edge, const Measured& measured, double step);
 // Why an output edge has no figure, or empty
 std::string problem(const OutputEdge& edge);
 
-// lexadd_block's clock period. An entered state is timed after a long hold (from the DC operating point)
-// and with its measured edge crossing mid-supply this long after the entry's edge does.
-constexpr double block_period = 10e-9;
+// Holds between the entry's and the measured edge's mid-supply crossings past one period, a decade and a half
+// apart. The weak node behind an entered state sinks by subthreshold current for microseconds, and an edge
+// can be slowest between one period and the DC operating point, which stands for every longer hold.
+inline const std::vector<double> long_holds{100e-9, 3e-6, 100e-6};
+
+// A way into a start state: from the DC operating point (entry -1), or entered by one input's edge hold
+// seconds before the measured edge, between their mid-supply crossings. Holds compare to the picosecond.
+struct Way {
+  int entry = -1;
+  double hold = 0;
+  bool operator==(const Way& other) const;
+  bool operator<(const Way& other) const;
+};
 
 // Seconds from the end of the entry edge to the start of the measured edge, so that their mid-supply
-// crossings lie block_period apart; both are ramps of the same input slew (20% to 80%)
-double entry_wait(double slew);
+// crossings lie hold apart; both are ramps of the same input slew (20% to 80%)
+double entry_wait(double slew, double hold = block_period);
 
-// The ways into a start state: -1 for the DC operating point, then each input of its entry group
-std::vector<int> ways_into(const std::vector<int>& entries);
+// The way of a transient, whose input slew is slew
+Way way_of(const Transient& transient, double slew);
+
+// The ways into a start state: the DC operating point, each input of its entry group one block period
+// before the measured edge, then each input each of long_holds before it
+std::vector<Way> ways_into(const std::vector<int>& entries);
+
+// A way entered one hold past block_period before the measured edge
+bool longer_hold(const Way& way);
+
+// A quarter of signoff's allowance (5% or 2 ps) of a figure
+double hold_margin(double figure);
+
+// The way that the table of one output needs at one grid point, in delay or in slew: the slowest of the DC
+// start and the entries one period before, or the slowest longer hold where that is slower by more than
+// hold_margin. A way that failed for the output counts as the slowest of its kind, and a failed DC start or
+// entry one period before is chosen over any hold. None where no way toggles the output.
+std::optional<Way> needed_way(const std::vector<Measured>& ways, int output, bool slew, double input_slew);
 
 // The worse of the ways into a state: a failure, else the larger delay of any output; ties go to the first
 const Measured& worse(const std::vector<Measured>& ways);
@@ -118,8 +144,9 @@ enum class Reading { screening, final };
 Slowest slowest_over_ways(const std::vector<Measured>& ways, int output, Reading reading);
 
 // The ways into a state that run on the full grid, from the slowest way of each output at each corner of
-// the grid (in delay and in slew): that one where it is the same for all, else every way
-std::vector<int> full_grid_ways(const std::vector<int>& ways, const std::vector<int>& slowest_at_corners);
+// the grid (in delay and in slew): that one where it is the same for all; else the DC operating point, each
+// entry one period before, and each longer hold that is the slowest at some corner
+std::vector<Way> full_grid_ways(const std::vector<Way>& ways, const std::vector<Way>& slowest_at_corners);
 
 // The first grid point's runs at a step and at half of it, in the same order: the largest move of a delay or
 // slew over half of signoff's allowance (5% or 2 ps of the finer figure), described, or empty where none

@@ -150,6 +150,10 @@ Timing transient_timing(const Transient& transient, const Grid& grid) {
   return timing;
 }
 
+bool held_past_period(const Transient& transient, const Grid& grid) {
+  return transient.entry >= 0 && transient.entry_wait + grid.slews.at(transient.slew) / 0.6 > block_period * 1.001;
+}
+
 std::string describe(const CellSpec& cell, const Grid& grid, const Transient& transient) {
   std::ostringstream out;
   out << cell.inputs.at(transient.input) << (transient.edge == Edge::rise ? " rise" : " fall");
@@ -162,6 +166,10 @@ std::string describe(const CellSpec& cell, const Grid& grid, const Transient& tr
   if (!sides.empty()) out << ", " << sides;
   if (transient.entry >= 0) {
     out << ", entered by " << cell.inputs.at(transient.entry) << ((start >> transient.entry) & 1u ? " rising" : " falling");
+    if (held_past_period(transient, grid)) {
+      const double hold = transient.entry_wait + grid.slews.at(transient.slew) / 0.6;
+      out << " " << (hold >= 1e-6 ? number(hold * 1e6, 7) + " us" : number(hold * 1e9, 7) + " ns") << " before";
+    }
   }
   out << ", slew " << number(grid.slews.at(transient.slew) * 1e12) << " ps, load " << number(grid.loads.at(transient.load) * 1e15)
       << " fF";
@@ -189,8 +197,14 @@ std::optional<Wait> free_wait(const DeckOptions& options, const Transient& trans
   return wait;
 }
 
-// Points of an input's PWL source in one transient, seconds and volts. With a free wait, the measured
-// input holds its level at the second stop too, which puts a breakpoint there.
+// Significant digits of the times of a transient: ten, and fifteen after a hold past one period, whose
+// input ramps and stops lie up to 100 us into the run
+int time_digits(const Transient& transient, const Grid& grid) { return held_past_period(transient, grid) ? 15 : 10; }
+
+// Points of an input's PWL source in one transient, seconds and volts. With a free wait of one period, the
+// measured input holds its level at the second stop too, which puts a breakpoint there. A hold past one
+// period has none: with it, holds of 30 us and 100 us failed with "Timestep too small" at the second stop
+// (16T adder, ss_125C_1v60, slew 10 ps, 0.5 fF), and ngspice lands on the stop's own time without it.
 std::vector<std::pair<double, double>> input_points(const Corner& corner, const Grid& grid, const DeckOptions& options,
                                                     const Transient& transient, int input) {
   const Timing timing = transient_timing(transient, grid);
@@ -199,7 +213,7 @@ std::vector<std::pair<double, double>> input_points(const Corner& corner, const 
   const double entry_ramp = transient.entry >= 0 ? timing.ramp : 1e-12;
   std::vector<std::pair<double, double>> points{{0, level(dc)}, {timing.entry_start, level(dc)}, {timing.entry_start + entry_ramp, level(start)}};
   const auto wait = free_wait(options, transient, timing, max_step(options, grid.loads.at(transient.load)));
-  if (wait && input == transient.input) points.push_back({wait->resumed, level(start)});
+  if (wait && input == transient.input && !held_past_period(transient, grid)) points.push_back({wait->resumed, level(start)});
   points.push_back({timing.edge_start, level(start)});
   points.push_back({timing.edge_start + timing.ramp, level(end)});
   return points;
@@ -222,17 +236,18 @@ std::vector<std::pair<double, double>> input_points(const Corner& corner, const 
 //   "Timestep too small" (16T adder, A rise, slew 1500 ps, 70 fF, tt).
 // - An op analysis first sets the circuit's time back to zero, since the stop command warns of a time
 //   that the previous transient has already passed.
-std::string tran_commands(const DeckOptions& options, const Transient& transient, const Timing& timing, double step) {
+std::string tran_commands(const DeckOptions& options, const Grid& grid, const Transient& transient, const Timing& timing, double step) {
   std::ostringstream out;
   const auto wait = free_wait(options, transient, timing, step);
   if (!wait) {
-    out << "tran " << number(step / 10) << " " << number(timing.stop, 10) << " 0 " << number(step) << "\n";
+    out << "tran " << number(step / 10) << " " << number(timing.stop, time_digits(transient, grid)) << " 0 " << number(step) << "\n";
     return out.str();
   }
   out << "op\ndestroy all\n";
-  out << "stop when time > " << number(wait->settled, 10) << "\n";
-  out << "tran " << number(step) << " " << number(timing.stop, 10) << "\n";
-  out << "delete all\nstop when time > " << number(wait->resumed, 10) << "\nset nostepsizelimit\nresume\n";
+  const int digits = time_digits(transient, grid);
+  out << "stop when time > " << number(wait->settled, digits) << "\n";
+  out << "tran " << number(step) << " " << number(timing.stop, digits) << "\n";
+  out << "delete all\nstop when time > " << number(wait->resumed, digits) << "\nset nostepsizelimit\nresume\n";
   out << "delete all\nunset nostepsizelimit\nresume\n";
   return out.str();
 }
@@ -264,10 +279,10 @@ std::string supply_current(const CellSpec& cell) {
   return text;
 }
 
-std::string pwl_alter(const std::string& input, const std::vector<std::pair<double, double>>& points) {
+std::string pwl_alter(const std::string& input, const std::vector<std::pair<double, double>>& points, int digits = 10) {
   std::ostringstream out;
   out << "alter @v" << lower(input) << "[pwl] = [";
-  for (const auto& [time, value] : points) out << " " << number(time, 10) << " " << number(value, 10);
+  for (const auto& [time, value] : points) out << " " << number(time, digits) << " " << number(value, 10);
   out << " ]\n";
   return out.str();
 }
@@ -286,19 +301,23 @@ std::string deck_text(const CellSpec& cell, const Corner& corner, const Grid& gr
     const Timing timing = transient_timing(transient, grid);
     out << "\n* " << describe(cell, grid, transient) << "\n";
     out << "echo lexadd-char transient " << index << " start\n";
+    const int digits = time_digits(transient, grid);
     for (size_t i = 0; i < cell.inputs.size(); ++i) {
-      out << pwl_alter(cell.inputs[i], input_points(corner, grid, options, transient, static_cast<int>(i)));
+      out << pwl_alter(cell.inputs[i], input_points(corner, grid, options, transient, static_cast<int>(i)), digits);
     }
     for (const std::string& output : cell.outputs) out << "alter c" << lower(output) << " = " << number(grid.loads.at(transient.load)) << "\n";
 
-    out << tran_commands(options, transient, timing, max_step(options, grid.loads.at(transient.load)));
+    out << tran_commands(options, grid, transient, timing, max_step(options, grid.loads.at(transient.load)));
     const std::string input = lower(cell.inputs.at(transient.input));
 
     // Currents go through vectors, since wrdata would join a leading minus sign to the column before it
     out << "let supply=" << supply_current(cell) << "\nlet drive=-i(v" << input << ")\nlet inputs=" << inputs_current << "\n";
+    // wrdata writes nine significant digits unless numdgt says more, too few for 5 ps steps 100 us in
+    if (digits > 10) out << "set numdgt=15\n";
     out << "wrdata " << tag << "_" << index << ".txt v(" << input << ")";
     for (const std::string& output : cell.outputs) out << " v(" << lower(output) << ")";
     out << " supply drive inputs\n";
+    if (digits > 10) out << "unset numdgt\n";
 
     // A plot kept in memory makes every later transient of the deck slower
     out << "destroy all\n";

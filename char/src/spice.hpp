@@ -44,6 +44,10 @@ struct Transient {
   double window = 0;      // seconds simulated from the start of the measured edge
 };
 
+// lexadd_block's clock period. An entered state is timed after a long hold (from the DC operating point),
+// with its measured edge crossing mid-supply this long after the entry's edge does, and after long_holds.
+constexpr double block_period = 10e-9;
+
 // States before and after an edge of one input; the side state's bit for that input is ignored
 State start_state(int input, Edge edge, State side);
 State start_state(const Transient& transient);
@@ -80,6 +84,9 @@ struct Timing {
   double ramp, entry_start, edge_start, stop;
 };
 Timing transient_timing(const Transient& transient, const Grid& grid);
+
+// An entered transient whose measured edge crosses mid-supply more than one block period after its entry's
+bool held_past_period(const Transient& transient, const Grid& grid);
 
 // One line naming a transient for logs and errors, e.g. "A rise, B=1 CIN=0, slew 150 ps, load 8 fF"
 std::string describe(const CellSpec& cell, const Grid& grid, const Transient& transient);

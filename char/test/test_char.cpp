@@ -417,26 +417,45 @@ TEST(Deck, EnteredStateWaitsBetweenTwoStops) {
   entered.input = 0;
   entered.side = 0;
   entered.entry = 1;
-  entered.entry_wait = 20e-9;
+  entered.entry_wait = entry_wait(0.15e-9);
   entered.window = 2e-9;
   Transient plain = entered;
   plain.entry = -1;
   plain.entry_wait = 0;
 
-  // Entry ramp 250 ps from 20 ps, the edge at 20.27 ns and the stop at 22.27 ns; the plain edge at 100 ps
+  // Entry ramp 250 ps from 20 ps, the edge at 10.02 ns and the stop at 12.02 ns; the plain edge at 100 ps
   const std::string text = deck_text(cell, corner, grid, options, {entered, plain}, "demo");
   const std::string first = text.substr(0, text.find("transient 1 start")), second = text.substr(text.find("transient 1 start"));
-  EXPECT_NE(first.find("op\ndestroy all\nstop when time > 2.27e-09\ntran 1e-11 2.227e-08\n"
-                       "delete all\nstop when time > 2.0165e-08\nset nostepsizelimit\nresume\n"
+  EXPECT_NE(first.find("op\ndestroy all\nstop when time > 2.27e-09\ntran 1e-11 1.202e-08\n"
+                       "delete all\nstop when time > 9.915e-09\nset nostepsizelimit\nresume\n"
                        "delete all\nunset nostepsizelimit\nresume\n"),
             std::string::npos)
       << first;
   // The measured input A holds its level at the second stop, a breakpoint there; B, the entry, does not
-  EXPECT_NE(first.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 0 2.0165e-08 0 2.027e-08 0 2.052e-08 1.8 ]\n"), std::string::npos)
+  EXPECT_NE(first.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 0 9.915e-09 0 1.002e-08 0 1.027e-08 1.8 ]\n"), std::string::npos)
       << first;
-  EXPECT_NE(first.find("alter @vb[pwl] = [ 0 1.8 2e-11 1.8 2.7e-10 0 2.027e-08 0 2.052e-08 0 ]\n"), std::string::npos) << first;
+  EXPECT_NE(first.find("alter @vb[pwl] = [ 0 1.8 2e-11 1.8 2.7e-10 0 1.002e-08 0 1.027e-08 0 ]\n"), std::string::npos) << first;
+  EXPECT_NE(first.find("* A rise, B=0, entered by B falling, slew 150 ps, load 8 fF\n"), std::string::npos) << first;
   EXPECT_NE(second.find("tran 1e-12 2.1e-09 0 1e-11\n"), std::string::npos) << second;
   EXPECT_EQ(second.find("stop when"), std::string::npos) << second;
+
+  // A hold past one period: times to 15 digits, no breakpoint at the second stop, and 15 digits from wrdata
+  Transient held = entered;
+  held.entry_wait = 30e-6;
+  const std::string long_text = deck_text(cell, corner, grid, options, {held}, "demo");
+  EXPECT_NE(long_text.find("* A rise, B=0, entered by B falling 30.00025 us before, slew 150 ps, load 8 fF\n"), std::string::npos)
+      << long_text;
+  EXPECT_NE(long_text.find("stop when time > 2.270000000001e-09\ntran 1e-11 3.000227e-05\n"
+                           "delete all\nstop when time > 3.0000165e-05\nset nostepsizelimit\nresume\n"),
+            std::string::npos)
+      << long_text;
+  EXPECT_NE(long_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 0 3.000027e-05 0 3.000052e-05 1.8 ]\n"), std::string::npos)
+      << long_text;
+  EXPECT_NE(long_text.find("alter @vb[pwl] = [ 0 1.8 2e-11 1.8 2.7e-10 0 3.000027e-05 0 3.000052e-05 0 ]\n"), std::string::npos)
+      << long_text;
+  EXPECT_NE(long_text.find("set numdgt=15\nwrdata demo_0.txt"), std::string::npos) << long_text;
+  EXPECT_NE(long_text.find("supply drive inputs\nunset numdgt\n"), std::string::npos) << long_text;
+  EXPECT_EQ(first.find("numdgt"), std::string::npos) << first;
 
   // A wait at the maximum step, and an entry that has not settled ten and a half steps before the edge
   options.free_wait = false;
@@ -507,7 +526,7 @@ TEST(Entry, EachEntryStartsFromTheStateWhereItsInputDiffers) {
   EXPECT_EQ(first_state(transient), 1u);
 }
 
-// The entry input moves first, one ramp from 20 ps, and the measured edge follows a 20 ns wait
+// The entry input moves first, one ramp from 20 ps, and the measured edge follows one block period later
 TEST(Entry, RisingEntryPwlAndName) {
   const CellSpec cell = demo_two_input("!(A^B)", {{{0, 1}, Edge::rise}});
   const Corner corner = find_corner(read_corners(std::string(LEXADD_SOURCE_DIR) + "/signoff/lexadd.limits.toml"), "ss_125C_1v60");
@@ -520,7 +539,7 @@ TEST(Entry, RisingEntryPwlAndName) {
   by_b.edge = Edge::fall;
   by_b.side = 2;
   by_b.entry = 1;
-  by_b.entry_wait = 20e-9;
+  by_b.entry_wait = entry_wait(0.15e-9);
   by_b.window = 2e-9;
   Transient by_a = by_b;
   by_a.entry = 0;
@@ -529,18 +548,18 @@ TEST(Entry, RisingEntryPwlAndName) {
   const size_t second = text.find("transient 1 start");
   const std::string first_text = text.substr(0, second), second_text = text.substr(second);
   EXPECT_NE(first_text.find("* A fall, B=1, entered by B rising, slew 150 ps, load 8 fF\n"), std::string::npos) << first_text;
-  EXPECT_NE(first_text.find("alter @va[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 1.6 2.0165e-08 1.6 2.027e-08 1.6 2.052e-08 0 ]\n"),
+  EXPECT_NE(first_text.find("alter @va[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 1.6 9.915e-09 1.6 1.002e-08 1.6 1.027e-08 0 ]\n"),
             std::string::npos)
       << first_text;
-  EXPECT_NE(first_text.find("alter @vb[pwl] = [ 0 0 2e-11 0 2.7e-10 1.6 2.027e-08 1.6 2.052e-08 1.6 ]\n"), std::string::npos) << first_text;
+  EXPECT_NE(first_text.find("alter @vb[pwl] = [ 0 0 2e-11 0 2.7e-10 1.6 1.002e-08 1.6 1.027e-08 1.6 ]\n"), std::string::npos) << first_text;
   EXPECT_NE(text.find("* A fall, B=1, entered by A rising, slew 150 ps, load 8 fF\n"), std::string::npos) << text;
-  EXPECT_NE(second_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 1.6 2.0165e-08 1.6 2.027e-08 1.6 2.052e-08 0 ]\n"),
+  EXPECT_NE(second_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 1.6 9.915e-09 1.6 1.002e-08 1.6 1.027e-08 0 ]\n"),
             std::string::npos)
       << second_text;
-  EXPECT_NE(second_text.find("alter @vb[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 1.6 2.027e-08 1.6 2.052e-08 1.6 ]\n"), std::string::npos)
+  EXPECT_NE(second_text.find("alter @vb[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 1.6 1.002e-08 1.6 1.027e-08 1.6 ]\n"), std::string::npos)
       << second_text;
   // Both stops and the free wait, as for a falling entry
-  EXPECT_NE(first_text.find("stop when time > 2.27e-09\ntran 1e-11 2.227e-08\ndelete all\nstop when time > 2.0165e-08\n"),
+  EXPECT_NE(first_text.find("stop when time > 2.27e-09\ntran 1e-11 1.202e-08\ndelete all\nstop when time > 9.915e-09\n"),
             std::string::npos)
       << first_text;
 
@@ -551,9 +570,9 @@ TEST(Entry, RisingEntryPwlAndName) {
   falling.side = 0;
   const std::string xor_text = deck_text(xor_cell, corner, grid, options, {falling}, "demo");
   EXPECT_NE(xor_text.find("* A rise, B=0, entered by B falling, slew 150 ps, load 8 fF\n"), std::string::npos) << xor_text;
-  EXPECT_NE(xor_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 0 2.0165e-08 0 2.027e-08 0 2.052e-08 1.6 ]\n"), std::string::npos)
+  EXPECT_NE(xor_text.find("alter @va[pwl] = [ 0 0 2e-11 0 2.7e-10 0 9.915e-09 0 1.002e-08 0 1.027e-08 1.6 ]\n"), std::string::npos)
       << xor_text;
-  EXPECT_NE(xor_text.find("alter @vb[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 0 2.027e-08 0 2.052e-08 0 ]\n"), std::string::npos) << xor_text;
+  EXPECT_NE(xor_text.find("alter @vb[pwl] = [ 0 1.6 2e-11 1.6 2.7e-10 0 1.002e-08 0 1.027e-08 0 ]\n"), std::string::npos) << xor_text;
 }
 
 Measured entered_way(int entry, double delay, const std::string& failure = "") {
@@ -572,17 +591,32 @@ TEST(Entry, WorseEntryInBothOrders) {
   EXPECT_EQ(worse({entered_way(0, 120e-12, "never falls"), entered_way(1, 180e-12)}).transient.entry, 0);
   EXPECT_THROW(worse({}), CharError);
 
-  // The full grid runs the way that is slowest at all four corners of the grid, else every way
-  const std::vector<int> ways{-1, 0, 1};
-  EXPECT_EQ(ways_into({0, 1}), ways);
-  EXPECT_EQ(ways_into({}), (std::vector<int>{-1}));
-  EXPECT_EQ(full_grid_ways(ways, {0, 0, 0, 0}), (std::vector<int>{0}));
-  EXPECT_EQ(full_grid_ways(ways, {-1, -1, -1, -1}), (std::vector<int>{-1}));
-  EXPECT_EQ(full_grid_ways(ways, {0, 1, 1, 1}), ways);
-  EXPECT_EQ(full_grid_ways(ways, {1, 1, 1, -1}), ways);
-  EXPECT_EQ(full_grid_ways({-1}, {-1, -1, -1, -1}), (std::vector<int>{-1}));
-  EXPECT_THROW(full_grid_ways(ways, {0, 2, 0, 0}), CharError);
-  EXPECT_THROW(full_grid_ways({0, 1}, {0, -1, 0, 0}), CharError);
+  // The full grid runs the way that is slowest at all four corners of the grid; else the DC start and both
+  // entries one period before, and each longer hold that is the slowest somewhere
+  const Way dc{}, a{0, block_period}, b{1, block_period}, a_long{0, 3e-6}, b_long{1, 3e-6}, b_longer{1, 100e-6};
+  const std::vector<Way> ways = ways_into({0, 1});
+  ASSERT_EQ(ways.size(), 3 + 2 * long_holds.size());
+  EXPECT_EQ(std::vector<Way>(ways.begin(), ways.begin() + 5), (std::vector<Way>{dc, a, b, Way{0, 100e-9}, Way{1, 100e-9}}));
+  EXPECT_EQ(ways.back(), b_longer);
+  EXPECT_EQ(long_holds, (std::vector<double>{100e-9, 3e-6, 100e-6}));
+  EXPECT_EQ(ways_into({}), (std::vector<Way>{dc}));
+  const std::vector<Way> base{dc, a, b};
+  EXPECT_EQ(full_grid_ways(ways, {a, a, a, a}), (std::vector<Way>{a}));
+  EXPECT_EQ(full_grid_ways(ways, {dc, dc, dc, dc}), (std::vector<Way>{dc}));
+  EXPECT_EQ(full_grid_ways(ways, {b_long, b_long, b_long, b_long}), (std::vector<Way>{b_long}));
+  EXPECT_EQ(full_grid_ways(ways, {a, b, b, b}), base);
+  EXPECT_EQ(full_grid_ways(ways, {b, b, b, dc}), base);
+  // Longer holds in both orders, and one that wins at one corner only
+  EXPECT_EQ(full_grid_ways(ways, {a_long, b_longer, dc, dc}), (std::vector<Way>{dc, a, b, a_long, b_longer}));
+  EXPECT_EQ(full_grid_ways(ways, {b_longer, a_long, dc, dc}), (std::vector<Way>{dc, a, b, a_long, b_longer}));
+  EXPECT_EQ(full_grid_ways(ways, {a, a, a, b_long}), (std::vector<Way>{dc, a, b, b_long}));
+  EXPECT_EQ(full_grid_ways({dc}, {dc, dc, dc, dc}), (std::vector<Way>{dc}));
+  // A hold that is not a way into the state, to the picosecond
+  EXPECT_THROW(full_grid_ways(ways, {a, Way{2, block_period}, a, a}), CharError);
+  EXPECT_THROW(full_grid_ways(ways, {a, Way{0, 2e-6}, a, a}), CharError);
+  EXPECT_NO_THROW(full_grid_ways(ways, {a, Way{0, 3e-6 + 0.4e-12}, a, a}));
+  EXPECT_THROW(full_grid_ways(ways, {a, Way{0, 3e-6 + 0.6e-12}, a, a}), CharError);
+  EXPECT_THROW(full_grid_ways({a, b}, {a, dc, a, a}), CharError);
   EXPECT_THROW(full_grid_ways({}, {}), CharError);
 }
 
@@ -626,10 +660,51 @@ TEST(Entry, SlowestOverWaysTakesDelayAndSlewApart) {
   EXPECT_FALSE(slowest_over_ways(short_window, 0, Reading::final).problem.empty());
 }
 
+// A way into a state after a hold, at input slew 10 ps, with one output of the given delay and slew
+Measured held_way(int entry, double hold, double delay, double slew, const std::string& failure = "") {
+  Measured way = way_with(entry, {{delay, slew}}, failure);
+  way.transient.entry_wait = entry < 0 ? 0 : entry_wait(10e-12, hold);
+  return way;
+}
+
+TEST(Entry, LongerHoldNeededPastAQuarterOfTheAllowance) {
+  EXPECT_DOUBLE_EQ(hold_margin(100e-12), 1.25e-12);
+  EXPECT_DOUBLE_EQ(hold_margin(20e-12), 0.5e-12);
+  EXPECT_DOUBLE_EQ(hold_margin(41e-12), 0.5125e-12);
+  const Way dc{}, a{0, block_period}, a_long{0, 3e-6}, b_longer{1, 100e-6};
+  auto needed = [](std::vector<Measured> ways, bool slew, bool reversed) {
+    if (reversed) std::reverse(ways.begin(), ways.end());
+    return needed_way(ways, 0, slew, 10e-12);
+  };
+  for (bool reversed : {false, true}) {
+    // Just inside and just past 1.25% of 100 ps, and 0.5 ps of 20 ps
+    EXPECT_EQ(needed({held_way(-1, 0, 100e-12, 50e-12), held_way(0, 3e-6, 101.24e-12, 50e-12)}, false, reversed), dc);
+    EXPECT_EQ(needed({held_way(-1, 0, 100e-12, 50e-12), held_way(0, 3e-6, 101.26e-12, 50e-12)}, false, reversed), a_long);
+    EXPECT_EQ(needed({held_way(0, block_period, 20e-12, 50e-12), held_way(0, 3e-6, 20.49e-12, 50e-12)}, false, reversed), a);
+    EXPECT_EQ(needed({held_way(0, block_period, 20e-12, 50e-12), held_way(0, 3e-6, 20.51e-12, 50e-12)}, false, reversed), a_long);
+    // Delay and slew apart, and the slowest of two holds
+    const std::vector<Measured> apart{held_way(-1, 0, 100e-12, 50e-12), held_way(0, 3e-6, 90e-12, 60e-12),
+                                      held_way(1, 100e-6, 95e-12, 70e-12)};
+    EXPECT_EQ(needed(apart, false, reversed), dc);
+    EXPECT_EQ(needed(apart, true, reversed), b_longer);
+    // A hold that failed is needed, unless the DC start or one period failed too
+    EXPECT_EQ(needed({held_way(-1, 0, 100e-12, 50e-12), held_way(0, 3e-6, 10e-12, 5e-12, "never rises")}, false, reversed), a_long);
+    EXPECT_EQ(needed({held_way(-1, 0, 100e-12, 50e-12, "never rises"), held_way(0, 3e-6, 200e-12, 50e-12)}, false, reversed), dc);
+    EXPECT_EQ(needed({held_way(-1, 0, 100e-12, 50e-12, "never rises"), held_way(0, 3e-6, 200e-12, 50e-12, "never rises")}, false,
+                     reversed),
+              dc);
+  }
+  // Holds alone, and no way that toggles the output
+  EXPECT_EQ(needed_way({held_way(0, 3e-6, 10e-12, 5e-12)}, 0, false, 10e-12), a_long);
+  EXPECT_FALSE(needed_way({held_way(-1, 0, 100e-12, 50e-12)}, 1, false, 10e-12));
+  EXPECT_TRUE(longer_hold(a_long) && !longer_hold(a) && !longer_hold(dc));
+}
+
 TEST(Entry, OneBlockPeriodBetweenCrossings) {
   // The entry edge and the measured edge are ramps of slew / 0.6, so their mid-supply crossings lie one
   // ramp plus the wait apart
   for (double slew : {10e-12, 150e-12, 1.5e-9}) EXPECT_NEAR(entry_wait(slew) + slew / 0.6, 10e-9, 1e-18) << slew;
+  for (double hold : long_holds) EXPECT_NEAR(entry_wait(1.5e-9, hold) + 2.5e-9, hold, 1e-18) << hold;
   Transient transient;
   transient.entry = 0;
   transient.slew = 4;
@@ -637,6 +712,19 @@ TEST(Entry, OneBlockPeriodBetweenCrossings) {
   transient.entry_wait = entry_wait(grid.slews[4]);
   const Timing timing = transient_timing(transient, grid);
   EXPECT_NEAR((timing.edge_start + timing.ramp / 2) - (timing.entry_start + timing.ramp / 2), block_period, 1e-18);
+  EXPECT_EQ(way_of(transient, grid.slews[4]), (Way{0, block_period}));
+  EXPECT_FALSE(held_past_period(transient, grid));
+  // A hold past one period, and the DC start
+  transient.entry_wait = entry_wait(grid.slews[4], 10e-6);
+  EXPECT_EQ(way_of(transient, grid.slews[4]), (Way{0, 10e-6}));
+  EXPECT_TRUE(held_past_period(transient, grid));
+  transient.entry_wait = entry_wait(grid.slews[4], 10.011e-9);
+  EXPECT_TRUE(held_past_period(transient, grid));
+  transient.entry_wait = entry_wait(grid.slews[4], 10.009e-9);
+  EXPECT_FALSE(held_past_period(transient, grid));
+  transient.entry = -1;
+  EXPECT_EQ(way_of(transient, grid.slews[4]), Way{});
+  EXPECT_FALSE(held_past_period(transient, grid));
 }
 
 // One run of one transient with an output edge of the given delay and slew

@@ -51,7 +51,16 @@ version=$(ngspice -v 2>&1 | sed -n 's/.*\(ngspice-[0-9]*\).*/\1/p' | head -n 1)
   run xor_fall_tail xor_fall_tail.sp
 } > "$work/xor_fall_tail.txt"
 
+{
+  echo "made by: sh doc/review/run.sh (deck hold_settle.sp on build/extracted at the four corners, $version)"
+  for corner in "tt 25 1.8" "ss -40 1.6" "ss 125 1.6" "ff -40 1.95"; do
+    echo "corner $corner"
+    # shellcheck disable=SC2086
+    run hold_settle hold_settle.sp $corner
+  done
+} > "$work/hold_settle.txt"
+
 # Results replace the old ones only when every deck ran
-for name in input_energy dc_entry chain swing_slew xor_fall_tail; do
+for name in input_energy dc_entry chain swing_slew xor_fall_tail hold_settle; do
   cp "$work/$name.txt" "$here/$name.txt"
 done

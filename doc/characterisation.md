@@ -19,9 +19,10 @@ Each arc has a `when` that names the side states it covers (for example `B&!CIN 
 
 - One transient applies one input edge in one side state and measures every output that toggles, so a full adder needs 24 transients at a grid point.
 - Screening runs every side state at the four corners of the grid. The full grid runs only the states that are slowest in delay and in slew for each `when`, and all of its states where the slowest one changes between the four corners.
-- States in which every input of an `entered_by_fall` group of cell.json is low (A and B of the 4T XOR and of the 16T adder) are timed in several ways: from the DC operating point, which stands for a long hold, and entered by one falling input, from each state in which that input alone is high (01 and 10 for two inputs), with the measured edge crossing mid-supply one block period (10 ns, lexadd_block's clock) after the entry's edge. Both edges are ramps of the table's slew, so the wait from the end of the entry to the start of the measured edge is 10 ns less one ramp. Each table holds the largest delay over the ways and, apart, the largest slew. Every way runs at the four corners of the grid. Where one way is the slowest in delay and in slew of every output at all four, only that way runs on the rest of the grid, and otherwise every way does, as with side states.
+- States in which every input of an `entered_by_fall` group of cell.json is low (A and B of the 4T XOR and of the 16T adder) are timed in several ways: from the DC operating point, which stands for a hold of any length, and entered by one falling input, from each state in which that input alone is high (01 and 10 for two inputs), with the measured edge crossing mid-supply one block period (10 ns, lexadd_block's clock) after the entry's edge, and 100 ns, 3 us and 100 us after it (the longer holds). Both edges are ramps of the table's slew, so the wait from the end of the entry to the start of the measured edge is the hold less one ramp. Each table holds the largest delay over the ways and, apart, the largest slew. Every way runs at the four corners of the grid; the step check (see Accuracy) runs the DC start and one period alone, and the longer holds run at the step that it keeps.
+- A longer hold stays in the tables of an entered state only where, at some corner of the grid, some output's delay or slew after it is slower than after the DC start and one period by more than a quarter of signoff's allowance (1.25% or 0.5 ps, whichever is larger), or fails. Elsewhere its runs leave the tables, which then hold the DC start and one period as before the longer holds came, within that quarter of every longer hold run. Where one way is the slowest in delay and in slew of every output at all four corners of the grid, only that way runs on the rest of the grid; otherwise the DC start, every entry one period before and the longer holds that stayed do, as with side states. The energy tables take the DC start and one period alone, unless a longer hold runs alone, so that the longer holds move timing tables only.
 - States in which every input of an `entered_by_rise` group is high, such as a weak high behind pass nfets (A = B = 1 of the 32T adder), are timed in the same ways, entered by one rising input from each state in which that input alone is low. The deck names each entry (`entered by B rising`). A cell may name both keys. A state that two groups hold (two groups of one key, or a falling and a rising group over different inputs) cannot be entered by one input, so lexadd-char stops on reading such a cell.json.
-- On a schematic 4T XNOR (tests/cases/char/xnor2_4t) at ss_125C_1v60, XN at A = B = 1 sits at 1.60 V from the DC operating point and at 0.94 V 10 ns after one rising input. There the DC start is the slower way: at slew 150 ps and 8 fF XN falls in 150.4 to 151.1 ps from it against 78.1 to 80.7 ps after an entry, with slews of 103.5 to 111.5 ps against 81.3 to 82.8 ps (`lexadd-char --grid-point 2,2`). In the full Liberty the delays of XN's falls out of A = B = 1 hold the DC start, within 0.5% of a run without the entry group, while their slews hold the entries' where those are slower, up to 1.44 times the DC start's at the slower input slews; every other timing table equals that run's (`test_rising_entry_gives_the_tables_out_of_the_weak_high`). The pin capacitances and XN's internal energy can differ from it, since pin capacitance is taken only in states that no group holds and the energy table averages the ways it ran; the test compares timing tables only.
+- On a schematic 4T XNOR (tests/cases/char/xnor2_4t) at ss_125C_1v60, XN at A = B = 1 sits at 1.60 V from the DC operating point and at 0.94 V 10 ns after one rising input. There the DC start is the slower way: at slew 150 ps and 8 fF XN falls in 150.4 to 151.1 ps from it against 78.1 to 80.7 ps after an entry, with slews of 103.5 to 111.5 ps against 81.3 to 82.8 ps (`lexadd-char --grid-point 2,2`). In the full Liberty the delays of XN's falls out of A = B = 1 hold the DC start, within 0.5% of a run without the entry group, while their slews hold the entries' where those are slower, up to 1.44 times the DC start's at the slower input slews; every other timing table equals that run's (`test_rising_entry_gives_the_tables_out_of_the_weak_high`). The pin capacitances and XN's internal energy can differ from it, since pin capacitance is taken only in states that no group holds and the energy table takes the way with the largest delay in each state; the test compares timing tables only.
 - A transient runs until every output has settled within 2% of VDD. One still moving in the last tenth of its window runs again with twice the window, at most three times.
 - The maximum time step is 10 ps, and at the two smallest loads 5 ps or less, as a step check on each cell and corner sets it (see Accuracy). It holds over the whole run, except over most of the wait of an entered state (see Running ngspice).
 - A reduced-swing output (`reduced_swing` in cell.json) is timed at 50% of VDD for its delay. Its slew is timed at 20% and 80% of its own swing, from the level before the edge to the level one step after the edge starts. The step is the larger of 2 ns and four delays plus five slews of the slowest arc at that grid point. The step and these slews depend on each other, so they are iterated until the step moves by less than 0.5 ps, and a run that ends before the step runs again past it.
@@ -31,14 +32,36 @@ Each arc has a `when` that names the side states it covers (for example `B&!CIN 
 
 ### Waits the tables cover
 
-The weak low behind an `entered_by_fall` state (X of the 4T XOR, xor_ab of the 16T adder) sits about a pfet threshold above ground just after the entry and sinks by subthreshold current, still short of its DC level 30 ns after the entry (table below). An edge that lifts the weak low is slowest after a long hold, and an edge that the weak low holds back is slowest soon after the entry. On the extracted 16T adder at tt, slew 150 ps and 8 fF (`lexadd-char --grid-point 2,2 --entry-wait`, the wait being the time between the two edges' mid-supply crossings here, less one ramp):
+The weak low behind an `entered_by_fall` state (X of the 4T XOR, xor_ab of the 16T adder) sits about a pfet threshold above ground just after the entry and sinks by subthreshold current, and reaches its DC level about a millisecond after the entry. The node between the two series nfets (mid of both cells) keeps the level that the entry left on it for hundreds of microseconds: near the rail after A falls, below ground after B falls. xor_ab and the 16T adder's mid after A falls (B = 0, CIN = 1, ramps of 250 ps, 0.5 fF; doc/review/hold_settle.txt, which gives the 4T XOR's X and mid too):
+
+| corner | xor_ab, 10 ns | 1 us | 100 us | 1 ms | DC | mid, 100 us | mid, 1 ms |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.644 V | 0.349 V | 0.212 V | 0.220 V | 0.220 V | 0.639 V | 0.029 V |
+| ss_n40C_1v60 | 0.816 V | 0.634 V | 0.451 V | 0.445 V | 0.445 V | 0.476 V | 0.028 V |
+| ss_125C_1v60 | 0.508 V | 0.197 V | 0.048 V | 0.050 V | 0.050 V | 0.001 V | 0.000 V |
+| ff_n40C_1v95 | 0.708 V | 0.448 V | 0.305 V | 0.309 V | 0.309 V | 0.624 V | 0.022 V |
+
+An edge that lifts the weak low is slowest after a long hold, and an edge that the weak low holds back is slowest soon after the entry. On the extracted 16T adder at tt, slew 150 ps and 8 fF (`lexadd-char --grid-point 2,2 --entry-wait`, the wait being the time between the two edges' mid-supply crossings here, less one ramp):
 
 | edge | 3 ns after the entry | 10 ns | 30 ns | DC operating point |
 |---|---|---|---|---|
 | CIN to SUM rise, A = B = 0 | 717.3 ps | 324.6 ps | 203.7 ps | 126.1 ps |
 | A to SUM rise, B = CIN = 0 | 287.6 to 294.8 ps | 298.0 to 304.9 ps | 305.1 to 311.9 ps | 341.6 ps |
 
-The ranges are the two entries, by A and by B falling. The tables hold the slower of a long hold and one block period, so they cover a clocked block, whose inputs change once a period, wherever the delay moves monotonically between those two ends, as it did at these waits. A table is then slower than the cell at a longer wait, by up to 2.6 times in the CIN to SUM row above. An edge sooner than one block period after the entry, which lexadd_block does not give, can be slower than the table: 717.3 ps against the table's 324.6 ps here.
+The ranges are the two entries, by A and by B falling. Between one period and the DC point an edge need not move monotonically. The 16T adder's B to COUT rising slew at ss_125C_1v60, slew 10 ps and 0.5 fF, is 239.5 ps 10 ns after either entry, 265.0 ps after 3 us and 251.6 ps from the DC point (the history bench), since xor_ab then sits between its two levels. So the tables hold the slowest of the DC start, one block period and the longer holds of 100 ns, 3 us and 100 us, as Method states, and cover a clocked block, whose inputs change once a period, wherever the figure between two neighbouring holds does not rise by more than the allowance above both. The history bench checks this at the first grid point after holds a decade apart from 30 ns to 3 ms, which lie between lexadd-char's holds but for 3 us. At the other grid points only lexadd-char's own holds stand. A table is then slower than the cell after most holds, by up to 2.6 times in the CIN to SUM row above (the DC point against one period). An edge sooner than one block period after the entry, which lexadd_block does not give, can be slower than the table: 717.3 ps against the table's 324.6 ps here.
+
+On this commit's Liberty a longer hold sets these tables, at some grid points each (`make lib`, compared with the Liberty before the longer holds):
+
+| cell | corner | table | largest move | hold |
+|---|---|---|---|---|
+| lexadd__fa_hybrid16_1 | ss_125C_1v60 | B to COUT rise slew, when A&!CIN \| !A&CIN | 239.5 to 265.0 ps (10 ps, 0.5 fF) | 3 us |
+| lexadd__fa_hybrid16_1 | tt_025C_1v80 | CIN to SUM fall delay, when !A&!B \| A&B | 335.1 to 363.1 ps (40 ps, 70 fF) | 100 ns |
+| lexadd__fa_hybrid16_1 | ss_125C_1v60 | CIN to SUM fall delay, when !A&!B \| A&B | 553.3 to 579.0 ps (10 ps, 70 fF) | 100 ns |
+| lexadd__fa_hybrid16_1 | ff_n40C_1v95 | CIN to SUM fall delay, when !A&!B \| A&B | 232.6 to 243.9 ps (10 ps, 70 fF) | 100 ns |
+| lexadd__xor2_4t_1 | tt_025C_1v80 | A to X rise delay and slew, when !B | 22.24 to 23.16 ps, 46.86 to 47.40 ps (10 ps, 0.5 fF) | 100 us |
+| lexadd__xor2_4t_1 | ff_n40C_1v95 | A to X rise delay and slew, when !B | 14.85 to 15.94 ps, 33.58 to 34.09 ps (10 ps, 0.5 fF) | 100 us |
+
+Every other timing table is the one of the Liberty before. Power tables moved by 0.07% at most. The CIN to SUM fall has its own hump: at tt, slew 40 ps and 70 fF, the history bench run at that point with holds of 30 ns to 3 us gave 334.8 ps one period after either entry, 367.6 ps after 30 ns, 363.1 ps after 100 ns, 347.0 ps after 3 us and 333.9 ps from the DC point, against the table's 363.1 ps (`history.py run` with `points` and `hold_points` of [[1, 4]]).
 
 An arc edge that cannot be measured (a threshold never crossed, an output still moving after the last rerun) is left out of the Liberty, named in build/char/CELL/CORNER.failed and printed by `make lib`. The rest of the corner's Liberty is still written, and tests/test_char.py requires a signoff/pending row for every cell and corner that has such a file.
 
@@ -52,11 +75,12 @@ Within a deck the transients follow each other without `reset`. Before each `tra
 - A phase is split into decks of at most 64 transients and of nearly equal length. The split depends on the phase's list alone (`--deck-transients` changes the length).
 - Each target starts with its own job slot. Under `make -jN`, lexadd-char takes idle slots from make's jobserver while a deck of the phase waits, and gives each back as soon as no deck needs it, so that the slowest cell and corner does not set the wall time. Each slot is a worker with its own run folder (build/char/CELL/CORNER/workerN/), and each runs one ngspice process of one thread (`set num_threads=1` and OMP_NUM_THREADS=1). Outside make, or under make without a job count, lexadd-char uses one worker.
 - The Liberty does not depend on the split. One job over one and over two workers gives byte-identical Liberty (`test_one_job_over_two_workers_gives_identical_liberty`), and so did decks of 16 and of 64 transients on lexadd__xor2_4t_1 at ss_n40C_1v60 (two lexadd-char runs with `--deck-transients`).
-- A state entered by a falling or a rising input waits one block period less its ramp (7.5 to 9.98 ns) before its measured edge, and the cell only settles for most of it. Where the wait is longer than the measured window, its transient stops twice, at the first time points past two stop times (`stop when time > ...`, then `resume`): once the entry has had as long as the measured window to settle, and ten and a half steps before the measured edge. Between the two stops `nostepsizelimit` is set, so ngspice steps up to a fiftieth of the run; before the first and after the second the step is at most the maximum step, since ngspice reads its step limit again on every resume. Each stop is deleted once it has fired, since a condition on time stays true and would stop the run again at every later point. `stop when time = ...` holds only within three units in the last place: a run at the maximum step came within a breakpoint's tolerance of the first stop time but not within that (4T XOR, ff_n40C_1v95, slew 150 ps, 0.5 fF), never stopped there, and ran its measured edge at free steps, which the step check below caught. The measured input's source holds its level at the second stop time too, a breakpoint on which ngspice lands and from which it steps on from a small step, so the last step before the edge falls short and is cut to meet it, as in a run at the maximum step throughout. Resumed a whole number of steps before the edge, a slow edge ran at exactly the maximum step to the end of its window, landed 2e-21 s short of the stop and failed with "Timestep too small" (16T adder, A rise, slew 1500 ps, 70 fF, tt). lexadd-char fails any run with a step above the maximum step inside the measured window. An `op` before each such transient sets the circuit's time back to zero, because `stop` warns of a time that the previous transient has passed. `--wait max` runs every wait at the maximum step.
+- A state entered by a falling or a rising input waits its hold less its ramp (7.5 to 9.98 ns for one block period) before its measured edge, and the cell only settles for most of it. Where the wait is longer than the measured window, its transient stops twice, at the first time points past two stop times (`stop when time > ...`, then `resume`): once the entry has had as long as the measured window to settle, and ten and a half steps before the measured edge. Between the two stops `nostepsizelimit` is set, so ngspice steps up to a fiftieth of the run; before the first and after the second the step is at most the maximum step, since ngspice reads its step limit again on every resume. Each stop is deleted once it has fired, since a condition on time stays true and would stop the run again at every later point. `stop when time = ...` holds only within three units in the last place: a run at the maximum step came within a breakpoint's tolerance of the first stop time but not within that (4T XOR, ff_n40C_1v95, slew 150 ps, 0.5 fF), never stopped there, and ran its measured edge at free steps, which the step check below caught. The measured input's source holds its level at the second stop time too, a breakpoint on which ngspice lands and from which it steps on from a small step, so the last step before the edge falls short and is cut to meet it, as in a run at the maximum step throughout. Resumed a whole number of steps before the edge, a slow edge ran at exactly the maximum step to the end of its window, landed 2e-21 s short of the stop and failed with "Timestep too small" (16T adder, A rise, slew 1500 ps, 70 fF, tt). lexadd-char fails any run with a step above the maximum step inside the measured window. An `op` before each such transient sets the circuit's time back to zero, because `stop` warns of a time that the previous transient has passed. `--wait max` runs every wait at the maximum step.
+- A longer hold (100 ns to 100 us) runs the same way, with three differences. Its times are written to 15 digits instead of 10, its measured input has no breakpoint at the second stop, and wrdata writes 15 digits (`set numdgt=15`) instead of nine. With the breakpoint, holds of 30 us and 100 us failed with "Timestep too small" at the second stop (16T adder, ss_125C_1v60, slew 10 ps, 0.5 fF), and without it ngspice still lands on the stop's time; nine digits could not tell 5 ps steps apart 100 us into a run. The step check on the measured window holds for them too.
 - The same free steps were tried on the settling of every window, from the point where every output had passed 98% of its swing. Delays and slews came out the same, but the supply charge of a 28T transient fell 1.2 to 1.5% short of a 1 ps run (against 0.02% at the maximum step), since the supply current still changes sign within tens of picoseconds there, and power tables moved by up to 8%. The settling stays at the maximum step.
 - ngspice writes a misspelt `alter` target or a non-increasing PWL time on stderr only, exits 0 and runs the next `tran` on the previous stimulus. So stdout and stderr share the deck's log, stdout is line-buffered (`stdbuf -oL`) so that every line lands after the start marker of its transient, and any line with Error or Warning (or aborted, too small, singular, failed) fails the deck. The message names the cell, the corner, the deck and the transient.
 
-Limits are counts. A job list that would take a cell and corner past `CHAR_CEILING` transients (1000) stops before it simulates. ngspice's own iteration limits (itl1 200, itl4 20) and its minimum time step end a stuck run. A failed ngspice process, a complaint in its log, a missing end mark, a missing output file, a garbled line or a waveform that ends before its window stops lexadd-char with the deck's name. None of these is read as a zero, and a failed deck stops the other workers of its job.
+Limits are counts. A job list that would take a cell and corner past `CHAR_CEILING` transients (1200) stops before it simulates. The longer holds took the 16T adder at tt to 1040 transients and the 32T adder to 1017 to 1074, past the 1000 of before. ngspice's own iteration limits (itl1 200, itl4 20) and its minimum time step end a stuck run. A failed ngspice process, a complaint in its log, a missing end mark, a missing output file, a garbled line or a waveform that ends before its window stops lexadd-char with the deck's name. None of these is read as a zero, and a failed deck stops the other workers of its job.
 
 ## Accuracy
 
@@ -80,7 +104,7 @@ The first grid point of every cell and corner at a small-load step of 5 ps and o
 
 The check halves wherever the move between 5 and 2.5 ps is over half the allowance, which took in the 16T adder at tt (0.72 at 5 ps) besides the 32T adder at ff; the other cells stay within 0.60 of the allowance at 5 ps.
 
-The history bench (bench/history, `make history`) times the tables out of entered states in decks of its own: a transient for each cell, corner and grid point with an instance for every edge, side state and history, and at the first grid point one more for each hold of history.toml (a decade apart from 30 ns to 3 ms after each entry, between lexadd-char's own waits), the models card by card, and crossings read linearly between samples. Run of this commit's `make history` on the committed Liberty: of its 1302 rows (grid points 0,0, 2,2 and 4,4, the XOR and the 16T adder at three corners and the 32T adder at four), 6 miss by more than 5% or 2 ps, all the 16T adder's B to COUT rising slew at ss_125C_1v60, slew 10 ps and 0.5 fF, whose table holds 239.5 ps while the cell takes 260.3, 265.0 and 261.5 ps 300 ns, 3 us and 30 us after either entry (signoff/pending). Among delays the closest is the 4T XOR's A to X rise at tt_025C_1v80, 10 ps and 0.5 fF, 30 us after B fell, 23.61 ps against a table of 22.24 ps, inside the 2 ps bound.
+The history bench (bench/history, `make history`) times the tables out of entered states in decks of its own: a transient for each cell, corner and grid point with an instance for every edge, side state and history, and at the first grid point one more for each hold of history.toml (a decade apart from 30 ns to 3 ms after each entry), the models card by card, and crossings read linearly between samples. Run of this commit's `make history` on this commit's Liberty: no table of its 1302 rows (grid points 0,0, 2,2 and 4,4, the XOR and the 16T adder at three corners and the 32T adder at four) is faster than the cell by more than 5% or 2 ps. The closest is the 16T adder's CIN to SUM falling slew one period after either entry at tt_025C_1v80, slew 10 ps and 0.5 fF, 16.33 ps against 17.15 ps. The 16T adder's B to COUT rising slew at ss_125C_1v60, 10 ps and 0.5 fF, which missed by 10% before the longer holds, is 264.95 ps against the cell's 264.98 ps 3 us after the entry; among delays the closest is the 4T XOR's A to X rise at tt_025C_1v80, 10 ps and 0.5 fF, 30 us after B fell, 23.61 ps against 23.16 ps.
 
 On a clean clone of commit 4d2582b (`.ci/run` on two cores), signoff passed 741 of the 753 arcs items, 77 of the 79 liberty items and 37 of the 41 logic items, as with the engine before it. The rest are in signoff/pending: 8 falling-slew items of the 4T XOR (at slew 1500 ps, and at ss_125C_1v60 slew 150 ps), 4 items of the 16T adder's CIN to SUM fall at ss_125C_1v60, where the table holds the state entered by a falling input, and the missing arcs and failing logic at ss_n40C_1v60 (R3).
 

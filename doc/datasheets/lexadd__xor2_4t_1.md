@@ -95,7 +95,7 @@ Delay tables count cell_rise and cell_fall of every arc. An arc is missing when 
 
 At tt -40 C X's low after A = B = 0 is entered by a falling input reaches 0.464 VDD (make swing), above every bound to which inv_1 or dfxtp_1's D restores a 0 at the corners of the readers bench (at most 0.442 VDD; the bench does not run tt -40 C), so neither reader reads X as a clean 0 there, as at ss_n40C_1v60.
 
-The leakage is the mean over the input states at the DC operating point. After A = B = 0 is entered by a falling input, a gate reading X, such as a kit inverter, conducts while X sinks from its weak low, and draws far more than this until then, which takes longer than the 30 ns that our runs follow (doc/characterisation.md, section Waits the tables cover): an inverter reading X drew 3.2 uA against 13 pA at tt (doc/design_review.rst, section Second review, case 2).
+The leakage is the mean over the input states at the DC operating point. After A = B = 0 is entered by a falling input, a gate reading X, such as a kit inverter, conducts while X sinks from its weak low, and draws far more than this until then, which takes about a millisecond: X is within 1 mV of its DC level 1 ms after the entry at each of the four corners (doc/characterisation.md, section Waits the tables cover): an inverter reading X drew 3.2 uA against 13 pA at tt (doc/design_review.rst, section Second review, case 2).
 
 ## Tables
 
