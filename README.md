@@ -16,7 +16,7 @@ Every view is built from source. A C++17 core on Boost.Polygon (geom/) holds the
 
 Sizes and the pfet choice of each cell are in doc/sizing.md.
 
-The 4T XOR's X does not reach ground: it states its swing as a highest 0 of 0.38 VDD and a lowest 1 of VDD - 0.1 V (cell.json and signoff/lexadd.toml). 0.38 VDD is the highest input that its readers, the kit's sky130_fd_sc_hd__inv_1 and the D input of sky130_fd_sc_hd__dfxtp_1, restore within 10% of their rails at all four corners, from the readers bench (`make readers`, doc/characterisation.md, section Stated swings). Drive X into gates that restore such a level; the logic check fails X at the corners where its low is above 0.38 VDD (signoff/pending). At tt -40 C too X's low reaches 0.464 VDD, above every bound that its readers restore at the readers bench's corners, so they do not read it as a clean 0 there, and the 16T adder computes wrong sums at tt -40 C and at ss 27 C 1.6 V as well as at ss_n40C_1v60 (doc/sizing.md, section Working range). The kit's sky130_fd_sc_hd__fa_1 is 16 sites and 20.02 um2.
+The 4T XOR's X does not reach ground: it states its swing as a highest 0 of 0.38 VDD and a lowest 1 of VDD - 0.1 V (cell.json and signoff/lexadd.toml). 0.38 VDD is the highest input that its readers, the kit's sky130_fd_sc_hd__inv_1 and the D input of sky130_fd_sc_hd__dfxtp_1, restore within 10% of their rails at all four corners, from the readers bench (`make readers`, doc/characterisation.md, section Stated swings). Drive X into gates that restore such a level; the logic check fails X at the corners where its low is above 0.38 VDD (signoff/pending). At tt -40 C too X's low reaches 0.464 VDD, above every bound that its readers restore at the readers bench's corners, so they do not read it as a clean 0 there, nor at ss 27 C 1.6 V, which make swing does not run, and the 16T adder computes wrong sums at tt -40 C and at ss 27 C 1.6 V as well as at ss_n40C_1v60 (doc/sizing.md, section Working range). The kit's sky130_fd_sc_hd__fa_1 is 16 sites and 20.02 um2.
 
 Cells sit on the sky130_fd_sc_hd row. A cell with hvt pfets carries the kit's hvtp strip. A cell with standard-Vt pfets carries an hvtp frame instead, a band along its top edge and a column at each side edge, so that it abuts kit cells in every arrangement of rows. Its pfet diffusion then ends 2.35 um up the row and its pfet gates stand at least 0.56 um from the cell edges (doc/design_review.rst, section Row template for standard-Vt cells).
 

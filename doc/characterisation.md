@@ -48,7 +48,7 @@ An edge that lifts the weak low is slowest after a long hold, and an edge that t
 | CIN to SUM rise, A = B = 0 | 717.3 ps | 324.6 ps | 203.7 ps | 126.1 ps |
 | A to SUM rise, B = CIN = 0 | 287.6 to 294.8 ps | 298.0 to 304.9 ps | 305.1 to 311.9 ps | 341.6 ps |
 
-The ranges are the two entries, by A and by B falling. Between one period and the DC point an edge need not move monotonically. The 16T adder's B to COUT rising slew at ss_125C_1v60, slew 10 ps and 0.5 fF, is 239.5 ps 10 ns after either entry, 265.0 ps after 3 us and 251.6 ps from the DC point (the history bench), since xor_ab then sits between its two levels. So the tables hold the slowest of the DC start, one block period and the longer holds of 100 ns, 3 us and 100 us, as Method states, and cover a clocked block, whose inputs change once a period, wherever the figure between two neighbouring holds does not rise by more than the allowance above both. The history bench checks this at the first grid point after holds a decade apart from 30 ns to 3 ms, which lie between lexadd-char's holds but for 3 us. At the other grid points only lexadd-char's own holds stand. A table is then slower than the cell after most holds, by up to 2.6 times in the CIN to SUM row above (the DC point against one period). An edge sooner than one block period after the entry, which lexadd_block does not give, can be slower than the table: 717.3 ps against the table's 324.6 ps here.
+The ranges are the two entries, by A and by B falling. Between one period and the DC point an edge need not move monotonically. The 16T adder's B to COUT rising slew at ss_125C_1v60, slew 10 ps and 0.5 fF, is 239.5 ps 10 ns after either entry, 265.0 ps after 3 us and 251.6 ps from the DC point (the history bench), since xor_ab then sits between its two levels. So the tables hold the slowest of the DC start, one block period and the longer holds of 100 ns, 3 us and 100 us, as Method states, and cover an edge that comes at least one block period after the entry, wherever the figure between two neighbouring holds does not rise by more than the allowance above both. The history bench checks this at the first grid point after holds a decade apart from 30 ns to 3 ms, which lie between lexadd-char's holds but for 3 us. At the other grid points only lexadd-char's own holds stand. A table is then slower than the cell after most holds, by up to 2.6 times in the CIN to SUM row above (the DC point against one period). An edge sooner than one block period after the entry can be slower than the table: 717.3 ps 3 ns after the entry against the table's 324.6 ps here. A ripple adder gives such edges. Each bit's A and B change at the clock, but its CIN changes later in the same period, when the carry from the bits below arrives: in lexadd_block's 16T adder, bit 7's COUT rises 2660.6 ps after the cin register's Q with every bit propagating (doc/block.md). So a carry that ripples into a bit whose A or B has just fallen into A = B = 0 comes less than 3 ns after that entry, and its CIN to SUM edge can be slower than the table, as the 3 ns column above shows.
 
 On this commit's Liberty a longer hold sets these tables, at some grid points each (`make lib`, compared with the Liberty before the longer holds):
 

@@ -122,9 +122,9 @@ Delay tables count cell_rise and cell_fall of every arc. An arc is missing when 
 | ss_125C_1v60 | 1.60 | 125 | 18 | 7.07 | every arc |
 | ff_n40C_1v95 | 1.95 | -40 | 18 | 0.0892 | every arc |
 
-Beyond the corners above, the cell computes wrong sums at tt -40 C at every supply (1.6, 1.8 and 1.95 V) and at ss 27 C 1.6 V, as at ss_n40C_1v60: in the schematic sweep SUM ends a 4 ns step in A = B = 0, entered by a falling input, up to 1.593 V from its rail (doc/sizing.md, section Working range).
+Beyond the corners above, the cell computes wrong sums at tt -40 C at every supply (1.6, 1.8 and 1.95 V) and at ss 27 C 1.6 V, as at ss_n40C_1v60: in the schematic sweep SUM ends a 4 ns step in A = B = 0, entered by a falling input, up to 1.593 V from its rail (doc/sizing.md, section Working range). The CIN to SUM tables with A equal to B hold an edge at least one block period (10 ns) after A or B changed; a carry that arrives sooner, as in a ripple adder, can take over twice the table's delay (doc/characterisation.md, section Waits the tables cover).
 
-The leakage is the mean over the input states at the DC operating point. After A = B = 0 is entered by a falling input, the xnor inverter (Tp3, Tn3) conducts while xor_ab sinks from its weak low, and the cell draws far more than this until then, which takes about a millisecond: xor_ab is within 1 mV of its DC level 1 ms after the entry at each of the four corners (doc/characterisation.md, section Waits the tables cover): a 4T XOR with such an inverter drew 3.2 uA against 13 pA at tt (doc/design_review.rst, section Second review, case 2).
+The leakage is the mean over the input states at the DC operating point. After A = B = 0 is entered by a falling input, the xnor inverter (Tp3, Tn3) conducts while xor_ab sinks from its weak low, and the cell draws far more than this until then, about a millisecond: xor_ab is within 1 mV of its DC level 1 ms after the entry at each of the four corners (doc/characterisation.md, section Waits the tables cover). A 4T XOR with such an inverter drew 3.2 uA against 13 pA at tt (doc/design_review.rst, section Second review, case 2).
 
 ## Tables
 

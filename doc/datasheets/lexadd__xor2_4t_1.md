@@ -93,9 +93,9 @@ Delay tables count cell_rise and cell_fall of every arc. An arc is missing when 
 | ss_125C_1v60 | 1.60 | 125 | 8 | 0.0196 | every arc |
 | ff_n40C_1v95 | 1.95 | -40 | 8 | 0.00299 | every arc |
 
-At tt -40 C X's low after A = B = 0 is entered by a falling input reaches 0.464 VDD (make swing), above every bound to which inv_1 or dfxtp_1's D restores a 0 at the corners of the readers bench (at most 0.442 VDD; the bench does not run tt -40 C), so neither reader reads X as a clean 0 there, as at ss_n40C_1v60.
+At tt -40 C X's low after A = B = 0 is entered by a falling input reaches 0.464 VDD (make swing), above every bound to which inv_1 or dfxtp_1's D restores a 0 at the corners of the readers bench (at most 0.442 VDD; the bench does not run tt -40 C), so neither reader reads X as a clean 0 there, nor at ss 27 C 1.6 V, as at ss_n40C_1v60; make swing does not run ss 27 C 1.6 V, which lies between its ss points at -40 C (0.561 VDD) and 125 C (0.394 VDD).
 
-The leakage is the mean over the input states at the DC operating point. After A = B = 0 is entered by a falling input, a gate reading X, such as a kit inverter, conducts while X sinks from its weak low, and draws far more than this until then, which takes about a millisecond: X is within 1 mV of its DC level 1 ms after the entry at each of the four corners (doc/characterisation.md, section Waits the tables cover): an inverter reading X drew 3.2 uA against 13 pA at tt (doc/design_review.rst, section Second review, case 2).
+The leakage is the mean over the input states at the DC operating point. After A = B = 0 is entered by a falling input, a gate reading X, such as a kit inverter, conducts while X sinks from its weak low, and draws far more than this until then, about a millisecond: X is within 1 mV of its DC level 1 ms after the entry at each of the four corners (doc/characterisation.md, section Waits the tables cover). An inverter reading X drew 3.2 uA against 13 pA at tt (doc/design_review.rst, section Second review, case 2).
 
 ## Tables
 
