@@ -198,7 +198,9 @@ At the mean rates of these runs the 16T adder costs 6.1 CPU-minutes over its fou
 
 The characterisation stage of the 3e76e05 run took 4777 transients in 14.9 ngspice CPU-minutes. pytest's slowest tests there are the 16T adder's entered states against a 1 ps run (53 s), the split over workers (29 s) and the 28T adder's 10 ps against 1 ps comparison (26 s).
 
-With eleven cells and the routed block the same stages would take about 2 minutes to build, about 23 minutes to characterise, 8 minutes for the block (the architecture's budget), about 5 minutes of pytest and 9 to 10 minutes of signoff with four faults, about 48 minutes in all on two cores. That fits the specification's 60 minutes with little to spare, and the characterisation share is the first to watch as the Release 2 cells land.
+`.ci/run` on a clean clone of commit 8021427 (the entered states' longer holds), with an empty HOME and `taskset -c 0,1`, passed in 2839 s and ended SIGNOFF OPEN with 37 rows of signoff/pending. Its stages took 156 s to build, 1317 s to characterise (13290 transients, 42.3 ngspice CPU-minutes: the 32T adder 19.9, the 16T 9.9, the 28T 5.2, the 20T 4.6 and the 4T XOR 2.7), 98 s for the readers, 341 s for the history bench, 104 s for the block, 458 s for pytest and 346 s for signoff. The run of 79979d2, before the longer holds, took 1194 s to characterise (11819 transients, 38.3 CPU-minutes) and 231 s for the history bench. At these costs the eleven cells would need about 73 CPU-minutes of characterisation, the 14T and 24T adders at the 16T's and the comparator slice and three more XOR cells at the 4T XOR's, about 37 minutes on two cores: over the architecture's 40 CPU-minutes, and signoff/pending keeps the row plan:budget:characterisation until the screening changes.
+
+The estimate below is the one made with three cells, before the 20T and 32T adders and the longer holds. With eleven cells and the routed block the same stages would take about 2 minutes to build, about 23 minutes to characterise, 8 minutes for the block (the architecture's budget), about 5 minutes of pytest and 9 to 10 minutes of signoff with four faults, about 48 minutes in all on two cores. That fits the specification's 60 minutes with little to spare, and the characterisation share is the first to watch as the Release 2 cells land.
 
 
 ### Release 2 adders
