@@ -474,6 +474,19 @@ def test_durations_in_the_largest_unit(seconds, name):
     assert history.duration(seconds) == name
 
 
+def test_a_hold_too_short_for_its_point_fails_before_any_run(tmp_path, monkeypatch):
+    """At slew 1.5 ns and 70 fF the 4T XOR's window leaves a hold of 10.5 ns no time to wait at ngspice's own
+    step; the run names the point and the hold before it simulates."""
+    if not (BUILD / "extracted" / f"{XOR}.spice").exists():
+        pytest.fail("build/extracted is missing; make extract writes it")
+    monkeypatch.setenv("LEXADD_BUILD", str(BUILD))
+    path = settings_with(tmp_path, cells=f'["{XOR}"]', holds_ns="[10.5]", hold_points="[[4, 4]]")
+    path.write_text(path.read_text().split("[untimed]")[0])
+    with pytest.raises(history.BenchError, match=r"the hold of 10.5 ns is too short .* points 4,4"):
+        history.run("tt_025C_1v80", tmp_path / "tt.tsv", settings_path=path)
+    assert not (tmp_path / "tt_025C_1v80").exists()
+
+
 def test_unknown_corner_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(history.BenchError, match="nokit"):

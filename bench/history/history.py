@@ -884,7 +884,8 @@ def run(corner_name, out, jobs=1, cells=None, settings_path=SETTINGS, lib_folder
                 for line in str(error).splitlines():
                     problems.setdefault(line, []).append(f"{point[0]},{point[1]}")
     if problems:
-        raise BenchError("\n".join(["these edges have no table to compare, at the points named:"]
+        raise BenchError("\n".join(["these decks cannot be planned, for want of a table or of time for a hold's wait, "
+                                     "at the points named:"]
                                     + [f"  {line}, points {' '.join(points)}" for line, points in problems.items()]))
 
     # Worker pool

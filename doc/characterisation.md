@@ -61,7 +61,7 @@ On this commit's Liberty a longer hold sets these tables, at some grid points ea
 | lexadd__xor2_4t_1 | tt_025C_1v80 | A to X rise delay and slew, when !B | 22.24 to 23.16 ps, 46.86 to 47.40 ps (10 ps, 0.5 fF) | 100 us |
 | lexadd__xor2_4t_1 | ff_n40C_1v95 | A to X rise delay and slew, when !B | 14.85 to 15.94 ps, 33.58 to 34.09 ps (10 ps, 0.5 fF) | 100 us |
 
-Every other timing table is the one of the Liberty before. Power tables moved by 0.07% at most. The CIN to SUM fall has its own hump: at tt, slew 40 ps and 70 fF, the history bench run at that point with holds of 30 ns to 3 us gave 334.8 ps one period after either entry, 367.6 ps after 30 ns, 363.1 ps after 100 ns, 347.0 ps after 3 us and 333.9 ps from the DC point, against the table's 363.1 ps (`history.py run` with `points` and `hold_points` of [[1, 4]]).
+Every other timing table is the one of the Liberty before. Power tables moved by 0.07% at most. The CIN to SUM fall has its own hump: at tt, slew 40 ps and 70 fF, the history bench run at that point with holds of 30 ns to 3 us gave 334.8 ps one period after either entry, 367.6 ps after 30 ns, 363.1 ps after 100 ns, 347.0 ps after 3 us and 333.9 ps from the DC point, against the table's 363.1 ps (`history.py run` with `points` and `hold_points` of [[1, 4]]). At slew 10 ps and 70 fF it peaks near 30 ns too: 592.9 ps against the table's 579.0 ps at ss_125C_1v60 and 244.8 ps against 243.95 ps at ff_n40C_1v95 (the same run at [[0, 4]] with holds of 30 ns to 300 ns). These lie inside the allowance but above the tables, since lexadd-char's first longer hold is 100 ns, and `make history` does not time holds at these points.
 
 An arc edge that cannot be measured (a threshold never crossed, an output still moving after the last rerun) is left out of the Liberty, named in build/char/CELL/CORNER.failed and printed by `make lib`. The rest of the corner's Liberty is still written, and tests/test_char.py requires a signoff/pending row for every cell and corner that has such a file.
 
