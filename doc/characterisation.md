@@ -86,7 +86,7 @@ Limits are counts. A job list that would take a cell and corner past `CHAR_CEILI
 
 On the extracted lexadd__fa_cmos28_1 at tt, slew 150 ps and load 8 fF, every edge and side state at a 10 ps step lies within 0.55 ps of a 1 ps run in delay and 0.74 ps in slew (36 output edges, `lexadd-char --grid-point 2,2 --max-step 1e-11` and `1e-12`, kept as a pytest).
 
-On the extracted lexadd__fa_hybrid16_1 at tt, slew 150 ps and load 8 fF, the 16 output edges of states entered by a falling input, after a 20 ns wait, lie within 0.46% of a run at a 1 ps step throughout in delay (1.15 ps, CIN to SUM rising with A = B = 0) and 0.55% in slew (`lexadd-char --grid-point 2,2 --entry-wait 20e-9`, and the same with `--wait max --max-step 1e-12`, kept as a pytest that allows 1%). A wait at the maximum step gave 0.36% and 0.54% on the same point, and a wait at ngspice's own step from the entry on (an earlier form of this engine, run the same way) gave 1.0% (2.5 ps) and 0.59%: the entry's own edge needs the maximum step, and the settling after it does not.
+On the extracted lexadd__fa_hybrid16_1 at tt, slew 150 ps and load 8 fF, the 16 output edges of states entered by a falling input, after a 20 ns wait, lie within 0.46% of a run at a 1 ps step throughout in delay (1.15 ps, CIN to SUM rising with A = B = 0) and 0.55% in slew (`lexadd-char --grid-point 2,2 --entry-wait 20e-9`, and the same with `--wait max --max-step 1e-12`, kept as a pytest that allows 1%). Those figures were taken before the longer holds; a 20 ns wait now runs as one (no breakpoint at the second stop, times to 15 digits), and the pytest passes on this commit, which shows only that it stays within 1%. A wait at the maximum step gave 0.36% and 0.54% on the same point, and a wait at ngspice's own step from the entry on (an earlier form of this engine, run the same way) gave 1.0% (2.5 ps) and 0.59%: the entry's own edge needs the maximum step, and the settling after it does not.
 
 At the smallest loads the output edges last about 30 ps. There a 10 ps step left the slew 2 to 3 ps long against a 1 ps run, which failed signoff's 2 ps bound (ff_n40C_1v95, slew 40 ps, 0.5 fF). A 5 ps step brought it within 0.53 ps at a cost of about 30% on those transients, so the two smallest loads use it. Crossings are found on a monotone cubic through the samples, which took the remaining error at 10 ps from 3.0 ps to 2.0 ps on the same point.
 
