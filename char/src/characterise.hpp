@@ -117,7 +117,7 @@ Way way_of(const Transient& transient, double slew);
 // before the measured edge, then each input each of long_holds before it
 std::vector<Way> ways_into(const std::vector<int>& entries);
 
-// A way entered one hold past block_period before the measured edge
+// A way entered longer than one block period before the measured edge
 bool longer_hold(const Way& way);
 
 // A quarter of signoff's allowance (5% or 2 ps) of a figure
