@@ -219,7 +219,7 @@ const OutputEdge* find_output(const Measured& measured, int output) {
 
 }  // namespace
 
-bool longer_hold(const Way& way) { return way.entry >= 0 && way.hold > block_period * 1.001; }
+bool longer_hold(const Way& way) { return way.entry >= 0 && past_period(way.hold); }
 
 double hold_margin(double figure) { return std::max(0.5e-12, 0.0125 * std::fabs(figure)); }
 
@@ -609,7 +609,7 @@ class Characterisation {
   // some delay or slew moves by more than half of signoff's allowance, the step halves, at most three times,
   // and the run at the step kept is that point's screening.
   void check_step() {
-    const std::vector<Transient> batch = screening_batch({corners_.front()}, false);
+    const std::vector<Transient> batch = screening_batch({corners_.front()}, Holds::without);
     double step = max_step(options_.deck, grid_.loads.front());
     std::vector<Measured> coarse = runner_.run(batch);
     for (int halving = 1;; ++halving) {
@@ -631,11 +631,12 @@ class Characterisation {
   // SCREENING
   // Every side state at the other three corners of the grid, an entered one by every way into it, and the
   // longer holds at the first corner too, which the step check leaves out
-  std::vector<Transient> screening_batch(const std::vector<Point>& points, bool longer) const {
+  enum class Holds { without, with, only };  // the longer holds among the ways
+  std::vector<Transient> screening_batch(const std::vector<Point>& points, Holds holds) const {
     std::vector<Transient> batch;
     for (const Key& key : keys_) {
       for (const Way& way : ways_into(entries(key))) {
-        if (longer_hold(way) && !longer) continue;
+        if (longer_hold(way) ? holds == Holds::without : holds == Holds::only) continue;
         for (Point point : points) batch.push_back(make_way(key, point, way, first_window(grid_, reduced_, point)));
       }
     }
@@ -643,10 +644,9 @@ class Characterisation {
   }
 
   void screen() {
-    std::vector<Transient> batch = screening_batch({corners_.begin() + 1, corners_.end()}, true);
-    for (const Transient& transient : screening_batch({corners_.front()}, true)) {
-      if (held_past_period(transient, grid_)) batch.push_back(transient);
-    }
+    std::vector<Transient> batch = screening_batch({corners_.begin() + 1, corners_.end()}, Holds::with);
+    const std::vector<Transient> first = screening_batch({corners_.front()}, Holds::only);
+    batch.insert(batch.end(), first.begin(), first.end());
     store(runner_.run(batch));
     converge(corners_);
     // A longer hold that no output needs at any corner of the grid leaves the tables, so that they hold the

@@ -150,8 +150,10 @@ Timing transient_timing(const Transient& transient, const Grid& grid) {
   return timing;
 }
 
+bool past_period(double hold) { return hold > block_period * 1.001; }
+
 bool held_past_period(const Transient& transient, const Grid& grid) {
-  return transient.entry >= 0 && transient.entry_wait + grid.slews.at(transient.slew) / 0.6 > block_period * 1.001;
+  return transient.entry >= 0 && past_period(transient.entry_wait + grid.slews.at(transient.slew) / 0.6);
 }
 
 std::string describe(const CellSpec& cell, const Grid& grid, const Transient& transient) {

@@ -85,6 +85,10 @@ struct Timing {
 };
 Timing transient_timing(const Transient& transient, const Grid& grid);
 
+// A hold (seconds between the entry's and the measured edge's mid-supply crossings) longer than one block
+// period, to a part in a thousand
+bool past_period(double hold);
+
 // An entered transient whose measured edge crosses mid-supply more than one block period after its entry's
 bool held_past_period(const Transient& transient, const Grid& grid);
 

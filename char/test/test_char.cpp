@@ -698,6 +698,11 @@ TEST(Entry, LongerHoldNeededPastAQuarterOfTheAllowance) {
   EXPECT_EQ(needed_way({held_way(0, 3e-6, 10e-12, 5e-12)}, 0, false, 10e-12), a_long);
   EXPECT_FALSE(needed_way({held_way(-1, 0, 100e-12, 50e-12)}, 1, false, 10e-12));
   EXPECT_TRUE(longer_hold(a_long) && !longer_hold(a) && !longer_hold(dc));
+  // One period, to a part in a thousand, and just past it
+  EXPECT_FALSE(longer_hold(Way{0, 10.009e-9}));
+  EXPECT_TRUE(longer_hold(Way{0, 10.011e-9}));
+  EXPECT_FALSE(past_period(10.009e-9));
+  EXPECT_TRUE(past_period(10.011e-9));
 }
 
 TEST(Entry, OneBlockPeriodBetweenCrossings) {
